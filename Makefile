@@ -1,0 +1,28 @@
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+BUILD := build
+
+.PHONY: all layout tests signoff test clean
+
+all: layout signoff
+
+layout: $(BUILD)/layout/lna.gds
+
+$(BUILD)/layout/lna.gds: layout/lna.tcl cells/lna.spice
+	mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lna.tcl < /dev/null > magic.log 2>&1 || { tail -40 magic.log; exit 1; }
+	test -s $@
+
+tests:
+	tclsh tests/all.tcl
+
+signoff: layout
+	signoff run signoff/lna.toml
+
+test: layout tests signoff
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)
