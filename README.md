@@ -1,0 +1,64 @@
+# lansize
+
+lansize is a Tcl tool that sizes an inductorless low-noise amplifier for the 0.3 to 1.0 GHz band on SKY130 and carries it through Magic layout, netgen LVS and extraction. Every design is judged by `signoff`.
+
+The first cell is `lna`, the amplifier core. A common-gate device sets the input match, and a common-source path with a cancelling device is combined with it at the output to cancel its noise.
+
+| Port | Function |
+| --- | --- |
+| IN | RF input, driven from a 50 ohm source |
+| OUT | output |
+| VDD | supply |
+| VSS | ground and substrate |
+| VB1 | gate bias of the common-gate and cascode devices |
+| VB3 | gate bias of the cancelling device |
+
+## Files
+
+| Path | Contents |
+| --- | --- |
+| cells/lna.spice | schematic netlist of the cell |
+| layout/lna.tcl | Magic script that draws the layout |
+| benches/ | ngspice testbenches (operating point, gain and match, noise figure) and their bias |
+| signoff/lna.toml | signoff configuration of the cell |
+| signoff/pending | items that are not met yet, one a line |
+| lib/lansize/ | Tcl packages |
+| tests/ | the test runner and its test files |
+
+## Requirements
+
+The PDK must be installed as `$PDK_ROOT/sky130A`. The tools are Magic, netgen, ngspice, GNU make and tclsh 8.6 with tcltest. The `signoff` command must be on the PATH, because every result of the project is judged by it.
+
+## Usage
+
+Both commands are run from the root of the repository.
+
+| Command | Action |
+| --- | --- |
+| `make` | builds the layout and characterises the default design through signoff |
+| `make test` | builds every layout and netlist from source, runs the tests, then `signoff run signoff/lna.toml`, and prints signoff/pending |
+
+On a fresh machine, `bash .ci/run` installs the packages that are missing and then runs `make test`. It is also the CI script.
+
+The layout is written to build/layout/ and the signoff reports to build/signoff/lna/.
+
+## Signoff verdict
+
+The last line that signoff prints is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed on signoff/pending, and the design is not signed off. An item that is met must be removed from signoff/pending.
+
+## Tests
+
+`tclsh tests/all.tcl` runs every tests/*.test file in a tclsh of its own and closes with a line of the form `N passed, N failed`. It exits non-zero when a test fails, when a file stops before its totals, or when no test was run. Arguments are passed on to tcltest (for example `-verbose bps` or `-match nf-*`).
+
+A new test is added as a tests/*.test file that ends with `cleanupTests`. Inputs written for the tests are kept in tests/cases/, and files taken from elsewhere in tests/fixtures/.
+
+## Reading bench output
+
+The package `lansize::reading` reads the figures that a testbench prints as `name = number`.
+
+| Command | Result |
+| --- | --- |
+| `figures text names` | dict of each name in `names` and its value |
+| `within value target tolerance` | 1 when `value` lies within `target` plus or minus `tolerance`, else 0 |
+
+`figures` raises an error that names the figure when a figure is missing, is printed twice with different values, or is not a finite number (`nan`, `inf` and `3.5.1` are rejected). Fields that `meas` prints after the value, such as `at=`, are ignored.
