@@ -1,0 +1,64 @@
+package require tcltest 2.5
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require lansize::reading 0.1
+namespace import lansize::reading::*
+
+set cases [file join $root tests cases]
+
+proc readCase {name} {
+    set channel [open [file join $::cases $name]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# each deck runs in a folder of its own, so that no .spiceinit or earlier output is picked up
+proc runDeck {name} {
+    set folder [file join $::root build tests [file rootname $name]-[pid]]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join $::cases $name] $folder
+    set here [pwd]
+    cd $folder
+    try {
+        exec ngspice -b $name 2>@1
+    } finally {
+        cd $here
+        file delete -force $folder
+    }
+}
+
+customMatch within {apply {{expected actual} {within $actual {*}$expected}}}
+
+# reference deck
+test nf-1.1 {matched 50 ohm shunt at 100 C from a 290 K source} -body {
+    dict get [figures [runDeck nf_shunt_100c.sp] nf_db] nf_db
+} -match within -result {3.59 0.02}
+
+# outputs that must not be read
+test nf-2.1 {nf_db missing} -body {
+    figures [readCase nf_missing.out] nf_db
+} -returnCodes error -result {figure nf_db is missing}
+
+test nf-2.2 {nf_db printed as nan} -body {
+    figures [readCase nf_garbled_nan.out] nf_db
+} -returnCodes error -result {figure nf_db is garbled: nf_db = nan}
+
+test nf-2.3 {nf_db printed with two decimal points} -body {
+    figures [readCase nf_garbled_dots.out] nf_db
+} -returnCodes error -result {figure nf_db is garbled: nf_db = 3.5.1}
+
+test nf-2.4 {nf_db printed twice with different values} -body {
+    figures [readCase nf_twice.out] nf_db
+} -returnCodes error -match glob -result {figure nf_db is printed twice with different values*}
+
+# edges of the 3.59 +- 0.02 check
+test nf-3.1 {3.615 is past the upper edge} -body {within 3.615 3.59 0.02} -result 0
+test nf-3.2 {3.60 is inside} -body {within 3.60 3.59 0.02} -result 1
+test nf-3.3 {3.565 is past the lower edge} -body {within 3.565 3.59 0.02} -result 0
+test nf-3.4 {3.58 is inside} -body {within 3.58 3.59 0.02} -result 1
+
+cleanupTests
