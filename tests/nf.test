@@ -7,6 +7,8 @@ package require lansize::reading 0.1
 namespace import lansize::reading::*
 
 set cases [file join $root tests cases]
+file mkdir [file join $root build tests]
+configure -tmpdir [file join $root build tests]
 
 proc readCase {name} {
     set channel [open [file join $::cases $name]]
@@ -17,9 +19,7 @@ proc readCase {name} {
 
 # each deck runs in a folder of its own, so that no .spiceinit or earlier output is picked up
 proc runDeck {name} {
-    set folder [file join $::root build tests [file rootname $name]-[pid]]
-    file delete -force $folder
-    file mkdir $folder
+    set folder [makeDirectory [file rootname $name]-[pid]]
     file copy [file join $::cases $name] $folder
     set here [pwd]
     cd $folder
@@ -27,7 +27,7 @@ proc runDeck {name} {
         exec ngspice -b $name 2>@1
     } finally {
         cd $here
-        file delete -force $folder
+        removeDirectory [file tail $folder]
     }
 }
 
