@@ -20,7 +20,7 @@ tests:
 signoff: layout
 	signoff run signoff/lna.toml
 
-test: layout tests signoff
+test: tests layout signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
