@@ -17,10 +17,24 @@ proc readCase {name} {
     return $text
 }
 
+# the case takes the noise bench's own control block, so the formula under test is the bench's
+proc benchControl {} {
+    set channel [open [file join $::root benches noise.sp]]
+    set text [read $channel]
+    close $channel
+    if {![regexp {\n(\.control\n.*?\n\.endc\n)} $text -> block]} {
+        error "benches/noise.sp has no .control block"
+    }
+    return $block
+}
+
 # each deck runs in a folder of its own, so that no .spiceinit or earlier output is picked up
 proc runDeck {name} {
     set folder [makeDirectory [file rootname $name]-[pid]]
-    file copy [file join $::cases $name] $folder
+    set deck [string map [list "\n.end\n" "\n[benchControl]\n.end\n"] [readCase $name]]
+    set channel [open [file join $folder $name] w]
+    puts -nonewline $channel $deck
+    close $channel
     set here [pwd]
     cd $folder
     try {
