@@ -1,0 +1,750 @@
+set layout_dir [file dirname [file normalize [info script]]]
+set root [file dirname $layout_dir]
+
+# geometry helpers
+
+proc grid {value} { return [format %.3f [expr {round($value * 200.0) / 200.0}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+proc grow {box by} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {$x1 - $by}] [expr {$y1 - $by}] [expr {$x2 + $by}] [expr {$y2 + $by}]]
+}
+
+proc span {boxes} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach box $boxes {
+        lassign $box a b c d
+        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+proc touches {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    return [expr {$ax1 <= $bx2 && $bx1 <= $ax2 && $ay1 <= $by2 && $by1 <= $ay2}]
+}
+
+proc shift {box dx dy} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
+# vias, each drawn as the contact area with both metals around it
+
+proc via1 {x1 y1 x2 y2} {
+    rect via1 $x1 $y1 $x2 $y2
+    rect m1 {*}[grow [list $x1 $y1 $x2 $y2] 0.03]
+    rect m2 {*}[grow [list $x1 $y1 $x2 $y2] 0.03]
+}
+
+proc via2 {x1 y1 x2 y2} {
+    rect via2 $x1 $y1 $x2 $y2
+    rect m2 {*}[grow [list $x1 $y1 $x2 $y2] 0.05]
+    rect m3 {*}[grow [list $x1 $y1 $x2 $y2] 0.05]
+}
+
+proc via3 {x1 y1 x2 y2} {
+    rect via3 $x1 $y1 $x2 $y2
+    rect m3 {*}[grow [list $x1 $y1 $x2 $y2] 0.05]
+    rect m4 {*}[grow [list $x1 $y1 $x2 $y2] 0.05]
+}
+
+proc port_label {name layer box side} {
+    rect $layer {*}$box
+    label $name $side $layer
+    port make
+}
+
+# schematic
+
+proc spice_number {text} {
+    set scale {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([-+0-9.eE]+?)(meg|[tgkmunpf])?$} $text -> value unit]} {
+        error "cannot read the number $text"
+    }
+    if {$unit ne ""} { set value [expr {$value * [dict get $scale [string tolower $unit]]}] }
+    return [expr {$value < 1e-3 ? $value * 1e6 : double($value)}]
+}
+
+proc read_subckt {path cell} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    regsub -all {\n\+} $text { } text
+    set devices {}
+    set inside 0
+    foreach line [split $text \n] {
+        regsub {;.*} $line {} line
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0 || [string index [lindex $words 0] 0] eq "*"} continue
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[string tolower [lindex $words 1]] eq [string tolower $cell]}]
+            continue
+        }
+        if {$first eq ".ends"} { set inside 0; continue }
+        if {!$inside || [string index $first 0] ne "x"} continue
+        set nodes {}
+        set params {}
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^([^=]+)=(.+)$} $word -> key value]} {
+                dict set params [string tolower $key] [spice_number $value]
+            } else {
+                lappend nodes $word
+            }
+        }
+        dict set devices [lindex $words 0] [dict create model [lindex $nodes end] \
+            nets [lrange $nodes 0 end-1] params $params]
+    }
+    return $devices
+}
+
+# generated cells and their shapes
+
+proc make_cell {device args} {
+    set cell [magic::gencell_makecell sky130::$device {*}$args]
+    load $cell
+    save $cell
+    return $cell
+}
+
+proc cell_shapes {cell} {
+    set handle [open $cell.mag]
+    set text [read $handle]
+    close $handle
+    set shapes {}
+    set layer ""
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend shapes $layer [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] \
+                [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
+        }
+    }
+    return $shapes
+}
+
+# the metal1 shape that holds a contact: its fragments, joined
+proc pad_around {shapes contact} {
+    set pieces {}
+    foreach box [dict get $shapes metal1] {
+        if {[touches $box $contact]} { lappend pieces $box }
+    }
+    return [span $pieces]
+}
+
+proc place {cell x y {orient 0}} {
+    box values 0 0 0 0
+    getcell $cell $orient child 0 0 parent [grid $x]um [grid $y]um
+}
+
+# transistor block
+
+proc mos_defaults {} {
+    return {spine 1.0 strap 0.5 bar_gap 0.4 spine_gap 0.4 gate_gap 0.2 gate_bar 0.3 bar_height 2.5}
+}
+
+proc mos_layout {block} {
+    set block [dict merge [mos_defaults] $block]
+    dict with block {}
+    set cell [make_cell sky130_fd_pr__nfet_01v8 w $w l $l nf $nf guard 0]
+    set shapes [cell_shapes $cell]
+
+    set columns {}
+    set top_pads {}
+    set bottom_pads {}
+    foreach contact [dict get $shapes viali] {
+        lassign $contact x1 y1 x2 y2
+        if {$y2 - $y1 > 0.5 * $w} {
+            lappend columns [expr {($x1 + $x2) / 2.0}]
+            set column_y [list $y1 $y2]
+        } elseif {$y1 > 0} {
+            lappend top_pads [pad_around $shapes $contact]
+        } else {
+            lappend bottom_pads [pad_around $shapes $contact]
+        }
+    }
+    set columns [lsort -real $columns]
+    set first [lindex $columns 0]
+    set last [lindex $columns end]
+
+    # source and drain bars on met2, alternating between the even and odd columns
+    lassign $column_y body_y1 body_y2
+    set usable [expr {$body_y2 - $body_y1}]
+    set count [expr {2 * max(1, int(($usable + $bar_gap) / (2 * ($bar_height + $bar_gap))))}]
+    set height [expr {($usable - ($count - 1) * $bar_gap) / $count}]
+    if {$height < 0.32} { error "$name: fingers too narrow for strapping" }
+
+    set even_net [dict get $nets $even]
+    set odd_net [dict get $nets $odd]
+    set left_x2 [expr {$first - 0.16 - $spine_gap}]
+    set right_x1 [expr {$last + 0.16 + $spine_gap}]
+    set spines [list $even_net [list [expr {$left_x2 - [spine_width $block $even_net]}] $left_x2] \
+                     $odd_net [list $right_x1 [expr {$right_x1 + [spine_width $block $odd_net]}]]]
+    set bars {}
+    for {set index 0} {$index < $count} {incr index} {
+        set y1 [expr {$body_y1 + $index * ($height + $bar_gap)}]
+        set y2 [expr {$y1 + $height}]
+        set parity [expr {$index % 2}]
+        lappend bars [list $parity $y1 $y2]
+    }
+    dict set block spines $spines
+    dict set block bars $bars
+
+    # gate bars on met1, joined round the left end
+    set gate_x1 [expr {$first - 0.115 - $gate_gap - $gate_bar}]
+    lassign [span $top_pads] - top_y1 top_x2 top_y2
+    lassign [span $bottom_pads] - bottom_y1 bottom_x2 bottom_y2
+    set top_bar [list $gate_x1 $top_y1 $top_x2 [expr {$top_y2 + $gate_bar}]]
+    set bottom_bar [list $gate_x1 [expr {$bottom_y1 - $gate_bar}] $bottom_x2 $bottom_y2]
+    dict set block gate_bars [list $top_bar $bottom_bar]
+
+    set left [expr {min($gate_x1, [lindex [dict get $spines $even_net] 0])}]
+    set right [lindex [dict get $spines $odd_net] 1]
+    dict set block cell $cell
+    dict set block columns $columns
+    dict set block extent [list $left [lindex $bottom_bar 1] $right [lindex $top_bar 3]]
+    dict set block left_net $even_net
+    dict set block right_net $odd_net
+    return $block
+}
+
+proc spine_width {block net} {
+    if {[dict exists $block wide $net]} { return [dict get $block wide $net] }
+    return [dict get $block spine]
+}
+
+# draws at (x, y) and returns the pins: net, side (n or s) and a met2 box
+proc mos_draw {block x y channel_of} {
+    dict with block {}
+    place $cell $x $y
+    set pins {}
+
+    lassign [dict get $spines $left_net] left_x1 left_x2
+    lassign [dict get $spines $right_net] right_x1 right_x2
+    foreach bar $bars {
+        lassign $bar parity y1 y2
+        set via_y1 [expr {$y1 + 0.03}]
+        set via_y2 [expr {$y2 - 0.03}]
+        set bar_x1 1e9; set bar_x2 -1e9
+        for {set index $parity} {$index < [llength $columns]} {incr index 2} {
+            set column [lindex $columns $index]
+            rect via1 [expr {$x + $column - 0.13}] [expr {$y + $via_y1}] [expr {$x + $column + 0.13}] [expr {$y + $via_y2}]
+            rect m1 [expr {$x + $column - 0.13}] [expr {$y + $y1}] [expr {$x + $column + 0.13}] [expr {$y + $y2}]
+            set bar_x1 [expr {min($bar_x1, $column - 0.16)}]
+            set bar_x2 [expr {max($bar_x2, $column + 0.16)}]
+        }
+        if {$parity == 0} { set bar_x1 $left_x1 } else { set bar_x2 $right_x2 }
+        rect m2 [expr {$x + $bar_x1}] [expr {$y + $y1}] [expr {$x + $bar_x2}] [expr {$y + $y2}]
+    }
+
+    foreach {net side_x1 side_x2} [list $left_net $left_x1 $left_x2 $right_net $right_x1 $right_x2] {
+        set y1 [lindex $bars 0 1]
+        set y2 [lindex $bars end 2]
+        set box [list [expr {$x + $side_x1}] [expr {$y + $y1}] [expr {$x + $side_x2}] [expr {$y + $y2}]]
+        rect m2 {*}$box
+        if {[dict exists $channel_of $net]} {
+            lappend pins [list $net [dict get $channel_of $net] $box]
+        }
+    }
+
+    lassign $gate_bars top_bar bottom_bar
+    rect m1 {*}[shift $top_bar $x $y]
+    rect m1 {*}[shift $bottom_bar $x $y]
+    rect m1 [expr {$x + [lindex $top_bar 0]}] [expr {$y + [lindex $bottom_bar 1]}] \
+        [expr {$x + [lindex $top_bar 0] + $gate_bar}] [expr {$y + [lindex $top_bar 3]}]
+
+    set gate [dict get $nets gate]
+    set side [dict get $channel_of $gate]
+    set bar [expr {$side eq "n" ? $top_bar : $bottom_bar}]
+    lassign $bar - bar_y1 - bar_y2
+    set middle [expr {([lindex $columns 0] + [lindex $columns end]) / 2.0}]
+    set via [list [expr {$x + $middle - $strap / 2.0 + 0.03}] [expr {$y + $bar_y1 + 0.03}] \
+                  [expr {$x + $middle + $strap / 2.0 - 0.03}] [expr {$y + $bar_y2 - 0.03}]]
+    via1 {*}$via
+    lappend pins [list $gate $side [grow $via 0.03]]
+    return $pins
+}
+
+# resistor block
+
+proc res_defaults {} {
+    return {strap 1.5}
+}
+
+proc res_layout {block channel_of} {
+    set block [dict merge [res_defaults] $block]
+    dict with block {}
+    set cell [make_cell $model l $l guard 0]
+    set shapes [cell_shapes $cell]
+    set pads {}
+    foreach contact [dict get $shapes viali] {
+        lappend pads [pad_around $shapes $contact]
+    }
+    set pads [lsort -real -index 1 $pads]
+
+    # vertical with a pin at each end, or turned when both nets use one channel
+    lassign $nets first second
+    set turn [expr {[dict get $channel_of $first] eq [dict get $channel_of $second]}]
+    if {$turn} {
+        set turned {}
+        foreach pad $pads {
+            lassign $pad x1 y1 x2 y2
+            lappend turned [list $y1 [expr {-$x2}] $y2 [expr {-$x1}]]
+        }
+        set pads [lsort -real -index 0 $turned]
+    } elseif {[dict get $channel_of $first] eq "n"} {
+        set nets [list $second $first]
+    }
+    dict set block cell $cell
+    dict set block turn $turn
+    dict set block pads $pads
+    dict set block nets $nets
+    dict set block extent [span $pads]
+    dict set block left_net ""
+    dict set block right_net ""
+    return $block
+}
+
+proc res_draw {block x y channel_of} {
+    dict with block {}
+    place $cell $x $y [expr {$turn ? 90 : 0}]
+    set pins {}
+    foreach pad $pads net $nets {
+        lassign $pad x1 y1 x2 y2
+        set middle [expr {($x1 + $x2) / 2.0}]
+        set half [expr {max(0.13, min($strap, $x2 - $x1 - 0.06) / 2.0)}]
+        set via [list [expr {$x + $middle - $half}] [expr {$y + $y1 + 0.03}] \
+                      [expr {$x + $middle + $half}] [expr {$y + $y2 - 0.03}]]
+        if {$turn} {
+            set via [list [expr {$x + $x1 + 0.03}] [expr {$y + ($y1 + $y2) / 2.0 - $half}] \
+                          [expr {$x + $x2 - 0.03}] [expr {$y + ($y1 + $y2) / 2.0 + $half}]]
+        }
+        rect via1 {*}$via
+        lassign $via vx1 vy1 vx2 vy2
+        rect m1 $vx1 [expr {$vy1 - 0.03}] $vx2 [expr {$vy2 + 0.03}]
+        rect m2 {*}[grow $via 0.03]
+        lappend pins [list $net [dict get $channel_of $net] [grow $via 0.03]]
+    }
+    return $pins
+}
+
+# mim array
+
+proc mim_defaults {} {
+    return {gap 1.2 bus 2.8 bus_width 2.0 island 1.1 strap_space 1.5}
+}
+
+proc mim_layout {block} {
+    set block [dict merge [mim_defaults] $block]
+    dict with block {}
+    set cells {}
+    foreach plate $plates {
+        set size [list [dict get $plate w] [dict get $plate l]]
+        if {![dict exists $cells $size]} {
+            set cell [make_cell sky130_fd_pr__cap_mim_m3_1 w [lindex $size 0] l [lindex $size 1]]
+            set shapes [cell_shapes $cell]
+            set capm [span [dict get $shapes mimcap]]
+            set plate_m4 {}
+            set contact_m4 {}
+            foreach box [dict get $shapes metal4] {
+                if {[touches $box $capm]} { lappend plate_m4 $box } else { lappend contact_m4 $box }
+            }
+            dict set cells $size [dict create cell $cell m3 [span [dict get $shapes metal3]] \
+                capm $capm top [span $plate_m4] contact [span $contact_m4]]
+        }
+    }
+    set slot_w 0; set slot_h 0
+    dict for {size info} $cells {
+        lassign [dict get $info m3] x1 y1 x2 y2
+        set slot_w [expr {max($slot_w, $x2 - $x1)}]
+        set slot_h [expr {max($slot_h, $y2 - $y1)}]
+    }
+    set columns [expr {int(ceil(sqrt([llength $plates])))}]
+    set rows [expr {int(ceil([llength $plates] / double($columns)))}]
+    dict set block cells $cells
+    dict set block slot [list $slot_w $slot_h]
+    dict set block columns $columns
+    dict set block rows $rows
+    dict set block width [expr {$columns * $slot_w + ($columns - 1) * $gap}]
+    dict set block height [expr {$bus + $rows * $slot_h + ($rows - 1) * $gap}]
+    return $block
+}
+
+# Plates on the main pair of nets fill the grid; the one other plate takes the
+# bottom right slot and its column's top plates reach the bus past it.
+proc mim_draw {block} {
+    dict with block {}
+    lassign $slot slot_w slot_h
+    set main_top [lindex $main 0]
+    set main_bottom [lindex $main 1]
+    set odd {}
+    set grid {}
+    foreach plate $plates {
+        if {[dict get $plate nets] ne $main} { lappend odd $plate }
+    }
+    if {[llength $odd] > 1} { error "only one plate off the main pair is placed" }
+    set slots {}
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            lappend slots [list $row $column]
+        }
+    }
+    set odd_slot [list 0 [expr {$columns - 1}]]
+    set queue {}
+    foreach plate $plates {
+        if {[dict get $plate nets] eq $main} { lappend queue $plate }
+    }
+    foreach slot $slots {
+        if {$slot eq $odd_slot && [llength $odd]} {
+            dict set grid $slot [lindex $odd 0]
+        } elseif {[llength $queue]} {
+            dict set grid $slot [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+        }
+    }
+
+    set placed {}
+    dict for {slot plate} $grid {
+        lassign $slot row column
+        set sx [expr {$column * ($slot_w + $gap)}]
+        set sy [expr {$bus + $row * ($slot_h + $gap)}]
+        set info [dict get $cells [list [dict get $plate w] [dict get $plate l]]]
+        lassign [dict get $info m3] x1 y1 x2 y2
+        if {$slot eq $odd_slot && [llength $odd]} {
+            set cx [expr {$sx + $slot_w - $x2}]
+            set cy [expr {$sy + $slot_h - $y2}]
+        } else {
+            set cx [expr {$sx + ($slot_w - $x2 + $x1) / 2.0 - $x1}]
+            set cy [expr {$sy + ($slot_h - $y2 + $y1) / 2.0 - $y1}]
+        }
+        set cx [grid $cx]; set cy [grid $cy]
+        place [dict get $info cell] $cx $cy
+        dict set placed $slot [dict create plate $plate slot [list $sx $sy] \
+            m3 [shift [dict get $info m3] $cx $cy] capm [shift [dict get $info capm] $cx $cy] \
+            top [shift [dict get $info top] $cx $cy]]
+    }
+
+    # bottom plates of the main pair joined on met3
+    dict for {slot here} $placed {
+        lassign $slot row column
+        if {[dict get $here plate nets] ne $main} continue
+        foreach {next_row next_column} [list $row [expr {$column + 1}] [expr {$row + 1}] $column] {
+            set key [list $next_row $next_column]
+            if {![dict exists $placed $key] || [dict get $placed $key plate nets] ne $main} continue
+            lassign [dict get $here m3] ax1 ay1 ax2 ay2
+            lassign [dict get $placed $key m3] bx1 by1 bx2 by2
+            if {$next_row == $row} {
+                rect m3 $ax2 [expr {max($ay1, $by1)}] $bx1 [expr {min($ay2, $by2)}]
+            } else {
+                rect m3 [expr {max($ax1, $bx1)}] $ay2 [expr {min($ax2, $bx2)}] $by1
+            }
+        }
+    }
+
+    # top plates joined down each column to the bus on met4
+    set bus_y1 [expr {($bus - $bus_width) / 2.0}]
+    set bus_y2 [expr {$bus_y1 + $bus_width}]
+    rect m4 0 $bus_y1 $width $bus_y2
+    for {set column 0} {$column < $columns} {incr column} {
+        set below $bus_y2
+        set below_x {}
+        for {set row 0} {$row < $rows} {incr row} {
+            set key [list $row $column]
+            if {![dict exists $placed $key]} continue
+            set here [dict get $placed $key]
+            lassign [dict get $here top] x1 y1 x2 y2
+            if {[dict get $here plate nets] ne $main} {
+                # the strap passes the odd plate on its left
+                lassign [dict get $here m3] ox1
+                set strap_x2 [expr {$ox1 - $strap_space}]
+                lassign [dict get $placed [list [expr {$row + 1}] $column] top] nx1 ny1
+                rect m4 $nx1 $bus_y2 $strap_x2 $ny1
+                set below ""
+                continue
+            }
+            if {$below ne ""} {
+                rect m4 $x1 $below $x2 $y1
+            }
+            set below $y2
+        }
+    }
+
+    # drop from the bus to met2, clear of the bottom plates
+    set x [dict get $block drop_x]
+    set island [list [expr {$x - 1.5}] [expr {$bus_y1 + 0.1}] [expr {$x + 1.5}] [expr {$bus_y1 + 0.1 + $island}]]
+    lassign $island ix1 iy1 ix2 iy2
+    rect m3 {*}$island
+    via3 [expr {$ix1 + 0.1}] [expr {$iy1 + 0.1}] [expr {$ix1 + 1.2}] [expr {$iy2 - 0.1}]
+    set drop [list [expr {$x + 0.4}] [expr {$iy1 + 0.15}] [expr {$ix2 - 0.15}] [expr {$iy2 - 0.15}]]
+    via2 {*}$drop
+    set pins [list [list $main_top s [grow $drop 0.05]]]
+
+    # the odd plate: a met3 tab for its bottom plate, an island for its top plate
+    if {[llength $odd]} {
+        set here [dict get $placed $odd_slot]
+        lassign [dict get $here plate nets] odd_top odd_bottom
+        lassign [dict get $here m3] ox1 oy1 ox2 oy2
+        lassign [dict get $here capm] cx1 cy1 cx2 cy2
+        lassign [dict get $here top] tx1 ty1 tx2 ty2
+        set tab [list $ox1 [expr {$oy1 - 4.0}] [expr {$ox1 + 2.0}] $oy1]
+        rect m3 {*}$tab
+        set tab_via [list [expr {$ox1 + 0.5}] [expr {$oy1 - 3.5}] [expr {$ox1 + 1.5}] [expr {$oy1 - 1.0}]]
+        via2 {*}$tab_via
+        lappend pins [list $odd_bottom n [grow $tab_via 0.05]]
+
+        set island_y2 [expr {$cy1 - 0.14 - 1.3}]
+        set island_x1 [expr {$ox1 + 2.0 + 1.5}]
+        set island [list $island_x1 [expr {$island_y2 - 4.0}] [expr {$island_x1 + 2.5}] $island_y2]
+        rect m3 {*}$island
+        lassign $island ix1 iy1 ix2 iy2
+        rect m4 $ix1 [expr {$iy2 - 2.0}] $ix2 [expr {$ty1 + 1.0}]
+        via3 [expr {$ix1 + 0.15}] [expr {$iy2 - 1.8}] [expr {$ix2 - 0.15}] [expr {$iy2 - 0.15}]
+        set island_via [list [expr {$ix1 + 0.75}] [expr {$iy1 + 0.15}] [expr {$ix1 + 1.75}] [expr {$iy1 + 1.6}]]
+        via2 {*}$island_via
+        lappend pins [list $odd_top n [grow $island_via 0.05]]
+    }
+    dict set block placed $placed
+    dict set block pins $pins
+    return $block
+}
+
+# substrate guard ring, drawn about its centre line with the kit's own ring
+
+proc guard_defaults {} {
+    return {metal 0.6}
+}
+
+proc guard_draw {ring} {
+    set ring [dict merge [guard_defaults] $ring]
+    dict with ring {}
+    lassign $box x1 y1 x2 y2
+    set parameters [dict merge $sky130::ruleset [dict create \
+        plus_diff_type psd plus_contact_type psc sub_type psub \
+        viagb 100 viagt 100 viagl 100 viagr 100 full_metal 1]]
+    box values [grid [expr {($x1 + $x2) / 2.0}]]um [grid [expr {($y1 + $y2) / 2.0}]]um \
+        [grid [expr {($x1 + $x2) / 2.0}]]um [grid [expr {($y1 + $y2) / 2.0}]]um
+    set save_snap [snap]
+    snap internal
+    sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] $parameters
+    snap $save_snap
+    set half [expr {$metal / 2.0}]
+    rect m1 [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y1 + $half}]
+    rect m1 [expr {$x1 - $half}] [expr {$y2 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
+    rect m1 [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x1 + $half}] [expr {$y2 + $half}]
+    rect m1 [expr {$x2 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
+}
+
+# channels: met1 tracks along the row, met2 straps across them
+
+proc track_boxes {tracks edge direction x1 x2} {
+    set boxes {}
+    set at $edge
+    foreach {net width} $tracks {
+        if {$direction eq "n"} {
+            dict set boxes $net [list $x1 $at $x2 [expr {$at + $width}]]
+            set at [expr {$at + $width + 0.5}]
+        } else {
+            dict set boxes $net [list $x1 [expr {$at - $width}] $x2 $at]
+            set at [expr {$at - $width - 0.5}]
+        }
+    }
+    return $boxes
+}
+
+proc route {tracks pins reach} {
+    dict for {net track} $tracks {
+        set ends {}
+        foreach pin $pins {
+            lassign $pin pin_net - box
+            if {$pin_net ne $net} continue
+            lassign $box x1 y1 x2 y2
+            lassign $track - ty1 - ty2
+            rect m2 $x1 [expr {min($y1, $ty1)}] $x2 [expr {max($y2, $ty2)}]
+            via1 [expr {$x1 + 0.03}] [expr {$ty1 + 0.06}] [expr {$x2 - 0.03}] [expr {$ty2 - 0.06}]
+            lappend ends $x1 $x2
+        }
+        if {[dict exists $reach $net]} { lappend ends {*}[dict get $reach $net] }
+        if {[llength $ends]} {
+            rect m1 [tcl::mathfunc::min {*}$ends] $ty1 [tcl::mathfunc::max {*}$ends] $ty2
+        }
+    }
+}
+
+# floor plan
+
+set schematic [read_subckt [file join $root cells lna.spice] lna]
+
+set channels {
+    s {VSS 2.0 VDD 1.0 VB3 0.6 S 2.0}
+    n {X 1.0 G3 0.6 VB1 0.6 OUT 1.0}
+}
+set row {
+    XRB  {}
+    XM1  {even drain odd source}
+    XM2  {even source odd drain wide {VSS 2.0}}
+    XM2C {even source odd drain}
+    XM3  {even source odd drain}
+    XRF  {}
+    XRL  {}
+    XR1  {}
+    XRG3 {}
+}
+set west_ports {VB1 VDD VB3}
+set east_ports {OUT}
+
+set channel_of {}
+dict for {side tracks} $channels {
+    foreach {net width} $tracks { dict set channel_of $net $side }
+}
+
+cellname create lna
+
+set blocks {}
+dict for {name options} $row {
+    set device [dict get $schematic $name]
+    set params [dict get $device params]
+    set model [regsub {^sky130_fd_pr__} [dict get $device model] {}]
+    if {[string match nfet_* $model]} {
+        lassign [dict get $device nets] drain gate source
+        set copies [expr {[dict exists $params m] ? int([dict get $params m]) : 1}]
+        set fingers [expr {int([dict get $params nf]) * $copies}]
+        set block [dict merge $options [dict create name $name fingers $fingers \
+            w [grid [expr {[dict get $params w] / [dict get $params nf]}]] \
+            l [grid [dict get $params l]] nf $fingers \
+            nets [dict create drain $drain gate $gate source $source]]]
+        lappend blocks [mos_layout $block]
+    } elseif {[string match res_* $model]} {
+        set block [dict merge $options [dict create name $name \
+            model [dict get $device model] l [grid [dict get $params l]] \
+            nets [lrange [dict get $device nets] 0 1]]]
+        lappend blocks [res_layout $block $channel_of]
+    }
+}
+
+set plates {}
+set main ""
+dict for {name device} $schematic {
+    if {![string match *cap_mim_m3_1 [dict get $device model]]} continue
+    set params [dict get $device params]
+    lappend plates [dict create name $name w [grid [dict get $params w]] l [grid [dict get $params l]] \
+        nets [dict get $device nets]]
+}
+set counts {}
+foreach plate $plates { dict incr counts [dict get $plate nets] }
+dict for {nets count} $counts {
+    if {$main eq "" || $count > [dict get $counts $main]} { set main $nets }
+}
+set mim [mim_layout [dict create plates $plates main $main]]
+
+load lna
+set width [dict get $mim width]
+set height [dict get $mim height]
+
+# ring and channel heights
+set ring_inset 0.9
+set ring_box [list $ring_inset [expr {[dict get $mim bus] + 0.6}] [expr {$width - $ring_inset}] 0]
+set channel_gap 0.8
+proc channel_height {tracks} {
+    set total 0
+    foreach {net width} $tracks { set total [expr {$total + $width + 0.5}] }
+    return $total
+}
+set row_bottom 1e9; set row_top -1e9
+foreach block $blocks {
+    lassign [dict get $block extent] - y1 - y2
+    set row_bottom [expr {min($row_bottom, $y1)}]
+    set row_top [expr {max($row_top, $y2)}]
+}
+set south_edge [expr {[lindex $ring_box 1] + 0.8 + [channel_height [dict get $channels s]] + $channel_gap}]
+set row_y [grid [expr {$south_edge - $row_bottom}]]
+set north_edge [expr {$row_y + $row_top + $channel_gap}]
+set ring_top [expr {$north_edge + [channel_height [dict get $channels n]] + 0.8}]
+lset ring_box 3 $ring_top
+
+# row, west to east; neighbours that share a spine net share the spine
+set west_zone [expr {$ring_inset + 4.0}]
+set x $west_zone
+set previous ""
+set pins {}
+foreach block $blocks {
+    lassign [dict get $block extent] x1 - x2
+    if {$previous ne "" && [dict get $previous right_net] ne "" &&
+        [dict get $previous right_net] eq [dict get $block left_net] &&
+        ![dict exists $channel_of [dict get $block left_net]]} {
+        set shared [dict get $previous spines [dict get $previous right_net]]
+        set here [dict get $block spines [dict get $block left_net]]
+        set origin [grid [expr {$previous_x + [lindex $shared 1] - [lindex $here 1]}]]
+    } elseif {$previous eq ""} {
+        set origin [grid [expr {$x - $x1}]]
+    } else {
+        set origin [grid [expr {$x + 1.5 - $x1}]]
+    }
+    if {[dict exists $block fingers]} {
+        lappend pins {*}[mos_draw $block $origin $row_y $channel_of]
+    } else {
+        lappend pins {*}[res_draw $block $origin $row_y $channel_of]
+    }
+    set x [expr {$origin + $x2}]
+    set previous $block
+    set previous_x $origin
+}
+set row_east $x
+
+# capacitors over it all
+dict set mim drop_x [grid [expr {($west_zone + $row_east) / 3.0}]]
+set mim [mim_draw $mim]
+lappend pins {*}[dict get $mim pins]
+
+# channels
+set reach {}
+set west_via [expr {$ring_inset + 0.3 + 1.2}]
+set east_via [expr {$width - $ring_inset - 0.3 - 1.2 - 0.5}]
+foreach net $west_ports { dict set reach $net [list [expr {$west_via - 0.2}]] }
+foreach net $east_ports { dict set reach $net [list [expr {$east_via + 0.7}]] }
+dict set reach VSS [list $ring_inset [expr {$width - $ring_inset}]]
+set south_tracks [track_boxes [dict get $channels s] [expr {$south_edge - $channel_gap}] s 0 0]
+set north_tracks [track_boxes [dict get $channels n] $north_edge n 0 0]
+set south_pins {}
+set north_pins {}
+foreach pin $pins {
+    if {[lindex $pin 1] eq "s"} { lappend south_pins $pin } else { lappend north_pins $pin }
+}
+route $south_tracks $south_pins $reach
+route $north_tracks $north_pins $reach
+
+guard_draw [dict create box $ring_box]
+
+# ports on the cell edge
+set tracks [dict merge $south_tracks $north_tracks]
+foreach net $west_ports {
+    lassign [dict get $tracks $net] - y1 - y2
+    via1 $west_via [expr {$y1 + 0.06}] [expr {$west_via + 0.5}] [expr {$y2 - 0.06}]
+    rect m2 0 [expr {$y1 + 0.03}] [expr {$west_via + 0.53}] [expr {$y2 - 0.03}]
+    port_label $net m2 [list 0 [expr {$y1 + 0.03}] 0.5 [expr {$y2 - 0.03}]] w
+}
+foreach net $east_ports {
+    lassign [dict get $tracks $net] - y1 - y2
+    via1 $east_via [expr {$y1 + 0.06}] [expr {$east_via + 0.5}] [expr {$y2 - 0.06}]
+    rect m2 [expr {$east_via - 0.03}] [expr {$y1 + 0.03}] $width [expr {$y2 - 0.03}]
+    port_label $net m2 [list [expr {$width - 0.5}] [expr {$y1 + 0.03}] $width [expr {$y2 - 0.03}]] e
+}
+set vss_y [expr {[lindex $ring_box 1] + 1.0}]
+set ring_x2 [lindex $ring_box 2]
+via1 [expr {$ring_x2 - 0.2}] $vss_y [expr {$ring_x2 + 0.2}] [expr {$vss_y + 1.0}]
+rect m2 [expr {$ring_x2 - 0.23}] [expr {$vss_y - 0.03}] $width [expr {$vss_y + 1.03}]
+port_label VSS m2 [list [expr {$width - 0.5}] [expr {$vss_y - 0.03}] $width [expr {$vss_y + 1.03}]] e
+
+set in_y [expr {[dict get $mim bus] + [lindex [dict get $mim slot] 1] + 0.6}]
+port_label IN m3 [list 0 [expr {$in_y - 5.0}] 0.5 [expr {$in_y + 5.0}]] w
+
+puts "lna: [format %.2f $width] x [format %.2f $height] um, row ends at [format %.2f $row_east] um"
+gds write lna
+quit -noprompt
