@@ -178,7 +178,7 @@ proc mos_layout {block} {
     # source and drain bars on met2, alternating between the even and odd columns
     lassign $column_y body_y1 body_y2
     set usable [expr {$body_y2 - $body_y1}]
-    set count [expr {2 * max(1, int(($usable + $bar_gap) / (2 * ($bar_height + $bar_gap))))}]
+    set count [expr {2 * max(1, round(($usable + $bar_gap) / (2 * ($bar_height + $bar_gap))))}]
     set height [expr {($usable - ($count - 1) * $bar_gap) / $count}]
     if {$height < 0.32} { error "$name: fingers too narrow for strapping" }
 
@@ -526,9 +526,12 @@ proc guard_draw {ring} {
     set ring [dict merge [guard_defaults] $ring]
     dict with ring {}
     lassign $box x1 y1 x2 y2
+    # The kit's side vias would meet its top and bottom ones at the corners
+    # closer than mcon.2 allows, so the sides are held back from them.
+    set side [expr {100.0 * ($y2 - $y1 - 1.0) / ($y2 - $y1 - 0.17)}]
     set parameters [dict merge $sky130::ruleset [dict create \
         plus_diff_type psd plus_contact_type psc sub_type psub \
-        viagb 100 viagt 100 viagl 100 viagr 100 full_metal 1]]
+        viagb 100 viagt 100 viagl $side viagr $side full_metal 1]]
     box values [grid [expr {($x1 + $x2) / 2.0}]]um [grid [expr {($y1 + $y2) / 2.0}]]um \
         [grid [expr {($x1 + $x2) / 2.0}]]um [grid [expr {($y1 + $y2) / 2.0}]]um
     set save_snap [snap]
