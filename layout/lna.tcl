@@ -131,6 +131,14 @@ proc cell_shapes {cell} {
     return $shapes
 }
 
+proc cell_outline {shapes} {
+    set boxes {}
+    dict for {layer list} $shapes {
+        if {$layer ne "checkpaint"} { lappend boxes {*}$list }
+    }
+    return [span $boxes]
+}
+
 # the metal1 shape that holds a contact: its fragments, joined
 proc pad_around {shapes contact} {
     set pieces {}
@@ -210,7 +218,8 @@ proc mos_layout {block} {
     set right [lindex [dict get $spines $odd_net] 1]
     dict set block cell $cell
     dict set block columns $columns
-    dict set block extent [list $left [lindex $bottom_bar 1] $right [lindex $top_bar 3]]
+    dict set block extent [span [list [cell_outline $shapes] \
+        [list $left [lindex $bottom_bar 1] $right [lindex $top_bar 3]]]]
     dict set block left_net $even_net
     dict set block right_net $odd_net
     return $block
@@ -289,6 +298,7 @@ proc res_layout {block channel_of} {
         lappend pads [pad_around $shapes $contact]
     }
     set pads [lsort -real -index 1 $pads]
+    set outline [cell_outline $shapes]
 
     # vertical with a pin at each end, or turned when both nets use one channel
     lassign $nets first second
@@ -300,6 +310,8 @@ proc res_layout {block channel_of} {
             lappend turned [list $y1 [expr {-$x2}] $y2 [expr {-$x1}]]
         }
         set pads [lsort -real -index 0 $turned]
+        lassign $outline x1 y1 x2 y2
+        set outline [list $y1 [expr {-$x2}] $y2 [expr {-$x1}]]
     } elseif {[dict get $channel_of $first] eq "n"} {
         set nets [list $second $first]
     }
@@ -307,7 +319,7 @@ proc res_layout {block channel_of} {
     dict set block turn $turn
     dict set block pads $pads
     dict set block nets $nets
-    dict set block extent [span $pads]
+    dict set block extent [span [list {*}$pads $outline]]
     dict set block left_net ""
     dict set block right_net ""
     return $block
@@ -339,7 +351,7 @@ proc res_draw {block x y channel_of} {
 # mim array
 
 proc mim_defaults {} {
-    return {gap 1.2 bus 2.8 bus_width 2.0 island 1.1 strap_space 1.5}
+    return {gap 1.2 bus 2.8 bus_width 2.0 island 1.1 strap_space 1.5 drop 3.0}
 }
 
 proc mim_layout {block} {
@@ -479,11 +491,11 @@ proc mim_draw {block} {
 
     # drop from the bus to met2, clear of the bottom plates
     set x [dict get $block drop_x]
-    set island [list [expr {$x - 1.5}] [expr {$bus_y1 + 0.1}] [expr {$x + 1.5}] [expr {$bus_y1 + 0.1 + $island}]]
+    set island [list [expr {$x - $drop - 0.5}] [expr {$bus_y1 + 0.1}] [expr {$x + $drop + 0.5}] [expr {$bus_y1 + 0.1 + $island}]]
     lassign $island ix1 iy1 ix2 iy2
     rect m3 {*}$island
-    via3 [expr {$ix1 + 0.1}] [expr {$iy1 + 0.1}] [expr {$ix1 + 1.2}] [expr {$iy2 - 0.1}]
-    set drop [list [expr {$x + 0.4}] [expr {$iy1 + 0.15}] [expr {$ix2 - 0.15}] [expr {$iy2 - 0.15}]]
+    via3 [expr {$ix1 + 0.1}] [expr {$iy1 + 0.1}] [expr {$x - 0.3}] [expr {$iy2 - 0.1}]
+    set drop [list [expr {$x + 0.3}] [expr {$iy1 + 0.15}] [expr {$ix2 - 0.15}] [expr {$iy2 - 0.15}]]
     via2 {*}$drop
     set pins [list [list $main_top s [grow $drop 0.05]]]
 
@@ -519,7 +531,7 @@ proc mim_draw {block} {
 # substrate guard ring, drawn about its centre line with the kit's own ring
 
 proc guard_defaults {} {
-    return {metal 0.6}
+    return {metal 0.6 rungs {}}
 }
 
 proc guard_draw {ring} {
@@ -539,6 +551,15 @@ proc guard_draw {ring} {
     sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] $parameters
     snap $save_snap
     set half [expr {$metal / 2.0}]
+
+    # rungs across the ring keep every transistor within the latch-up distance of a tap
+    foreach y $rungs {
+        rect psd [expr {$x1 - 0.085}] [expr {$y - 0.085}] [expr {$x2 + 0.085}] [expr {$y + 0.085}]
+        rect li [expr {$x1 - 0.085}] [expr {$y - 0.085}] [expr {$x2 + 0.085}] [expr {$y + 0.085}]
+        rect psc [expr {$x1 + 0.6}] [expr {$y - 0.085}] [expr {$x2 - 0.6}] [expr {$y + 0.085}]
+        rect mcon [expr {$x1 + 0.7}] [expr {$y - 0.085}] [expr {$x2 - 0.7}] [expr {$y + 0.085}]
+        rect m1 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+    }
     rect m1 [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y1 + $half}]
     rect m1 [expr {$x1 - $half}] [expr {$y2 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
     rect m1 [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x1 + $half}] [expr {$y2 + $half}]
@@ -563,6 +584,7 @@ proc track_boxes {tracks edge direction x1 x2} {
 }
 
 proc route {tracks pins reach} {
+    set straps {}
     dict for {net track} $tracks {
         set ends {}
         foreach pin $pins {
@@ -570,13 +592,30 @@ proc route {tracks pins reach} {
             if {$pin_net ne $net} continue
             lassign $box x1 y1 x2 y2
             lassign $track - ty1 - ty2
-            rect m2 $x1 [expr {min($y1, $ty1)}] $x2 [expr {max($y2, $ty2)}]
+            set strap [list $x1 [expr {min($y1, $ty1)}] $x2 [expr {max($y2, $ty2)}]]
+            rect m2 {*}$strap
+            lappend straps [list $net $strap]
             via1 [expr {$x1 + 0.03}] [expr {$ty1 + 0.06}] [expr {$x2 - 0.03}] [expr {$ty2 - 0.06}]
             lappend ends $x1 $x2
         }
         if {[dict exists $reach $net]} { lappend ends {*}[dict get $reach $net] }
         if {[llength $ends]} {
             rect m1 [tcl::mathfunc::min {*}$ends] $ty1 [tcl::mathfunc::max {*}$ends] $ty2
+        }
+    }
+
+    foreach first $straps {
+        foreach second $straps {
+            lassign $first net_a a
+            lassign $second net_b b
+            lassign $a ax1 ay1 ax2 ay2
+            lassign $b bx1 by1 bx2 by2
+            if {$ax1 > $bx1 || $a eq $b} continue
+            set low [expr {max($ay1, $by1)}]
+            set high [expr {min($ay2, $by2)}]
+            if {$low >= $high || $bx1 - $ax2 >= 0.3} continue
+            if {$net_a ne $net_b} { error "straps of $net_a and $net_b meet near x = $bx1" }
+            if {$bx1 > $ax2} { rect m2 $ax2 $low $bx1 $high }
         }
     }
 }
@@ -654,7 +693,8 @@ set height [dict get $mim height]
 # ring and channel heights
 set ring_inset 0.9
 set ring_box [list $ring_inset [expr {[dict get $mim bus] + 0.6}] [expr {$width - $ring_inset}] 0]
-set channel_gap 0.8
+set channel_gap 2.0
+set rung_gap 0.8
 proc channel_height {tracks} {
     set total 0
     foreach {net width} $tracks { set total [expr {$total + $width + 0.5}] }
@@ -701,8 +741,16 @@ foreach block $blocks {
 }
 set row_east $x
 
-# capacitors over it all
-dict set mim drop_x [grid [expr {($west_zone + $row_east) / 3.0}]]
+# capacitors over it all, the top plate bus dropping amid the pins of its net
+set sum 0.0
+set count 0
+foreach pin $pins {
+    lassign $pin net - box
+    if {$net ne [lindex $main 0]} continue
+    set sum [expr {$sum + [lindex $box 0] + [lindex $box 2]}]
+    incr count 2
+}
+dict set mim drop_x [grid [expr {$sum / $count}]]
 set mim [mim_draw $mim]
 lappend pins {*}[dict get $mim pins]
 
@@ -723,7 +771,8 @@ foreach pin $pins {
 route $south_tracks $south_pins $reach
 route $north_tracks $north_pins $reach
 
-guard_draw [dict create box $ring_box]
+guard_draw [dict create box $ring_box rungs [list \
+    [expr {$south_edge - $rung_gap}] [expr {$north_edge - $channel_gap + $rung_gap}]]]
 
 # ports on the cell edge
 set tracks [dict merge $south_tracks $north_tracks]
