@@ -390,41 +390,33 @@ proc mim_layout {block} {
     return $block
 }
 
-# Plates on the main pair of nets fill the grid; the one other plate takes the
-# bottom right slot and its column's top plates reach the bus past it.
+# Plates of the main pair of nets fill the grid row by row. The one other plate
+# takes the bottom right slot, and the plates above it reach the bus past it.
 proc mim_draw {block} {
     dict with block {}
     lassign $slot slot_w slot_h
-    set main_top [lindex $main 0]
-    set main_bottom [lindex $main 1]
     set odd {}
-    set grid {}
-    foreach plate $plates {
-        if {[dict get $plate nets] ne $main} { lappend odd $plate }
-    }
-    if {[llength $odd] > 1} { error "only one plate off the main pair is placed" }
-    set slots {}
-    for {set row 0} {$row < $rows} {incr row} {
-        for {set column 0} {$column < $columns} {incr column} {
-            lappend slots [list $row $column]
-        }
-    }
-    set odd_slot [list 0 [expr {$columns - 1}]]
     set queue {}
     foreach plate $plates {
-        if {[dict get $plate nets] eq $main} { lappend queue $plate }
+        if {[dict get $plate nets] eq $main} { lappend queue $plate } else { lappend odd $plate }
     }
-    foreach slot $slots {
-        if {$slot eq $odd_slot && [llength $odd]} {
-            dict set grid $slot [lindex $odd 0]
-        } elseif {[llength $queue]} {
-            dict set grid $slot [lindex $queue 0]
-            set queue [lrange $queue 1 end]
+    if {[llength $odd] > 1} { error "only one plate off the main pair can be placed" }
+    set odd_slot [list 0 [expr {$columns - 1}]]
+    set assigned {}
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            set slot [list $row $column]
+            if {$slot eq $odd_slot && [llength $odd]} {
+                dict set assigned $slot [lindex $odd 0]
+            } elseif {[llength $queue]} {
+                dict set assigned $slot [lindex $queue 0]
+                set queue [lrange $queue 1 end]
+            }
         }
     }
 
     set placed {}
-    dict for {slot plate} $grid {
+    dict for {slot plate} $assigned {
         lassign $slot row column
         set sx [expr {$column * ($slot_w + $gap)}]
         set sy [expr {$bus + $row * ($slot_h + $gap)}]
@@ -439,7 +431,7 @@ proc mim_draw {block} {
         }
         set cx [grid $cx]; set cy [grid $cy]
         place [dict get $info cell] $cx $cy
-        dict set placed $slot [dict create plate $plate slot [list $sx $sy] \
+        dict set placed $slot [dict create plate $plate \
             m3 [shift [dict get $info m3] $cx $cy] capm [shift [dict get $info capm] $cx $cy] \
             top [shift [dict get $info top] $cx $cy]]
     }
@@ -467,18 +459,18 @@ proc mim_draw {block} {
     rect m4 0 $bus_y1 $width $bus_y2
     for {set column 0} {$column < $columns} {incr column} {
         set below $bus_y2
-        set below_x {}
         for {set row 0} {$row < $rows} {incr row} {
             set key [list $row $column]
             if {![dict exists $placed $key]} continue
             set here [dict get $placed $key]
             lassign [dict get $here top] x1 y1 x2 y2
             if {[dict get $here plate nets] ne $main} {
-                # the strap passes the odd plate on its left
-                lassign [dict get $here m3] ox1
-                set strap_x2 [expr {$ox1 - $strap_space}]
-                lassign [dict get $placed [list [expr {$row + 1}] $column] top] nx1 ny1
-                rect m4 $nx1 $bus_y2 $strap_x2 $ny1
+                set above [list [expr {$row + 1}] $column]
+                if {[dict exists $placed $above]} {
+                    lassign [dict get $here m3] odd_x1
+                    lassign [dict get $placed $above top] above_x1 above_y1
+                    rect m4 $above_x1 $bus_y2 [expr {$odd_x1 - $strap_space}] $above_y1
+                }
                 set below ""
                 continue
             }
@@ -489,7 +481,7 @@ proc mim_draw {block} {
         }
     }
 
-    # drop from the bus to met2, clear of the bottom plates
+    # drop from the bus to met2, clear of the bottom plates by capm.2b
     set x [dict get $block drop_x]
     set island [list [expr {$x - $drop - 0.5}] [expr {$bus_y1 + 0.1}] [expr {$x + $drop + 0.5}] [expr {$bus_y1 + 0.1 + $island}]]
     lassign $island ix1 iy1 ix2 iy2
@@ -497,27 +489,28 @@ proc mim_draw {block} {
     via3 [expr {$ix1 + 0.1}] [expr {$iy1 + 0.1}] [expr {$x - 0.3}] [expr {$iy2 - 0.1}]
     set drop [list [expr {$x + 0.3}] [expr {$iy1 + 0.15}] [expr {$ix2 - 0.15}] [expr {$iy2 - 0.15}]]
     via2 {*}$drop
-    set pins [list [list $main_top s [grow $drop 0.05]]]
+    set pins [list [list [lindex $main 0] s [grow $drop 0.05]]]
 
-    # the odd plate: a met3 tab for its bottom plate, an island for its top plate
+    # odd plate: a met3 tab off its bottom plate, an island for its top plate
+    # held 1.2 um (capm.2b) off every plate
     if {[llength $odd]} {
         set here [dict get $placed $odd_slot]
         lassign [dict get $here plate nets] odd_top odd_bottom
         lassign [dict get $here m3] ox1 oy1 ox2 oy2
-        lassign [dict get $here capm] cx1 cy1 cx2 cy2
-        lassign [dict get $here top] tx1 ty1 tx2 ty2
+        lassign [dict get $here capm] - capm_y1
+        lassign [dict get $here top] - top_y1
         set tab [list $ox1 [expr {$oy1 - 4.0}] [expr {$ox1 + 2.0}] $oy1]
         rect m3 {*}$tab
         set tab_via [list [expr {$ox1 + 0.5}] [expr {$oy1 - 3.5}] [expr {$ox1 + 1.5}] [expr {$oy1 - 1.0}]]
         via2 {*}$tab_via
         lappend pins [list $odd_bottom n [grow $tab_via 0.05]]
 
-        set island_y2 [expr {$cy1 - 0.14 - 1.3}]
+        set island_y2 [expr {$capm_y1 - 0.14 - 1.3}]
         set island_x1 [expr {$ox1 + 2.0 + 1.5}]
         set island [list $island_x1 [expr {$island_y2 - 4.0}] [expr {$island_x1 + 2.5}] $island_y2]
         rect m3 {*}$island
         lassign $island ix1 iy1 ix2 iy2
-        rect m4 $ix1 [expr {$iy2 - 2.0}] $ix2 [expr {$ty1 + 1.0}]
+        rect m4 $ix1 [expr {$iy2 - 2.0}] $ix2 [expr {$top_y1 + 1.0}]
         via3 [expr {$ix1 + 0.15}] [expr {$iy2 - 1.8}] [expr {$ix2 - 0.15}] [expr {$iy2 - 0.15}]
         set island_via [list [expr {$ix1 + 0.75}] [expr {$iy1 + 0.15}] [expr {$ix1 + 1.75}] [expr {$iy1 + 1.6}]]
         via2 {*}$island_via
@@ -674,7 +667,10 @@ dict for {name options} $row {
 set plates {}
 set main ""
 dict for {name device} $schematic {
-    if {![string match *cap_mim_m3_1 [dict get $device model]]} continue
+    if {![string match *cap_mim_m3_1 [dict get $device model]]} {
+        if {![dict exists $row $name]} { error "$name has no place in the floor plan" }
+        continue
+    }
     set params [dict get $device params]
     lappend plates [dict create name $name w [grid [dict get $params w]] l [grid [dict get $params l]] \
         nets [dict get $device nets]]
@@ -752,7 +748,13 @@ foreach pin $pins {
 }
 dict set mim drop_x [grid [expr {$sum / $count}]]
 set mim [mim_draw $mim]
-lappend pins {*}[dict get $mim pins]
+foreach pin [dict get $mim pins] {
+    lassign $pin net side box
+    if {$side eq "n" && [lindex $box 0] < $row_east + 1.5} {
+        error "the row runs into the drop of $net at x = [lindex $box 0]"
+    }
+    lappend pins $pin
+}
 
 # channels
 set reach {}
