@@ -351,7 +351,7 @@ proc res_draw {block x y channel_of} {
 # mim array
 
 proc mim_defaults {} {
-    return {gap 1.2 bus 2.8 bus_width 2.0 island 1.1 strap_space 1.5 drop 3.0}
+    return {gap 1.2 bus 4.8 bus_width 4.0 island 2.0 strap_space 1.5 drop 3.0}
 }
 
 proc mim_layout {block} {
@@ -618,14 +618,14 @@ proc route {tracks pins reach} {
 set schematic [read_subckt [file join $root cells lna.spice] lna]
 
 set channels {
-    s {VSS 2.0 VDD 1.0 VB3 0.6 S 2.0}
-    n {X 1.0 G3 0.6 VB1 0.6 OUT 1.0}
+    s {VSS 2.0 VDD 2.0 VB3 0.6 S 2.0}
+    n {X 1.0 G3 0.6 VB1 0.6 OUT 1.5}
 }
 set row {
     XRB  {}
-    XM1  {even drain odd source}
-    XM2  {even source odd drain wide {VSS 2.0}}
-    XM2C {even source odd drain}
+    XM1  {even drain odd source wide {S 2.0}}
+    XM2  {even source odd drain wide {VSS 2.0 D2 2.0}}
+    XM2C {even source odd drain wide {D2 2.0 OUT 2.0}}
     XM3  {even source odd drain}
     XRF  {}
     XRL  {}
