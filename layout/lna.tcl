@@ -36,7 +36,7 @@ proc shift {box dx dy} {
     return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
 }
 
-# vias, each drawn as the contact area with both metals around it
+# vias
 
 proc via1 {x1 y1 x2 y2} {
     rect via1 $x1 $y1 $x2 $y2
@@ -139,7 +139,7 @@ proc cell_outline {shapes} {
     return [span $boxes]
 }
 
-# the metal1 shape that holds a contact: its fragments, joined
+# metal1 pad around a contact
 proc pad_around {shapes contact} {
     set pieces {}
     foreach box [dict get $shapes metal1] {
@@ -162,7 +162,7 @@ proc mos_defaults {} {
 proc mos_layout {block} {
     set block [dict merge [mos_defaults] $block]
     dict with block {}
-    set cell [make_cell sky130_fd_pr__nfet_01v8 w $w l $l nf $nf guard 0]
+    set cell [make_cell $model w $w l $l nf $nf guard 0]
     set shapes [cell_shapes $cell]
 
     set columns {}
@@ -183,7 +183,7 @@ proc mos_layout {block} {
     set first [lindex $columns 0]
     set last [lindex $columns end]
 
-    # source and drain bars on met2, alternating between the even and odd columns
+    # source and drain bars on met2
     lassign $column_y body_y1 body_y2
     set usable [expr {$body_y2 - $body_y1}]
     set count [expr {2 * max(1, round(($usable + $bar_gap) / (2 * ($bar_height + $bar_gap))))}]
@@ -206,7 +206,7 @@ proc mos_layout {block} {
     dict set block spines $spines
     dict set block bars $bars
 
-    # gate bars on met1, joined round the left end
+    # gate bars on met1
     set gate_x1 [expr {$first - 0.115 - $gate_gap - $gate_bar}]
     lassign [span $top_pads] - top_y1 top_x2 top_y2
     lassign [span $bottom_pads] - bottom_y1 bottom_x2 bottom_y2
@@ -230,7 +230,7 @@ proc spine_width {block net} {
     return [dict get $block spine]
 }
 
-# draws at (x, y) and returns the pins: net, side (n or s) and a met2 box
+# Each pin is a net, the side of its channel (n or s) and a met2 box.
 proc mos_draw {block x y channel_of} {
     dict with block {}
     place $cell $x $y
@@ -300,7 +300,8 @@ proc res_layout {block channel_of} {
     set pads [lsort -real -index 1 $pads]
     set outline [cell_outline $shapes]
 
-    # vertical with a pin at each end, or turned when both nets use one channel
+    # A resistor whose two nets share a channel is turned on its side.
+    # The others stand with the north net at the top.
     lassign $nets first second
     set turn [expr {[dict get $channel_of $first] eq [dict get $channel_of $second]}]
     if {$turn} {
@@ -481,7 +482,7 @@ proc mim_draw {block} {
         }
     }
 
-    # drop from the bus to met2, clear of the bottom plates by capm.2b
+    # bus drop to met2
     set x [dict get $block drop_x]
     set island [list [expr {$x - $drop - 0.5}] [expr {$bus_y1 + 0.1}] [expr {$x + $drop + 0.5}] [expr {$bus_y1 + 0.1 + $island}]]
     lassign $island ix1 iy1 ix2 iy2
@@ -491,8 +492,8 @@ proc mim_draw {block} {
     via2 {*}$drop
     set pins [list [list [lindex $main 0] s [grow $drop 0.05]]]
 
-    # odd plate: a met3 tab off its bottom plate, an island for its top plate
-    # held 1.2 um (capm.2b) off every plate
+    # odd plate tab and island
+    # Every met3 island keeps 1.2 um from the capm of every plate (capm.2b_a).
     if {[llength $odd]} {
         set here [dict get $placed $odd_slot]
         lassign [dict get $here plate nets] odd_top odd_bottom
@@ -521,7 +522,7 @@ proc mim_draw {block} {
     return $block
 }
 
-# substrate guard ring, drawn about its centre line with the kit's own ring
+# substrate guard ring about its centre line
 
 proc guard_defaults {} {
     return {metal 0.6 rungs {}}
@@ -545,7 +546,8 @@ proc guard_draw {ring} {
     snap $save_snap
     set half [expr {$metal / 2.0}]
 
-    # rungs across the ring keep every transistor within the latch-up distance of a tap
+    # rungs
+    # The rungs keep every transistor within 15 um of a tap (LU.2) whatever the row height.
     foreach y $rungs {
         rect psd [expr {$x1 - 0.085}] [expr {$y - 0.085}] [expr {$x2 + 0.085}] [expr {$y + 0.085}]
         rect li [expr {$x1 - 0.085}] [expr {$y - 0.085}] [expr {$x2 + 0.085}] [expr {$y + 0.085}]
@@ -650,9 +652,10 @@ dict for {name options} $row {
     if {[string match nfet_* $model]} {
         lassign [dict get $device nets] drain gate source
         set copies [expr {[dict exists $params m] ? int([dict get $params m]) : 1}]
-        set fingers [expr {int([dict get $params nf]) * $copies}]
-        set block [dict merge $options [dict create name $name fingers $fingers \
-            w [grid [expr {[dict get $params w] / [dict get $params nf]}]] \
+        set nf [expr {[dict exists $params nf] ? int([dict get $params nf]) : 1}]
+        set fingers [expr {$nf * $copies}]
+        set block [dict merge $options [dict create name $name model [dict get $device model] fingers $fingers \
+            w [grid [expr {[dict get $params w] / $nf}]] \
             l [grid [dict get $params l]] nf $fingers \
             nets [dict create drain $drain gate $gate source $source]]]
         lappend blocks [mos_layout $block]
@@ -661,6 +664,8 @@ dict for {name options} $row {
             model [dict get $device model] l [grid [dict get $params l]] \
             nets [lrange [dict get $device nets] 0 1]]]
         lappend blocks [res_layout $block $channel_of]
+    } else {
+        error "$name: no block draws $model"
     }
 }
 
@@ -672,8 +677,11 @@ dict for {name device} $schematic {
         continue
     }
     set params [dict get $device params]
-    lappend plates [dict create name $name w [grid [dict get $params w]] l [grid [dict get $params l]] \
-        nets [dict get $device nets]]
+    set copies [expr {[dict exists $params m] ? int([dict get $params m]) : 1}]
+    for {set copy 0} {$copy < $copies} {incr copy} {
+        lappend plates [dict create name $name w [grid [dict get $params w]] l [grid [dict get $params l]] \
+            nets [dict get $device nets]]
+    }
 }
 set counts {}
 foreach plate $plates { dict incr counts [dict get $plate nets] }
@@ -708,7 +716,8 @@ set north_edge [expr {$row_y + $row_top + $channel_gap}]
 set ring_top [expr {$north_edge + [channel_height [dict get $channels n]] + 0.8}]
 lset ring_box 3 $ring_top
 
-# row, west to east; neighbours that share a spine net share the spine
+# row, west to east
+# Neighbours with one net on their facing spines share a single spine.
 set west_zone [expr {$ring_inset + 4.0}]
 set x $west_zone
 set previous ""
@@ -737,7 +746,7 @@ foreach block $blocks {
 }
 set row_east $x
 
-# capacitors over it all, the top plate bus dropping amid the pins of its net
+# capacitors, with the bus dropping among the pins of its net
 set sum 0.0
 set count 0
 foreach pin $pins {
