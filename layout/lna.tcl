@@ -156,39 +156,54 @@ proc place {cell x y {orient 0}} {
 # transistor block
 
 proc mos_defaults {} {
-    return {spine 1.0 strap 0.5 bar_gap 0.4 spine_gap 0.4 gate_gap 0.2 gate_bar 0.3 bar_height 2.5}
+    return {rows 1 spine 1.0 strap 1.0 strap_pitch 8.0 bar_gap 0.4 spine_gap 0.4 gate_gap 0.2 gate_bar 0.5 gate_side 0.5 bar_height 2.5}
 }
 
 proc mos_layout {block} {
     set block [dict merge [mos_defaults] $block]
     dict with block {}
-    set cell [make_cell $model w $w l $l nf $nf guard 0]
+    set cell [make_cell $model w $w l $l nf [expr {$fingers / $rows}] m $rows guard 0]
     set shapes [cell_shapes $cell]
 
+    # contact columns of each row, and the gate pads in the gaps between rows
     set columns {}
-    set top_pads {}
-    set bottom_pads {}
+    set bodies {}
+    set pads {}
     foreach contact [dict get $shapes viali] {
         lassign $contact x1 y1 x2 y2
         if {$y2 - $y1 > 0.5 * $w} {
-            lappend columns [expr {($x1 + $x2) / 2.0}]
-            set column_y [list $y1 $y2]
-        } elseif {$y1 > 0} {
-            lappend top_pads [pad_around $shapes $contact]
+            dict set columns [grid [expr {($x1 + $x2) / 2.0}]] 1
+            dict set bodies [grid $y1] [list $y1 $y2]
         } else {
-            lappend bottom_pads [pad_around $shapes $contact]
+            lappend pads [pad_around $shapes $contact]
         }
     }
-    set columns [lsort -real $columns]
+    set columns [lsort -real [dict keys $columns]]
+    set bodies [lsort -real -index 0 [dict values $bodies]]
     set first [lindex $columns 0]
     set last [lindex $columns end]
+    set gaps {}
+    foreach pad $pads {
+        set gap 0
+        foreach body $bodies {
+            if {[lindex $pad 1] > [lindex $body 1]} { incr gap }
+        }
+        dict lappend gaps $gap $pad
+    }
 
     # source and drain bars on met2
-    lassign $column_y body_y1 body_y2
+    lassign [lindex $bodies 0] body_y1 body_y2
     set usable [expr {$body_y2 - $body_y1}]
     set count [expr {2 * max(1, round(($usable + $bar_gap) / (2 * ($bar_height + $bar_gap))))}]
     set height [expr {($usable - ($count - 1) * $bar_gap) / $count}]
     if {$height < 0.32} { error "$name: fingers too narrow for strapping" }
+    set bars {}
+    foreach body $bodies {
+        for {set index 0} {$index < $count} {incr index} {
+            set y1 [expr {[lindex $body 0] + $index * ($height + $bar_gap)}]
+            lappend bars [list [expr {$index % 2}] $y1 [expr {$y1 + $height}]]
+        }
+    }
 
     set even_net [dict get $nets $even]
     set odd_net [dict get $nets $odd]
@@ -196,30 +211,27 @@ proc mos_layout {block} {
     set right_x1 [expr {$last + 0.16 + $spine_gap}]
     set spines [list $even_net [list [expr {$left_x2 - [spine_width $block $even_net]}] $left_x2] \
                      $odd_net [list $right_x1 [expr {$right_x1 + [spine_width $block $odd_net]}]]]
-    set bars {}
-    for {set index 0} {$index < $count} {incr index} {
-        set y1 [expr {$body_y1 + $index * ($height + $bar_gap)}]
-        set y2 [expr {$y1 + $height}]
-        set parity [expr {$index % 2}]
-        lappend bars [list $parity $y1 $y2]
-    }
-    dict set block spines $spines
-    dict set block bars $bars
 
-    # gate bars on met1
-    set gate_x1 [expr {$first - 0.115 - $gate_gap - $gate_bar}]
-    lassign [span $top_pads] - top_y1 top_x2 top_y2
-    lassign [span $bottom_pads] - bottom_y1 bottom_x2 bottom_y2
-    set top_bar [list $gate_x1 $top_y1 $top_x2 [expr {$top_y2 + $gate_bar}]]
-    set bottom_bar [list $gate_x1 [expr {$bottom_y1 - $gate_bar}] $bottom_x2 $bottom_y2]
-    dict set block gate_bars [list $top_bar $bottom_bar]
+    # gate bars on met1 over the pads of each gap, closed by side bars
+    set gate_x1 [expr {$first - 0.115 - $gate_gap - $gate_side}]
+    set gate_x2 [expr {$last + 0.115 + $gate_gap + $gate_side}]
+    set gate_bars {}
+    foreach gap [lsort -integer [dict keys $gaps]] {
+        lassign [span [dict get $gaps $gap]] - y1 - y2
+        if {$gap == 0} { set y1 [expr {$y1 - $gate_bar}] }
+        if {$gap == $rows} { set y2 [expr {$y2 + $gate_bar}] }
+        lappend gate_bars [list $gate_x1 $y1 $gate_x2 $y2]
+    }
 
     set left [expr {min($gate_x1, [lindex [dict get $spines $even_net] 0])}]
-    set right [lindex [dict get $spines $odd_net] 1]
+    set right [expr {max($gate_x2, [lindex [dict get $spines $odd_net] 1])}]
     dict set block cell $cell
     dict set block columns $columns
+    dict set block bars $bars
+    dict set block spines $spines
+    dict set block gate_bars $gate_bars
     dict set block extent [span [list [cell_outline $shapes] \
-        [list $left [lindex $bottom_bar 1] $right [lindex $top_bar 3]]]]
+        [list $left [lindex $gate_bars 0 1] $right [lindex $gate_bars end 3]]]]
     dict set block left_net $even_net
     dict set block right_net $odd_net
     return $block
@@ -264,21 +276,28 @@ proc mos_draw {block x y channel_of} {
         }
     }
 
-    lassign $gate_bars top_bar bottom_bar
-    rect m1 {*}[shift $top_bar $x $y]
-    rect m1 {*}[shift $bottom_bar $x $y]
-    rect m1 [expr {$x + [lindex $top_bar 0]}] [expr {$y + [lindex $bottom_bar 1]}] \
-        [expr {$x + [lindex $top_bar 0] + $gate_bar}] [expr {$y + [lindex $top_bar 3]}]
+    set bottom_bar [lindex $gate_bars 0]
+    set top_bar [lindex $gate_bars end]
+    lassign $top_bar gate_x1 - gate_x2 gate_y2
+    set gate_y1 [lindex $bottom_bar 1]
+    foreach bar $gate_bars { rect m1 {*}[shift $bar $x $y] }
+    rect m1 [expr {$x + $gate_x1}] [expr {$y + $gate_y1}] [expr {$x + $gate_x1 + $gate_side}] [expr {$y + $gate_y2}]
+    rect m1 [expr {$x + $gate_x2 - $gate_side}] [expr {$y + $gate_y1}] [expr {$x + $gate_x2}] [expr {$y + $gate_y2}]
 
+    # gate straps spread along the bar that faces the gate's channel
     set gate [dict get $nets gate]
     set side [dict get $channel_of $gate]
-    set bar [expr {$side eq "n" ? $top_bar : $bottom_bar}]
-    lassign $bar - bar_y1 - bar_y2
-    set middle [expr {([lindex $columns 0] + [lindex $columns end]) / 2.0}]
-    set via [list [expr {$x + $middle - $strap / 2.0 + 0.03}] [expr {$y + $bar_y1 + 0.03}] \
-                  [expr {$x + $middle + $strap / 2.0 - 0.03}] [expr {$y + $bar_y2 - 0.03}]]
-    via1 {*}$via
-    lappend pins [list $gate $side [grow $via 0.03]]
+    lassign [expr {$side eq "n" ? $top_bar : $bottom_bar}] - bar_y1 - bar_y2
+    set first [lindex $columns 0]
+    set length [expr {[lindex $columns end] - $first}]
+    set count [expr {max(1, int($length / $strap_pitch))}]
+    for {set index 0} {$index < $count} {incr index} {
+        set middle [expr {$first + ($index + 0.5) * $length / $count}]
+        set via [list [expr {$x + $middle - $strap / 2.0 + 0.03}] [expr {$y + $bar_y1 + 0.03}] \
+                      [expr {$x + $middle + $strap / 2.0 - 0.03}] [expr {$y + $bar_y2 - 0.03}]]
+        via1 {*}$via
+        lappend pins [list $gate $side [grow $via 0.03]]
+    }
     return $pins
 }
 
@@ -382,11 +401,21 @@ proc mim_layout {block} {
     }
     set columns [expr {int(ceil(sqrt([llength $plates])))}]
     set rows [expr {int(ceil([llength $plates] / double($columns)))}]
+    set width [expr {$columns * $slot_w + ($columns - 1) * $gap}]
+
+    # the odd plate's own drops lie east of this
+    set reserve $width
+    foreach plate $plates {
+        if {[dict get $plate nets] eq $main} continue
+        lassign [dict get $cells [list [dict get $plate w] [dict get $plate l]] m3] x1 - x2
+        set reserve [expr {$width - ($x2 - $x1)}]
+    }
+    dict set block reserve $reserve
     dict set block cells $cells
     dict set block slot [list $slot_w $slot_h]
     dict set block columns $columns
     dict set block rows $rows
-    dict set block width [expr {$columns * $slot_w + ($columns - 1) * $gap}]
+    dict set block width $width
     dict set block height [expr {$bus + $rows * $slot_h + ($rows - 1) * $gap}]
     return $block
 }
@@ -615,26 +644,60 @@ proc route {tracks pins reach} {
     }
 }
 
+# row placement
+# Neighbours with one net on their facing spines share a single spine.
+
+proc row_origins {blocks start channel_of} {
+    set origins {}
+    set x $start
+    set previous ""
+    foreach block $blocks {
+        lassign [dict get $block extent] x1 - x2
+        if {$previous ne "" && [dict get $previous right_net] ne "" &&
+            [dict get $previous right_net] eq [dict get $block left_net] &&
+            ![dict exists $channel_of [dict get $block left_net]]} {
+            set shared [dict get $previous spines [dict get $previous right_net]]
+            set here [dict get $block spines [dict get $block left_net]]
+            set origin [grid [expr {[lindex $origins end] + [lindex $shared 1] - [lindex $here 1]}]]
+        } elseif {$previous eq ""} {
+            set origin [grid [expr {$x - $x1}]]
+        } else {
+            set origin [grid [expr {$x + 1.5 - $x1}]]
+        }
+        lappend origins $origin
+        set x [expr {$origin + $x2}]
+        set previous $block
+    }
+    return [list $origins $x]
+}
+
+proc next_fold {fingers rows} {
+    for {set next [expr {$rows + 1}]} {$next <= $fingers / 2} {incr next} {
+        if {$fingers % $next == 0} { return $next }
+    }
+    return 0
+}
+
 # floor plan
 
 set schematic [read_subckt [file join $root cells lna.spice] lna]
 
 set channels {
-    s {VSS 2.0 VDD 2.0 VB3 0.6 S 2.0}
+    s {VSS 3.0 VDD 2.0 VB3 0.6 S 2.0}
     n {X 1.0 G3 0.6 VB1 0.6 OUT 1.5}
 }
 set row {
-    XRB  {}
-    XM1  {even drain odd source wide {S 2.0}}
-    XM2  {even source odd drain wide {VSS 2.0 D2 2.0}}
+    XM2  {even source odd drain wide {VSS 3.0 D2 2.0}}
     XM2C {even source odd drain wide {D2 2.0 OUT 2.0}}
+    XM1  {even drain odd source wide {S 2.0}}
     XM3  {even source odd drain}
+    XRB  {}
     XRF  {}
     XRL  {}
     XR1  {}
     XRG3 {}
 }
-set west_ports {VB1 VDD VB3}
+set west_ports {VSS VB1 VDD VB3}
 set east_ports {OUT}
 
 set channel_of {}
@@ -655,8 +718,7 @@ dict for {name options} $row {
         set nf [expr {[dict exists $params nf] ? int([dict get $params nf]) : 1}]
         set fingers [expr {$nf * $copies}]
         set block [dict merge $options [dict create name $name model [dict get $device model] fingers $fingers \
-            w [grid [expr {[dict get $params w] / $nf}]] \
-            l [grid [dict get $params l]] nf $fingers \
+            w [grid [expr {[dict get $params w] / $nf}]] l [grid [dict get $params l]] \
             nets [dict create drain $drain gate $gate source $source]]]
         lappend blocks [mos_layout $block]
     } elseif {[string match res_* $model]} {
@@ -690,12 +752,35 @@ dict for {nets count} $counts {
 }
 set mim [mim_layout [dict create plates $plates main $main]]
 
-load lna
 set width [dict get $mim width]
 set height [dict get $mim height]
+set ring_inset 0.9
+set west_zone [expr {$ring_inset + 4.0}]
+
+# Transistors are folded into more rows, widest first, until the row
+# clears the odd plate's drops.
+set limit [expr {[dict get $mim reserve] - 2.0}]
+while {[lindex [row_origins $blocks $west_zone $channel_of] 1] > $limit} {
+    set widest -1
+    set widest_width 0
+    foreach block $blocks index [lsearch -all $blocks *] {
+        if {![dict exists $block fingers]} continue
+        set fingers [dict get $block fingers]
+        set rows [dict get $block rows]
+        lassign [dict get $block extent] x1 - x2
+        if {[next_fold $fingers $rows] && $x2 - $x1 > $widest_width} {
+            set widest $index
+            set widest_width [expr {$x2 - $x1}]
+        }
+    }
+    if {$widest < 0} { error "the row does not fit beside the capacitor drops" }
+    set block [lindex $blocks $widest]
+    dict set block rows [next_fold [dict get $block fingers] [dict get $block rows]]
+    lset blocks $widest [mos_layout $block]
+}
+load lna
 
 # ring and channel heights
-set ring_inset 0.9
 set ring_box [list $ring_inset [expr {[dict get $mim bus] + 0.6}] [expr {$width - $ring_inset}] 0]
 set channel_gap 2.0
 set rung_gap 0.8
@@ -717,45 +802,26 @@ set ring_top [expr {$north_edge + [channel_height [dict get $channels n]] + 0.8}
 lset ring_box 3 $ring_top
 
 # row, west to east
-# Neighbours with one net on their facing spines share a single spine.
-set west_zone [expr {$ring_inset + 4.0}]
-set x $west_zone
-set previous ""
 set pins {}
-foreach block $blocks {
-    lassign [dict get $block extent] x1 - x2
-    if {$previous ne "" && [dict get $previous right_net] ne "" &&
-        [dict get $previous right_net] eq [dict get $block left_net] &&
-        ![dict exists $channel_of [dict get $block left_net]]} {
-        set shared [dict get $previous spines [dict get $previous right_net]]
-        set here [dict get $block spines [dict get $block left_net]]
-        set origin [grid [expr {$previous_x + [lindex $shared 1] - [lindex $here 1]}]]
-    } elseif {$previous eq ""} {
-        set origin [grid [expr {$x - $x1}]]
-    } else {
-        set origin [grid [expr {$x + 1.5 - $x1}]]
-    }
+lassign [row_origins $blocks $west_zone $channel_of] origins row_east
+foreach block $blocks origin $origins {
     if {[dict exists $block fingers]} {
         lappend pins {*}[mos_draw $block $origin $row_y $channel_of]
     } else {
         lappend pins {*}[res_draw $block $origin $row_y $channel_of]
     }
-    set x [expr {$origin + $x2}]
-    set previous $block
-    set previous_x $origin
 }
-set row_east $x
 
-# capacitors, with the bus dropping among the pins of its net
-set sum 0.0
-set count 0
+# capacitors, with the bus dropping to the widest pin of its net
+set widest 0
 foreach pin $pins {
     lassign $pin net - box
-    if {$net ne [lindex $main 0]} continue
-    set sum [expr {$sum + [lindex $box 0] + [lindex $box 2]}]
-    incr count 2
+    lassign $box x1 - x2
+    if {$net eq [lindex $main 0] && $x2 - $x1 > $widest} {
+        set widest [expr {$x2 - $x1}]
+        dict set mim drop_x [grid [expr {($x1 + $x2) / 2.0 - 0.3 - [dict get $mim drop] / 2.0}]]
+    }
 }
-dict set mim drop_x [grid [expr {$sum / $count}]]
 set mim [mim_draw $mim]
 foreach pin [dict get $mim pins] {
     lassign $pin net side box
@@ -799,12 +865,6 @@ foreach net $east_ports {
     rect m2 [expr {$east_via - 0.03}] [expr {$y1 + 0.03}] $width [expr {$y2 - 0.03}]
     port_label $net m2 [list [expr {$width - 0.5}] [expr {$y1 + 0.03}] $width [expr {$y2 - 0.03}]] e
 }
-set vss_y [expr {[lindex $ring_box 1] + 1.0}]
-set ring_x2 [lindex $ring_box 2]
-via1 [expr {$ring_x2 - 0.2}] $vss_y [expr {$ring_x2 + 0.2}] [expr {$vss_y + 1.0}]
-rect m2 [expr {$ring_x2 - 0.23}] [expr {$vss_y - 0.03}] $width [expr {$vss_y + 1.03}]
-port_label VSS m2 [list [expr {$width - 0.5}] [expr {$vss_y - 0.03}] $width [expr {$vss_y + 1.03}]] e
-
 set in_y [expr {[dict get $mim bus] + [lindex [dict get $mim slot] 1] + 0.6}]
 port_label IN m3 [list 0 [expr {$in_y - 5.0}] 0.5 [expr {$in_y + 5.0}]] w
 
