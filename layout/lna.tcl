@@ -156,7 +156,8 @@ proc place {cell x y {orient 0}} {
 # transistor block
 
 proc mos_defaults {} {
-    return {rows 1 spine 1.0 strap 1.0 strap_pitch 8.0 bar_gap 0.4 spine_gap 0.4 gate_gap 0.2 gate_bar 0.5 gate_side 0.5 bar_height 2.5}
+    return {rows 1 spine 1.0 strap 1.0 strap_pitch 8.0 bar_height 2.5 bar_gap 0.4 spine_gap 0.4
+            gate_gap 0.2 gate_bar 0.5 gate_side 0.5}
 }
 
 proc mos_layout {block} {
@@ -607,6 +608,12 @@ proc track_boxes {tracks edge direction x1 x2} {
     return $boxes
 }
 
+proc channel_height {tracks} {
+    set total 0
+    foreach {net width} $tracks { set total [expr {$total + $width + 0.5}] }
+    return $total
+}
+
 proc route {tracks pins reach} {
     set straps {}
     dict for {net track} $tracks {
@@ -763,7 +770,8 @@ set limit [expr {[dict get $mim reserve] - 2.0}]
 while {[lindex [row_origins $blocks $west_zone $channel_of] 1] > $limit} {
     set widest -1
     set widest_width 0
-    foreach block $blocks index [lsearch -all $blocks *] {
+    for {set index 0} {$index < [llength $blocks]} {incr index} {
+        set block [lindex $blocks $index]
         if {![dict exists $block fingers]} continue
         set fingers [dict get $block fingers]
         set rows [dict get $block rows]
@@ -784,11 +792,6 @@ load lna
 set ring_box [list $ring_inset [expr {[dict get $mim bus] + 0.6}] [expr {$width - $ring_inset}] 0]
 set channel_gap 2.0
 set rung_gap 0.8
-proc channel_height {tracks} {
-    set total 0
-    foreach {net width} $tracks { set total [expr {$total + $width + 0.5}] }
-    return $total
-}
 set row_bottom 1e9; set row_top -1e9
 foreach block $blocks {
     lassign [dict get $block extent] - y1 - y2
