@@ -156,8 +156,8 @@ proc place {cell x y {orient 0}} {
 # transistor block
 
 proc mos_defaults {} {
-    return {rows 1 spine 1.0 strap 1.0 strap_pitch 8.0 bar_height 2.5 bar_gap 0.4 spine_gap 0.4
-            gate_gap 0.2 gate_bar 0.5 gate_side 0.5}
+    return {rows 1 spine 1.0 bar_height 2.5 bar_gap 0.4 spine_gap 0.4
+            gate_gap 0.2 gate_bar 1.0 gate_side 1.0}
 }
 
 proc mos_layout {block} {
@@ -224,6 +224,32 @@ proc mos_layout {block} {
         lappend gate_bars [list $gate_x1 $y1 $gate_x2 $y2]
     }
 
+    # poly bars join the free finger ends to the next contacted finger
+    set diffs {}
+    foreach box [dict get $shapes ndiff] {
+        lassign $box - y1 - y2
+        set merged 0
+        for {set index 0} {$index < [llength $diffs]} {incr index} {
+            lassign [lindex $diffs $index] d1 d2
+            if {$y1 <= $d2 && $d1 <= $y2} {
+                lset diffs $index [list [expr {min($d1, $y1)}] [expr {max($d2, $y2)}]]
+                set merged 1
+                break
+            }
+        }
+        if {!$merged} { lappend diffs [list $y1 $y2] }
+    }
+    set diffs [lsort -real -index 0 $diffs]
+    lassign [span [dict get $shapes poly]] poly_x1 poly_y1 poly_x2 poly_y2
+    set strips {}
+    set below $poly_y1
+    foreach diff $diffs {
+        lassign $diff diff_y1 diff_y2
+        lappend strips [list $poly_x1 $below $poly_x2 [expr {$diff_y1 - 0.08}]]
+        set below [expr {$diff_y2 + 0.08}]
+    }
+    lappend strips [list $poly_x1 $below $poly_x2 $poly_y2]
+
     set left [expr {min($gate_x1, [lindex [dict get $spines $even_net] 0])}]
     set right [expr {max($gate_x2, [lindex [dict get $spines $odd_net] 1])}]
     dict set block cell $cell
@@ -231,6 +257,7 @@ proc mos_layout {block} {
     dict set block bars $bars
     dict set block spines $spines
     dict set block gate_bars $gate_bars
+    dict set block strips $strips
     dict set block extent [span [list [cell_outline $shapes] \
         [list $left [lindex $gate_bars 0 1] $right [lindex $gate_bars end 3]]]]
     dict set block left_net $even_net
@@ -281,24 +308,27 @@ proc mos_draw {block x y channel_of} {
     set top_bar [lindex $gate_bars end]
     lassign $top_bar gate_x1 - gate_x2 gate_y2
     set gate_y1 [lindex $bottom_bar 1]
-    foreach bar $gate_bars { rect m1 {*}[shift $bar $x $y] }
+    foreach strip $strips { rect poly {*}[shift $strip $x $y] }
+
+    # gate bars doubled on met2 between the spines
+    # The met2 keeps 0.28 um from the bars and spines, as wide met2 needs (m2.3ab).
+    set inner_x1 [expr {$x + [lindex $columns 0] - 0.25}]
+    set inner_x2 [expr {$x + [lindex $columns end] + 0.25}]
+    foreach bar $gate_bars {
+        lassign [shift $bar $x $y] - y1 - y2
+        rect m1 {*}[shift $bar $x $y]
+        rect m2 $inner_x1 [expr {$y1 + 0.07}] $inner_x2 [expr {$y2 - 0.07}]
+        rect via1 [expr {$inner_x1 + 0.06}] [expr {$y1 + 0.08}] [expr {$inner_x2 - 0.06}] [expr {$y2 - 0.08}]
+    }
     rect m1 [expr {$x + $gate_x1}] [expr {$y + $gate_y1}] [expr {$x + $gate_x1 + $gate_side}] [expr {$y + $gate_y2}]
     rect m1 [expr {$x + $gate_x2 - $gate_side}] [expr {$y + $gate_y1}] [expr {$x + $gate_x2}] [expr {$y + $gate_y2}]
 
-    # gate straps spread along the bar that faces the gate's channel
+    # one gate strap as wide as the fingers, off the bar that faces the gate's channel
     set gate [dict get $nets gate]
     set side [dict get $channel_of $gate]
     lassign [expr {$side eq "n" ? $top_bar : $bottom_bar}] - bar_y1 - bar_y2
-    set first [lindex $columns 0]
-    set length [expr {[lindex $columns end] - $first}]
-    set count [expr {max(1, int($length / $strap_pitch))}]
-    for {set index 0} {$index < $count} {incr index} {
-        set middle [expr {$first + ($index + 0.5) * $length / $count}]
-        set via [list [expr {$x + $middle - $strap / 2.0 + 0.03}] [expr {$y + $bar_y1 + 0.03}] \
-                      [expr {$x + $middle + $strap / 2.0 - 0.03}] [expr {$y + $bar_y2 - 0.03}]]
-        via1 {*}$via
-        lappend pins [list $gate $side [grow $via 0.03]]
-    }
+    lappend pins [list $gate $side [list [expr {$x + [lindex $columns 0] - 0.2}] [expr {$y + $bar_y1 + 0.07}] \
+                                       [expr {$x + [lindex $columns end] + 0.2}] [expr {$y + $bar_y2 - 0.07}]]]
     return $pins
 }
 
@@ -372,7 +402,7 @@ proc res_draw {block x y channel_of} {
 # mim array
 
 proc mim_defaults {} {
-    return {gap 1.2 bus 4.8 bus_width 4.0 island 2.0 strap_space 1.5 drop 3.0}
+    return {gap 1.2 bus 4.8 bus_width 4.0 strap_space 1.5}
 }
 
 proc mim_layout {block} {
@@ -512,15 +542,17 @@ proc mim_draw {block} {
         }
     }
 
-    # bus drop to met2
-    set x [dict get $block drop_x]
-    set island [list [expr {$x - $drop - 0.5}] [expr {$bus_y1 + 0.1}] [expr {$x + $drop + 0.5}] [expr {$bus_y1 + 0.1 + $island}]]
-    lassign $island ix1 iy1 ix2 iy2
-    rect m3 {*}$island
-    via3 [expr {$ix1 + 0.1}] [expr {$iy1 + 0.1}] [expr {$x - 0.3}] [expr {$iy2 - 0.1}]
-    set drop [list [expr {$x + 0.3}] [expr {$iy1 + 0.15}] [expr {$ix2 - 0.15}] [expr {$iy2 - 0.15}]]
-    via2 {*}$drop
-    set pins [list [list [lindex $main 0] s [grow $drop 0.05]]]
+    # met3 under the whole bus, for drops anywhere along it
+    # The strip keeps 1.34 um from every capm (capm.11) and 1.2 um from the plates' met3 (capm.2b_a).
+    set strip_y2 $bus_y2
+    dict for {slot here} $placed {
+        set strip_y2 [expr {min($strip_y2, [lindex [dict get $here capm] 1] - 1.4, [lindex [dict get $here m3] 1] - 1.25)}]
+    }
+    set strip [list 0.3 $bus_y1 [expr {$width - 0.3}] [grid $strip_y2]]
+    rect m3 {*}$strip
+    rect via3 0.45 [expr {$bus_y1 + 0.15}] [expr {$width - 0.45}] [expr {$strip_y2 - 0.15}]
+    dict set block strip $strip
+    set pins {}
 
     # odd plate tab and island
     # Every met3 island keeps 1.2 um from the capm of every plate (capm.2b_a).
@@ -614,7 +646,7 @@ proc channel_height {tracks} {
     return $total
 }
 
-proc route {tracks pins reach} {
+proc route {tracks pins reach {drops {}}} {
     set straps {}
     dict for {net track} $tracks {
         set ends {}
@@ -624,6 +656,11 @@ proc route {tracks pins reach} {
             lassign $box x1 y1 x2 y2
             lassign $track - ty1 - ty2
             set strap [list $x1 [expr {min($y1, $ty1)}] $x2 [expr {max($y2, $ty2)}]]
+            if {[dict exists $drops $net]} {
+                lassign [dict get $drops $net] - drop_y1 - drop_y2
+                lset strap 1 $drop_y1
+                rect via2 [expr {$x1 + 0.06}] [expr {$drop_y1 + 0.1}] [expr {$x2 - 0.06}] [expr {$drop_y2 - 0.1}]
+            }
             rect m2 {*}$strap
             lappend straps [list $net $strap]
             via1 [expr {$x1 + 0.03}] [expr {$ty1 + 0.06}] [expr {$x2 - 0.03}] [expr {$ty2 - 0.06}]
@@ -690,14 +727,14 @@ proc next_fold {fingers rows} {
 set schematic [read_subckt [file join $root cells lna.spice] lna]
 
 set channels {
-    s {VSS 3.0 VDD 2.0 VB3 0.6 S 2.0}
-    n {X 1.0 G3 0.6 VB1 0.6 OUT 1.5}
+    s {VSS 4.0 VDD 2.0 VB3 0.6 S 2.0}
+    n {X 1.0 G3 1.0 VB1 2.0 OUT 2.5}
 }
 set row {
     XM2  {even source odd drain wide {VSS 3.0 D2 2.0}}
     XM2C {even source odd drain wide {D2 2.0 OUT 2.0}}
-    XM1  {even drain odd source wide {S 2.0}}
-    XM3  {even source odd drain}
+    XM1  {even drain odd source wide {S 3.0}}
+    XM3  {even source odd drain wide {VSS 2.0 OUT 2.0}}
     XRB  {}
     XRF  {}
     XRL  {}
@@ -815,16 +852,7 @@ foreach block $blocks origin $origins {
     }
 }
 
-# capacitors, with the bus dropping to the widest pin of its net
-set widest 0
-foreach pin $pins {
-    lassign $pin net - box
-    lassign $box x1 - x2
-    if {$net eq [lindex $main 0] && $x2 - $x1 > $widest} {
-        set widest [expr {$x2 - $x1}]
-        dict set mim drop_x [grid [expr {($x1 + $x2) / 2.0 - 0.3 - [dict get $mim drop] / 2.0}]]
-    }
-}
+# capacitors
 set mim [mim_draw $mim]
 foreach pin [dict get $mim pins] {
     lassign $pin net side box
@@ -848,7 +876,7 @@ set north_pins {}
 foreach pin $pins {
     if {[lindex $pin 1] eq "s"} { lappend south_pins $pin } else { lappend north_pins $pin }
 }
-route $south_tracks $south_pins $reach
+route $south_tracks $south_pins $reach [dict create [lindex $main 0] [dict get $mim strip]]
 route $north_tracks $north_pins $reach
 
 guard_draw [dict create box $ring_box rungs [list \
