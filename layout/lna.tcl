@@ -335,7 +335,7 @@ proc mos_draw {block x y channel_of} {
 # resistor block
 
 proc res_defaults {} {
-    return {strap 1.5}
+    return {strap 6.0}
 }
 
 proc res_layout {block channel_of} {
@@ -646,8 +646,9 @@ proc channel_height {tracks} {
     return $total
 }
 
-proc route {tracks pins reach {drops {}}} {
-    set straps {}
+proc route {tracks pins reach {drops {}} {fixed {}}} {
+    set straps $fixed
+    set extents {}
     dict for {net track} $tracks {
         set ends {}
         foreach pin $pins {
@@ -668,9 +669,35 @@ proc route {tracks pins reach {drops {}}} {
         }
         if {[dict exists $reach $net]} { lappend ends {*}[dict get $reach $net] }
         if {[llength $ends]} {
-            rect m1 [tcl::mathfunc::min {*}$ends] $ty1 [tcl::mathfunc::max {*}$ends] $ty2
+            set extent [list [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]]
+            rect m1 [lindex $extent 0] $ty1 [lindex $extent 1] $ty2
+            dict set extents $net $extent
         }
     }
+
+    # met2 over each track wherever no other net crosses it
+    # Wide met2 needs 0.28 um to its neighbours (m2.3ab), so crossings are cleared by 0.35 um.
+    dict for {net extent} $extents {
+        lassign [dict get $tracks $net] - ty1 - ty2
+        set blocked {}
+        foreach strap $straps {
+            lassign $strap strap_net box
+            lassign $box x1 y1 x2 y2
+            if {$strap_net eq $net || $y2 < $ty1 - 0.35 || $y1 > $ty2 + 0.35} continue
+            lappend blocked [list [expr {$x1 - 0.35}] [expr {$x2 + 0.35}]]
+        }
+        set from [lindex $extent 0]
+        foreach gap [concat [lsort -real -index 0 $blocked] [list [list [lindex $extent 1] 1e9]]] {
+            lassign $gap gap_x1 gap_x2
+            set to [expr {min($gap_x1, [lindex $extent 1])}]
+            if {$to - $from >= 0.8} {
+                rect m2 $from [expr {$ty1 + 0.03}] $to [expr {$ty2 - 0.03}]
+                rect via1 [expr {$from + 0.06}] [expr {$ty1 + 0.06}] [expr {$to - 0.06}] [expr {$ty2 - 0.06}]
+            }
+            set from [expr {max($from, $gap_x2)}]
+        }
+    }
+    return $straps
 
     foreach first $straps {
         foreach second $straps {
@@ -727,8 +754,8 @@ proc next_fold {fingers rows} {
 set schematic [read_subckt [file join $root cells lna.spice] lna]
 
 set channels {
-    s {VSS 4.0 VDD 2.0 VB3 0.6 S 2.0}
-    n {X 1.0 G3 1.0 VB1 2.0 OUT 2.5}
+    s {VSS 6.0 VDD 2.0 VB3 0.6 S 2.0}
+    n {X 1.0 G3 1.0 VB1 2.0 OUT 5.0}
 }
 set row {
     XM2  {even source odd drain wide {VSS 3.0 D2 2.0}}
@@ -741,7 +768,8 @@ set row {
     XR1  {}
     XRG3 {}
 }
-set west_ports {VSS VB1 VDD VB3}
+set west_ports {VB1 VB3}
+set south_ports {VSS XM2C VDD {XRL XR1}}
 set east_ports {OUT}
 
 set channel_of {}
@@ -876,8 +904,24 @@ set north_pins {}
 foreach pin $pins {
     if {[lindex $pin 1] eq "s"} { lappend south_pins $pin } else { lappend north_pins $pin }
 }
-route $south_tracks $south_pins $reach [dict create [lindex $main 0] [dict get $mim strip]]
-route $north_tracks $north_pins $reach
+
+# south ports come up from the cell edge under the blocks named for them
+set stubs {}
+dict for {net names} $south_ports {
+    set boxes {}
+    foreach block $blocks origin $origins {
+        if {[dict get $block name] in $names} { lappend boxes [shift [dict get $block extent] $origin 0] }
+    }
+    lassign [span $boxes] x1 - x2
+    lassign [dict get $south_tracks $net] - - - y2
+    set stub [list [expr {$x1 + 0.4}] 0 [expr {$x2 - 0.4}] [expr {$y2 - 0.03}]]
+    rect m2 {*}$stub
+    lappend stubs [list $net $stub]
+    port_label $net m2 [list [lindex $stub 0] 0 [lindex $stub 2] 0.5] s
+}
+# The odd plate's straps rise through the south channel, so the north is routed first.
+set north_straps [route $north_tracks $north_pins $reach]
+route $south_tracks $south_pins $reach [dict create [lindex $main 0] [dict get $mim strip]] [concat $stubs $north_straps]
 
 guard_draw [dict create box $ring_box rungs [list \
     [expr {$south_edge - $rung_gap}] [expr {$north_edge - $channel_gap + $rung_gap}]]]
