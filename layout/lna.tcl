@@ -646,9 +646,22 @@ proc channel_height {tracks} {
     return $total
 }
 
-proc route {tracks pins reach {drops {}} {fixed {}}} {
+proc route {tracks pins reach {drops {}} {fixed {}} {bare {}}} {
     set straps $fixed
     set extents {}
+
+    # nets with a drop go straight down to it and need no track
+    foreach pin $pins {
+        lassign $pin net - box
+        if {![dict exists $drops $net]} continue
+        lassign $box x1 - x2 y2
+        lassign [dict get $drops $net] - drop_y1 - drop_y2
+        set strap [list $x1 $drop_y1 $x2 $y2]
+        rect m2 {*}$strap
+        rect via2 [expr {$x1 + 0.06}] [expr {$drop_y1 + 0.1}] [expr {$x2 - 0.06}] [expr {$drop_y2 - 0.1}]
+        lappend straps [list $net $strap]
+    }
+
     dict for {net track} $tracks {
         set ends {}
         foreach pin $pins {
@@ -657,11 +670,6 @@ proc route {tracks pins reach {drops {}} {fixed {}}} {
             lassign $box x1 y1 x2 y2
             lassign $track - ty1 - ty2
             set strap [list $x1 [expr {min($y1, $ty1)}] $x2 [expr {max($y2, $ty2)}]]
-            if {[dict exists $drops $net]} {
-                lassign [dict get $drops $net] - drop_y1 - drop_y2
-                lset strap 1 $drop_y1
-                rect via2 [expr {$x1 + 0.06}] [expr {$drop_y1 + 0.1}] [expr {$x2 - 0.06}] [expr {$drop_y2 - 0.1}]
-            }
             rect m2 {*}$strap
             lappend straps [list $net $strap]
             via1 [expr {$x1 + 0.03}] [expr {$ty1 + 0.06}] [expr {$x2 - 0.03}] [expr {$ty2 - 0.06}]
@@ -687,6 +695,9 @@ proc route {tracks pins reach {drops {}} {fixed {}}} {
             lappend blocked [list [expr {$x1 - 0.35}] [expr {$x2 + 0.35}]]
         }
         set from [lindex $extent 0]
+        if {[dict exists $bare $net]} {
+            set from [expr {max($from, [dict get $bare $net])}]
+        }
         foreach gap [concat [lsort -real -index 0 $blocked] [list [list [lindex $extent 1] 1e9]]] {
             lassign $gap gap_x1 gap_x2
             set to [expr {min($gap_x1, [lindex $extent 1])}]
@@ -754,28 +765,30 @@ proc next_fold {fingers rows} {
 set schematic [read_subckt [file join $root cells lna.spice] lna]
 
 set channels {
-    s {VSS 6.0 VDD 2.0 VB3 0.6 S 2.0}
-    n {X 1.0 G3 1.0 VB1 2.0 OUT 5.0}
+    s {VSS 6.0 VDD 2.0 VB3 0.6}
+    n {X 1.0 G3 2.0 VB1 2.0 OUT 2.5}
 }
+set dropped {S s}
 set row {
-    XM2  {even source odd drain wide {VSS 3.0 D2 2.0}}
+    XM1  {even drain odd source wide {S 4.0}}
+    XM3  {even drain odd source wide {OUT 2.0 VSS 3.0}}
+    XM2  {even source odd drain wide {VSS 5.0 D2 2.0}}
     XM2C {even source odd drain wide {D2 2.0 OUT 2.0}}
-    XM1  {even drain odd source wide {S 3.0}}
-    XM3  {even source odd drain wide {VSS 2.0 OUT 2.0}}
     XRB  {}
     XRF  {}
     XRL  {}
     XR1  {}
     XRG3 {}
 }
-set west_ports {VB1 VB3}
-set south_ports {VSS XM2C VDD {XRL XR1}}
-set east_ports {OUT}
+set west_ports {VB1}
+set south_ports {VSS {{XM3 VSS} {XM2 VSS}} VDD {XRL XR1}}
+set east_ports {OUT VB3}
 
 set channel_of {}
 dict for {side tracks} $channels {
     foreach {net width} $tracks { dict set channel_of $net $side }
 }
+set channel_of [dict merge $channel_of $dropped]
 
 cellname create lna
 
@@ -907,20 +920,37 @@ foreach pin $pins {
 
 # south ports come up from the cell edge under the blocks named for them
 set stubs {}
-dict for {net names} $south_ports {
-    set boxes {}
-    foreach block $blocks origin $origins {
-        if {[dict get $block name] in $names} { lappend boxes [shift [dict get $block extent] $origin 0] }
+# A place is a block, or a block and the net of one of its spines.
+dict for {net places} $south_ports {
+    set spans {}
+    foreach place $places {
+        lassign $place name spine
+        foreach block $blocks origin $origins {
+            if {[dict get $block name] ne $name} continue
+            if {$spine eq ""} {
+                lassign [dict get $block extent] x1 - x2
+                lappend spans [list [expr {$origin + $x1 + 0.4}] 0 [expr {$origin + $x2 - 0.4}] 0]
+            } else {
+                lassign [dict get $block spines $spine] x1 x2
+                lappend spans [list [expr {$origin + $x1}] 0 [expr {$origin + $x2}] 0]
+            }
+        }
     }
-    lassign [span $boxes] x1 - x2
+    lassign [span $spans] x1 - x2
     lassign [dict get $south_tracks $net] - - - y2
-    set stub [list [expr {$x1 + 0.4}] 0 [expr {$x2 - 0.4}] [expr {$y2 - 0.03}]]
+    set stub [list $x1 0 $x2 [expr {$y2 - 0.03}]]
     rect m2 {*}$stub
+    if {$net eq "VSS"} {
+        rect m1 $x1 0.3 $x2 $y2
+        rect via1 [expr {$x1 + 0.06}] 0.36 [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
+    }
     lappend stubs [list $net $stub]
     port_label $net m2 [list [lindex $stub 0] 0 [lindex $stub 2] 0.5] s
 }
 # The odd plate's straps rise through the south channel, so the north is routed first.
-set north_straps [route $north_tracks $north_pins $reach]
+# OUT and VB1 stay on met1 under the main plates, where met2 would couple them to IN.
+set plates_east [expr {([dict get $mim columns] - 1) * ([lindex [dict get $mim slot] 0] + [dict get $mim gap])}]
+set north_straps [route $north_tracks $north_pins $reach {} {} [dict create OUT $plates_east VB1 $plates_east]]
 route $south_tracks $south_pins $reach [dict create [lindex $main 0] [dict get $mim strip]] [concat $stubs $north_straps]
 
 guard_draw [dict create box $ring_box rungs [list \
