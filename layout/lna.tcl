@@ -157,7 +157,7 @@ proc place {cell x y {orient 0}} {
 
 proc mos_defaults {} {
     return {rows 1 spine 1.0 bar_height 2.5 bar_gap 0.4 spine_gap 0.4
-            gate_gap 0.2 gate_bar 1.0 gate_side 1.0}
+            gate_gap 0.2 gate_bar 1.0 gate_side 1.0 routed {}}
 }
 
 proc mos_layout {block} {
@@ -214,8 +214,19 @@ proc mos_layout {block} {
                      $odd_net [list $right_x1 [expr {$right_x1 + [spine_width $block $odd_net]}]]]
 
     # gate bars on met1 over the pads of each gap, closed by side bars
-    set gate_x1 [expr {$first - 0.115 - $gate_gap - $gate_side}]
-    set gate_x2 [expr {$last + 0.115 + $gate_gap + $gate_side}]
+    # A side bar under a spine of its own widens to fill it, since no neighbour shares it.
+    # It stays under 3 um so that the narrow met1 spacing still holds (m1.3ab).
+    set sides {}
+    foreach net [list $even_net $odd_net] {
+        set side $gate_side
+        if {$net in $routed} {
+            set side [expr {max($gate_side, min(2.9, 0.16 + $spine_gap + [spine_width $block $net] - 0.115 - $gate_gap))}]
+        }
+        lappend sides $side
+    }
+    lassign $sides west_side east_side
+    set gate_x1 [expr {$first - 0.115 - $gate_gap - $west_side}]
+    set gate_x2 [expr {$last + 0.115 + $gate_gap + $east_side}]
     set gate_bars {}
     foreach gap [lsort -integer [dict keys $gaps]] {
         lassign [span [dict get $gaps $gap]] - y1 - y2
@@ -258,6 +269,7 @@ proc mos_layout {block} {
     dict set block spines $spines
     dict set block gate_bars $gate_bars
     dict set block strips $strips
+    dict set block sides $sides
     dict set block extent [span [list [cell_outline $shapes] \
         [list $left [lindex $gate_bars 0 1] $right [lindex $gate_bars end 3]]]]
     dict set block left_net $even_net
@@ -320,8 +332,9 @@ proc mos_draw {block x y channel_of} {
         rect m2 $inner_x1 [expr {$y1 + 0.07}] $inner_x2 [expr {$y2 - 0.07}]
         rect via1 [expr {$inner_x1 + 0.06}] [expr {$y1 + 0.08}] [expr {$inner_x2 - 0.06}] [expr {$y2 - 0.08}]
     }
-    rect m1 [expr {$x + $gate_x1}] [expr {$y + $gate_y1}] [expr {$x + $gate_x1 + $gate_side}] [expr {$y + $gate_y2}]
-    rect m1 [expr {$x + $gate_x2 - $gate_side}] [expr {$y + $gate_y1}] [expr {$x + $gate_x2}] [expr {$y + $gate_y2}]
+    lassign $sides west_side east_side
+    rect m1 [expr {$x + $gate_x1}] [expr {$y + $gate_y1}] [expr {$x + $gate_x1 + $west_side}] [expr {$y + $gate_y2}]
+    rect m1 [expr {$x + $gate_x2 - $east_side}] [expr {$y + $gate_y1}] [expr {$x + $gate_x2}] [expr {$y + $gate_y2}]
 
     # one gate strap as wide as the fingers, off the bar that faces the gate's channel
     set gate [dict get $nets gate]
@@ -708,7 +721,6 @@ proc route {tracks pins reach {drops {}} {fixed {}} {bare {}}} {
             set from [expr {max($from, $gap_x2)}]
         }
     }
-    return $straps
 
     foreach first $straps {
         foreach second $straps {
@@ -724,6 +736,7 @@ proc route {tracks pins reach {drops {}} {fixed {}} {bare {}}} {
             if {$bx1 > $ax2} { rect m2 $ax2 $low $bx1 $high }
         }
     }
+    return $straps
 }
 
 # row placement
@@ -766,7 +779,7 @@ set schematic [read_subckt [file join $root cells lna.spice] lna]
 
 set channels {
     s {VSS 6.0 VDD 2.0 VB3 0.6}
-    n {X 1.0 G3 2.0 VB1 2.0 OUT 2.5}
+    n {X 1.0 G3 2.0 VB1 3.0 OUT 2.5}
 }
 set dropped {S s}
 set row {
@@ -804,7 +817,7 @@ dict for {name options} $row {
         set fingers [expr {$nf * $copies}]
         set block [dict merge $options [dict create name $name model [dict get $device model] fingers $fingers \
             w [grid [expr {[dict get $params w] / $nf}]] l [grid [dict get $params l]] \
-            nets [dict create drain $drain gate $gate source $source]]]
+            nets [dict create drain $drain gate $gate source $source] routed [dict keys $channel_of]]]
         lappend blocks [mos_layout $block]
     } elseif {[string match res_* $model]} {
         set block [dict merge $options [dict create name $name \
@@ -940,6 +953,7 @@ dict for {net places} $south_ports {
     lassign [dict get $south_tracks $net] - - - y2
     set stub [list $x1 0 $x2 [expr {$y2 - 0.03}]]
     rect m2 {*}$stub
+    # Only the ground stub may touch the guard ring's met1, so only it is doubled on met1.
     if {$net eq "VSS"} {
         rect m1 $x1 0.3 $x2 $y2
         rect via1 [expr {$x1 + 0.06}] 0.36 [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
