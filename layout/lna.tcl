@@ -157,7 +157,7 @@ proc place {cell x y {orient 0}} {
 
 proc mos_defaults {} {
     return {rows 1 spine 1.0 bar_height 2.5 bar_gap 0.4 spine_gap 0.4
-            gate_gap 0.2 gate_bar 1.0 gate_side 1.0 routed {}}
+            gate_gap 0.2 gate_bar 1.0 gate_side 1.0 gate_strap 1.5 routed {}}
 }
 
 proc mos_layout {block} {
@@ -336,19 +336,29 @@ proc mos_draw {block x y channel_of} {
     rect m1 [expr {$x + $gate_x1}] [expr {$y + $gate_y1}] [expr {$x + $gate_x1 + $west_side}] [expr {$y + $gate_y2}]
     rect m1 [expr {$x + $gate_x2 - $east_side}] [expr {$y + $gate_y1}] [expr {$x + $gate_x2}] [expr {$y + $gate_y2}]
 
-    # one gate strap as wide as the fingers, off the bar that faces the gate's channel
+    # gate straps off the bar that faces the gate's channel
+    # Under the input plates a strap as wide as the fingers couples the gate to IN,
+    # so a narrow strap is drawn at each end of the fingers instead.
     set gate [dict get $nets gate]
     set side [dict get $channel_of $gate]
     lassign [expr {$side eq "n" ? $top_bar : $bottom_bar}] - bar_y1 - bar_y2
-    lappend pins [list $gate $side [list [expr {$x + [lindex $columns 0] - 0.2}] [expr {$y + $bar_y1 + 0.07}] \
-                                       [expr {$x + [lindex $columns end] + 0.2}] [expr {$y + $bar_y2 - 0.07}]]]
+    set strap_x1 [expr {$x + [lindex $columns 0] - 0.2}]
+    set strap_x2 [expr {$x + [lindex $columns end] + 0.2}]
+    set strap_y1 [expr {$y + $bar_y1 + 0.07}]
+    set strap_y2 [expr {$y + $bar_y2 - 0.07}]
+    if {$gate_strap > 0 && $strap_x2 - $strap_x1 > 2 * $gate_strap + 1.0} {
+        lappend pins [list $gate $side [list $strap_x1 $strap_y1 [expr {$strap_x1 + $gate_strap}] $strap_y2]]
+        lappend pins [list $gate $side [list [expr {$strap_x2 - $gate_strap}] $strap_y1 $strap_x2 $strap_y2]]
+    } else {
+        lappend pins [list $gate $side [list $strap_x1 $strap_y1 $strap_x2 $strap_y2]]
+    }
     return $pins
 }
 
 # resistor block
 
 proc res_defaults {} {
-    return {strap 6.0}
+    return {strap 6.0 narrow_strap 1.5 narrow {}}
 }
 
 proc res_layout {block channel_of} {
@@ -407,7 +417,13 @@ proc res_draw {block x y channel_of} {
         lassign $via vx1 vy1 vx2 vy2
         rect m1 $vx1 [expr {$vy1 - 0.03}] $vx2 [expr {$vy2 + 0.03}]
         rect m2 {*}[grow $via 0.03]
-        lappend pins [list $net [dict get $channel_of $net] [grow $via 0.03]]
+        set pin [grow $via 0.03]
+        if {!$turn && $net in $narrow} {
+            lassign $pin pin_x1 pin_y1 pin_x2 pin_y2
+            set half [expr {min($narrow_strap, $pin_x2 - $pin_x1) / 2.0}]
+            set pin [list [expr {$x + $middle - $half}] $pin_y1 [expr {$x + $middle + $half}] $pin_y2]
+        }
+        lappend pins [list $net [dict get $channel_of $net] $pin]
     }
     return $pins
 }
@@ -789,8 +805,8 @@ set row {
     XM2C {even source odd drain wide {D2 2.0 OUT 2.0}}
     XRB  {}
     XRF  {}
-    XRL  {}
-    XR1  {}
+    XRL  {narrow {OUT}}
+    XR1  {narrow {X}}
     XRG3 {}
 }
 set west_ports {VB1}
@@ -962,10 +978,10 @@ dict for {net places} $south_ports {
     port_label $net m2 [list [lindex $stub 0] 0 [lindex $stub 2] 0.5] s
 }
 # The odd plate's straps rise through the south channel, so the north is routed first.
-# OUT and VB1 stay on met1 under the main plates, where met2 would couple them to IN.
-set plates_east [expr {([dict get $mim columns] - 1) * ([lindex [dict get $mim slot] 0] + [dict get $mim gap])}]
-set north_straps [route $north_tracks $north_pins $reach {} {} [dict create OUT $plates_east VB1 $plates_east]]
-route $south_tracks $south_pins $reach [dict create [lindex $main 0] [dict get $mim strip]] [concat $stubs $north_straps]
+# OUT and VB1 stay on met1 all along, since the north channel lies wholly under input
+# plates and met2 there would couple them to IN.
+set north_straps [route $north_tracks $north_pins $reach {} {} [dict create OUT $width VB1 $width X $width G3 $width]]
+route $south_tracks $south_pins $reach [dict create [lindex $main 0] [dict get $mim strip]] [concat $stubs $north_straps] [dict create VSS $width]
 
 guard_draw [dict create box $ring_box rungs [list \
     [expr {$south_edge - $rung_gap}] [expr {$north_edge - $channel_gap + $rung_gap}]]]
