@@ -157,7 +157,7 @@ proc place {cell x y {orient 0}} {
 
 proc mos_defaults {} {
     return {rows 1 spine 1.0 bar_height 2.5 bar_gap 0.4 spine_gap 0.4
-            gate_gap 0.2 gate_bar 1.0 gate_side 1.0 gate_strap 1.5 routed {}}
+            gate_gap 0.2 gate_bar 1.0 gate_side 1.0 gate_strap 1.5 wide_sides 1 routed {}}
 }
 
 proc mos_layout {block} {
@@ -219,7 +219,7 @@ proc mos_layout {block} {
     set sides {}
     foreach net [list $even_net $odd_net] {
         set side $gate_side
-        if {$net in $routed} {
+        if {$wide_sides && $net in $routed} {
             set side [expr {max($gate_side, min(2.9, 0.16 + $spine_gap + [spine_width $block $net] - 0.115 - $gate_gap))}]
         }
         lappend sides $side
@@ -431,7 +431,7 @@ proc res_draw {block x y channel_of} {
 # mim array
 
 proc mim_defaults {} {
-    return {gap 1.2 bus 4.8 bus_width 4.0 strap_space 1.5}
+    return {gap 1.2 bus 4.8 bus_width 4.0 strap_space 1.5 strip_span {0 1e9}}
 }
 
 proc mim_layout {block} {
@@ -577,9 +577,10 @@ proc mim_draw {block} {
     dict for {slot here} $placed {
         set strip_y2 [expr {min($strip_y2, [lindex [dict get $here capm] 1] - 1.4, [lindex [dict get $here m3] 1] - 1.25)}]
     }
-    set strip [list 0.3 $bus_y1 [expr {$width - 0.3}] [grid $strip_y2]]
+    lassign $strip_span strip_x1 strip_x2
+    set strip [list [expr {max(0.3, $strip_x1)}] $bus_y1 [expr {min($width - 0.3, $strip_x2)}] [grid $strip_y2]]
     rect m3 {*}$strip
-    rect via3 0.45 [expr {$bus_y1 + 0.15}] [expr {$width - 0.45}] [expr {$strip_y2 - 0.15}]
+    rect via3 [expr {[lindex $strip 0] + 0.15}] [expr {$bus_y1 + 0.15}] [expr {[lindex $strip 2] - 0.15}] [expr {$strip_y2 - 0.15}]
     dict set block strip $strip
     set pins {}
 
@@ -801,7 +802,7 @@ set dropped {S s}
 set row {
     XM1  {even drain odd source wide {S 4.0}}
     XM3  {even drain odd source wide {OUT 2.0 VSS 3.0}}
-    XM2  {even source odd drain wide {VSS 5.0 D2 2.0}}
+    XM2  {even source odd drain wide {VSS 5.0 D2 2.0} wide_sides 0}
     XM2C {even source odd drain wide {D2 2.0 OUT 2.0}}
     XRB  {}
     XRF  {}
@@ -923,6 +924,15 @@ foreach block $blocks origin $origins {
 }
 
 # capacitors
+# The strip under the bus reaches only as far as the drops, so it stays clear of the
+# supply stubs further east.
+set drop_boxes {}
+foreach pin $pins {
+    lassign $pin net side box
+    if {$net eq [lindex $main 0] && $side eq "s"} { lappend drop_boxes $box }
+}
+lassign [span $drop_boxes] drop_x1 - drop_x2
+dict set mim strip_span [list [expr {$drop_x1 - 1.0}] [expr {$drop_x2 + 1.0}]]
 set mim [mim_draw $mim]
 foreach pin [dict get $mim pins] {
     lassign $pin net side box
