@@ -795,7 +795,7 @@ proc next_fold {fingers rows} {
 set schematic [read_subckt [file join $root cells lna.spice] lna]
 
 set channels {
-    s {VSS 6.0 VDD 2.0 VB3 0.6}
+    s {VSS 3.0 VDD 2.0 VB3 0.6}
     n {X 1.0 G3 2.0 VB1 3.0 OUT 2.5}
 }
 set dropped {S s}
