@@ -3,13 +3,13 @@
 .subckt lna_bench_bias VDD VSS VB1 VB3
 
 * VB1: M1 over M2 at their design current densities and finger widths
-IB1 VDD VB1 92.86u
+IB1 VDD VB1 100u
 XMR1 VB1 VB1 MID VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 m=2
 XMR2 MID MID VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 m=4
 CB1 VB1 VSS 1n
 
 * VB3: M3 at its design current density
-IB3 VDD VB3 17.5u
+IB3 VDD VB3 16.67u
 XMR3 VB3 VB3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 m=1
 CB3 VB3 VSS 1n
 

@@ -27,14 +27,14 @@ XRB S VSS VSS sky130_fd_pr__res_high_po_2p85 L=4.35
 * common-source path, gate dc-coupled to S, cascoded from VB1
 XM2 D2 S VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 m=168
 XM2C OUT VB1 D2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 m=60
-XRF OUT S VSS sky130_fd_pr__res_high_po_0p69 L=2.49
+XRF OUT S VSS sky130_fd_pr__res_high_po_0p69 L=2.28
 
 * cancelling path
 XCC3 G3 X sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 XRG3 VB3 G3 VSS sky130_fd_pr__res_high_po_0p35 L=8
-XM3 OUT G3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 m=20
+XM3 OUT G3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 m=24
 
 * output load
-XRL VDD OUT VSS sky130_fd_pr__res_high_po_5p73 L=2.03
+XRL VDD OUT VSS sky130_fd_pr__res_high_po_5p73 L=1.82
 
 .ends lna

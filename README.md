@@ -19,11 +19,12 @@ The first cell is `lna`, the amplifier core. A common-gate device sets the input
 | --- | --- |
 | cells/lna.spice | schematic netlist of the cell |
 | layout/lna.tcl | Magic script that draws the layout |
-| benches/ | ngspice testbenches (operating point, gain and match, noise figure) and their bias |
+| benches/ | ngspice testbenches (operating point, gain and match, noise figure, input with the supply off) and their bias |
 | signoff/lna.toml | signoff configuration of the cell |
 | signoff/pending | items that are not met yet, one a line |
 | lib/lansize/ | Tcl packages |
 | tests/ | the test runner and its test files |
+| doc/ | the design as built, its signed-off figures and the design review |
 
 ## Requirements
 
