@@ -19,11 +19,14 @@ Second review
    * - The disabled LNA loads the antenna that the rectifier harvests from.
        With EN low, or with the tag uncharged and VDD at 0 V, Rb still joins
        S to VSS behind the 27 pF of Cin.
-     - .ac of cells/lna.spice (kit models, tt, 27 C) with VDD, VB1 and VB3 at
-       0 V, driven from 50 ohm.
-     - The input is a shunt of 484 ohm at 0.9 GHz (491 ohm at 0.3 GHz).
-       Against a 50 ohm antenna on its own it absorbs 34 percent of the
-       available power, so the case holds for the plan.
+     - The off bench (.ac at 0.9 GHz with VDD, VB1 and VB3 at 0 V, driven
+       from 50 ohm) on the extracted cell at all seven corners, in the signoff
+       run of commit ecc4274.
+     - The input is a shunt of 0.49 kohm at tt and 0.42 kohm at ff_cold,
+       close to the hand estimate Rb in parallel with RF plus RL, 639 ohm
+       and 1.78 kohm, or 470 ohm. Against a 50 ohm antenna on its own such a
+       shunt absorbs about a third of the available power, so the case holds
+       for the plan.
      - Not built yet. The enable must open the DC return of Rb with an
        nfet driven by EN, so that S has no resistive path to VSS while the LNA
        is off. In this cell the gate of M2 is S itself, so M2 is cut by taking
