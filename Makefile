@@ -1,5 +1,7 @@
-PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder that holds $(PDK))
+endif
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 BUILD := build
 
