@@ -1,55 +1,11 @@
 package require tcltest 2.5
 namespace import tcltest::*
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-lappend auto_path [file join $root lib]
-package require lansize::reading 0.1
-namespace import lansize::reading::*
-
-set cases [file join $root tests cases]
-file mkdir [file join $root build tests]
-configure -tmpdir [file join $root build tests]
-
-proc readCase {name} {
-    set channel [open [file join $::cases $name]]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# the case takes the noise bench's own control block, so the formula under test is the bench's
-proc benchControl {} {
-    set channel [open [file join $::root benches noise.sp]]
-    set text [read $channel]
-    close $channel
-    if {![regexp {\n(\.control\n.*?\n\.endc\n)} $text -> block]} {
-        error "benches/noise.sp has no .control block"
-    }
-    return $block
-}
-
-# each deck runs in a folder of its own, so that no .spiceinit or earlier output is picked up
-proc runDeck {name} {
-    set folder [makeDirectory [file rootname $name]-[pid]]
-    set deck [string map [list "\n.end\n" "\n[benchControl]\n.end\n"] [readCase $name]]
-    set channel [open [file join $folder $name] w]
-    puts -nonewline $channel $deck
-    close $channel
-    set here [pwd]
-    cd $folder
-    try {
-        exec ngspice -b $name 2>@1
-    } finally {
-        cd $here
-        removeDirectory [file tail $folder]
-    }
-}
-
-customMatch within {apply {{expected actual} {within $actual {*}$expected}}}
+source [file join [file dirname [file normalize [info script]]] decks.tcl]
 
 # reference deck
 test nf-1.1 {matched 50 ohm shunt at 100 C from a 290 K source} -body {
-    dict get [figures [runDeck nf_shunt_100c.sp] nf_db] nf_db
+    dict get [figures [runDeck nf_shunt_100c.sp noise] nf_db] nf_db
 } -match within -result {3.59 0.02}
 
 # outputs that must not be read

@@ -1,0 +1,47 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require lansize::reading 0.1
+namespace import lansize::reading::*
+
+set cases [file join $root tests cases]
+file mkdir [file join $root build tests]
+tcltest::configure -tmpdir [file join $root build tests]
+
+proc readFile {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc readCase {name} {
+    readFile [file join $::cases $name]
+}
+
+# a case takes the bench's own control block, so the formula under test is the bench's
+proc benchControl {bench} {
+    set text [readFile [file join $::root benches $bench.sp]]
+    if {![regexp {\n(\.control\n.*?\n\.endc\n)} $text -> block]} {
+        error "benches/$bench.sp has no .control block"
+    }
+    return $block
+}
+
+# each deck runs in a folder of its own, so that no .spiceinit or earlier output is picked up
+proc runDeck {name bench} {
+    set folder [tcltest::makeDirectory [file rootname $name]-[pid]]
+    set deck [string map [list "\n.end\n" "\n[benchControl $bench]\n.end\n"] [readCase $name]]
+    set channel [open [file join $folder $name] w]
+    puts -nonewline $channel $deck
+    close $channel
+    set here [pwd]
+    cd $folder
+    try {
+        exec ngspice -b $name 2>@1
+    } finally {
+        cd $here
+        tcltest::removeDirectory [file tail $folder]
+    }
+}
+
+tcltest::customMatch within {apply {{expected actual} {within $actual {*}$expected}}}
