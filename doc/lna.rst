@@ -237,6 +237,10 @@ circuit. An instance `temp=16.85` on the source resistor is not used, because
 in this ngspice its noise came out at 317 K. The test tests/nf.test runs the
 noise bench's own control block on a matched 50 ohm shunt resistor at 100 C,
 which must read 3.59 dB (F = 1 + 373.15/290) within 0.02 dB.
+tests/bench.test runs the control blocks of the ac and off benches on known
+loads in the same way: a 100 ohm input must read an S11 of -9.542 dB, an
+output of twice the input a gain of 6.021 dB, and 500 ohm with 1 pF across it
+an off-state resistance of 0.5 kohm.
 
 Figures
 =======
