@@ -1,14 +1,13 @@
 lna noise figure at 0.9 GHz
 
-.include $ROOT/benches/bias.inc
-
 VDD VDD 0 {vdd}
-XBIAS VDD 0 VB1 VB3 lna_bench_bias
+VEN EN 0 {vdd}
+VGS GS 0 {vdd}
 VSRC SRC 0 DC 0 AC 1
 * the source is held at 290 K by leaving its noise out and adding it back below
 RS SRC IN 50 noisy=0
 CL OUT 0 200f
-XDUT IN OUT VDD 0 VB1 VB3 lna
+XDUT IN OUT EN GS VDD 0 lna
 
 .control
 set num_threads=1

@@ -1,13 +1,13 @@
 lna input with the supply off
 
-* an uncharged tag: supply and bias at 0 V while the antenna still drives IN
+* an uncharged tag: supply and control inputs at 0 V while the antenna still drives IN
 VDD VDD 0 0
-VB1 VB1 0 0
-VB3 VB3 0 0
+VEN EN 0 0
+VGS GS 0 0
 VSRC SRC 0 DC 0 AC 1
 RS SRC IN 50
 CL OUT 0 200f
-XDUT IN OUT VDD 0 VB1 VB3 lna
+XDUT IN OUT EN GS VDD 0 lna
 
 .control
 set num_threads=1
