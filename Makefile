@@ -5,7 +5,7 @@ endif
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 BUILD := build
 
-.PHONY: all layout tests signoff test clean
+.PHONY: all layout tests signoff test crossings clean
 
 all: layout signoff
 
@@ -28,3 +28,9 @@ test: tests layout signoff
 
 clean:
 	rm -rf $(BUILD)
+
+# shortest benches at the crossings of the specification's ranges, outside CI
+crossings: layout
+	mkdir -p $(BUILD)/crossings
+	cat signoff/lna.toml signoff/lna.crossings.toml > $(BUILD)/crossings/lna.toml
+	for bench in op ac noise; do signoff sim $(BUILD)/crossings/lna.toml $$bench --samples 0 || exit 1; done | tee $(BUILD)/crossings/report.txt
