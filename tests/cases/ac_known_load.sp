@@ -6,6 +6,9 @@ RS SRC IN 50
 RIN IN 0 100
 EOUT OUT 0 IN 0 2
 
+* the bench sets VGS to 0 V for its low gain run, which leaves this load as it is
+VGS GS 0 1.8
+
 * the .control block of benches/ac.sp is put here by the test
 
 .end
