@@ -37,10 +37,22 @@ proc runDeck {name bench} {
     set here [pwd]
     cd $folder
     try {
-        exec ngspice -b $name 2>@1
+        set output [exec ngspice -b $name 2>@1]
     } finally {
         cd $here
         tcltest::removeDirectory [file tail $folder]
+    }
+    checkRun $output
+    return $output
+}
+
+# ngspice carries on past a bad control line and still exits with 0
+proc checkRun {output} {
+    set trouble {(?i)^\s*(error|fatal)\y|^\s*warning from checkvalid|failed!$|no such command|simulation\(s\) aborted|unable to open}
+    foreach line [split $output \n] {
+        if {[regexp $trouble [string trim $line]]} {
+            error "ngspice reported: [string trim $line]"
+        }
     }
 }
 
