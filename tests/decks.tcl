@@ -5,7 +5,7 @@ namespace import lansize::reading::*
 
 set cases [file join $root tests cases]
 file mkdir [file join $root build tests]
-tcltest::configure -tmpdir [file join $root build tests]
+tcltest::configure -tmpdir [file join $root build tests] {*}$argv
 
 proc readFile {path} {
     set channel [open $path]
