@@ -49,7 +49,9 @@ The last line that signoff prints is the verdict. Only SIGNOFF PASS is signed of
 
 ## Tests
 
-`tclsh tests/all.tcl` runs every tests/*.test file in a tclsh of its own and closes with a line of the form `N passed, N failed`. It exits non-zero when a test fails, when a file stops before its totals, or when no test was run. Arguments are passed on to tcltest (for example `-verbose bps` or `-match nf-*`).
+`tclsh tests/all.tcl` runs every tests/*.test file in a tclsh of its own and closes with a line of the form `N passed, N failed`. It exits non-zero when a test fails or is skipped, when a file stops before its totals, or when no test was run. Arguments are passed on to tcltest (for example `-verbose bps` or `-match nf-*`).
+
+A test file that is known to miss is listed on signoff/pending in a row `lansize:miss:PATH reason`, where PATH is the file's path from the root of the repository (for example `tests/bench.test`) and the wildcard row `lansize:miss:*` names no file. The failures and skips of a listed file are printed as listed misses, counted on a line of their own before the closing line, and do not fail the run. A listed file under which nothing fails or skips fails the run until its row is removed, and a missing or unreadable signoff/pending stops the run with exit status 2.
 
 A new test is added as a tests/*.test file that ends with `cleanupTests`. Inputs written for the tests are kept in tests/cases/, and files taken from elsewhere in tests/fixtures/.
 
