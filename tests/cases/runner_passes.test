@@ -1,0 +1,6 @@
+package require tcltest 2.5
+namespace import tcltest::*
+
+test passes-1.1 {one and one} -body {expr {1 + 1}} -result 2
+
+cleanupTests
