@@ -17,4 +17,29 @@ test bench-2.1 {input resistance of 500 ohm with 1 pF across it} -body {
     dict get [figures [runDeck off_known_load.sp off] rin_off_kohm] rin_off_kohm
 } -match within -result {0.5 0.001}
 
+# op bench on known supply currents
+test bench-3.1 {greater current in the full gain setting} -body {
+    dict get [figures [runDeck op_full_gain_greater.sp op] idd_ma] idd_ma
+} -match within -result {5 0.001}
+
+test bench-3.2 {greater current in the low gain setting} -body {
+    dict get [figures [runDeck op_low_gain_greater.sp op] idd_ma] idd_ma
+} -match within -result {5 0.001}
+
+test bench-3.3 {current with EN low} -body {
+    dict get [figures [runDeck op_full_gain_greater.sp op] idd_off_ua] idd_off_ua
+} -match within -result {2 0.001}
+
+# edges of the 5 +- 0.001 mA check
+test bench-5.1 {5.0015 is past the upper edge} -body {within 5.0015 5 0.001} -result 0
+test bench-5.2 {5.0005 is inside} -body {within 5.0005 5 0.001} -result 1
+test bench-5.3 {4.9985 is past the lower edge} -body {within 4.9985 5 0.001} -result 0
+test bench-5.4 {4.9995 is inside} -body {within 4.9995 5 0.001} -result 1
+
+# edges of the 2 +- 0.001 uA check
+test bench-6.1 {2.0015 is past the upper edge} -body {within 2.0015 2 0.001} -result 0
+test bench-6.2 {2.0005 is inside} -body {within 2.0005 2 0.001} -result 1
+test bench-6.3 {1.9985 is past the lower edge} -body {within 1.9985 2 0.001} -result 0
+test bench-6.4 {1.9995 is inside} -body {within 1.9995 2 0.001} -result 1
+
 cleanupTests
