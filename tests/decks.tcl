@@ -28,9 +28,9 @@ proc benchControl {bench} {
 }
 
 # each deck runs in a folder of its own, so that no .spiceinit or earlier output is picked up
-proc runDeck {name bench} {
+proc runDeck {name bench {cards ""}} {
     set folder [tcltest::makeDirectory [file rootname $name]-[pid]]
-    set deck [string map [list "\n.end\n" "\n[benchControl $bench]\n.end\n"] [readCase $name]]
+    set deck [string map [list "\n.end\n" "\n$cards[benchControl $bench]\n.end\n"] [readCase $name]]
     set channel [open [file join $folder $name] w]
     puts -nonewline $channel $deck
     close $channel
@@ -46,6 +46,24 @@ proc runDeck {name bench} {
     return $output
 }
 
+# a case on the lna cell at schematic level, with one section of the kit's models
+proc runCell {name bench section} {
+    set cards ".lib \"[modelLibrary]\" $section\n\n[readFile [file join $::root cells lna.spice]]\n"
+    runDeck $name $bench $cards
+}
+
+# the kit's model library, found from PDK_ROOT alone
+proc modelLibrary {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set"
+    }
+    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file readable $library]} {
+        error "no model library at $library"
+    }
+    return $library
+}
+
 # ngspice carries on past a bad control line and still exits with 0
 proc checkRun {output} {
     set trouble {(?i)^\s*(error|fatal)\y|^\s*warning from checkvalid|failed!$|no such command|simulation\(s\) aborted|unable to open}
@@ -56,4 +74,15 @@ proc checkRun {output} {
     }
 }
 
+# bounds on a figure
+proc below {value limit} {
+    expr {$value < $limit}
+}
+
+proc above {value limit} {
+    expr {$value > $limit}
+}
+
 tcltest::customMatch within {apply {{expected actual} {within $actual {*}$expected}}}
+tcltest::customMatch below {apply {{limit actual} {below $actual $limit}}}
+tcltest::customMatch above {apply {{limit actual} {above $actual $limit}}}
