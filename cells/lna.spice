@@ -20,24 +20,24 @@ XCIN14 S IN sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCIN15 S IN sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
 * common-gate matching device and its load
-XM1 X VB1 S VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 m=28
-XR1 VDD X VSS sky130_fd_pr__res_high_po_2p85 L=4.88
-XRB S SB VSS sky130_fd_pr__res_high_po_2p85 L=4.0
+XM1 X VB1 S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 m=20
+XR1 VDD X VSS sky130_fd_pr__res_high_po_2p85 L=7
+XRB S SB VSS sky130_fd_pr__res_high_po_2p85 L=5
 XMSB SB EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 m=8
 
 * common-source path, gate dc-coupled to S, cascoded from VB1
-XM2 D2 S VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.5 m=168
+XM2 D2 S VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.5 m=160
 XM2C OUT VB1 D2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 m=60
-XRF OUT F VSS sky130_fd_pr__res_high_po_0p69 L=2.28
+XRF OUT F VSS sky130_fd_pr__res_high_po_0p69 L=4
 XMSF F EN S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 m=4
 
 * cancelling path
 XCC3 G3 X sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 XRG3 VB3 G3 VSS sky130_fd_pr__res_high_po_0p35 L=8
-XM3 OUT G3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 m=24
+XM3 OUT G3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 m=16
 
 * output load
-XRL VDD OUT VSS sky130_fd_pr__res_high_po_5p73 L=1.82
+XRL VDD OUT VSS sky130_fd_pr__res_high_po_5p73 L=1.6
 
 * gain step: accumulation capacitor and resistor across OUT, grounded when GS is low
 XMCS P OUT P P sky130_fd_pr__pfet_01v8_lvt L=2 W=5 m=30
@@ -47,22 +47,22 @@ XMPG GSB GS VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2
 XMNG GSB GS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5
 
 * reference current, a gate-source voltage across RR
-XMR1 B A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2
-XRR A VSS VSS sky130_fd_pr__res_high_po_0p35 L=14
-XMR2 C B A VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 m=8
+XMR1 B A VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2
+XRR A VSS VSS sky130_fd_pr__res_high_po_0p35 L=12
+XMR2 C B A VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 m=12
 XMP1 C C VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=5 m=4
 XMP2 B C VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=5 m=4
-XMP3 VB1 C VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=5 m=8
-XMP4 VB3 C VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=5 m=1
+XMP3 VB1 C VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=5 m=5
+XMP4 VB3 C VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=5 m=2
 
 * replicas of M1 over M2, and of M3
-XMB1 VB1 VB1 MID VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 m=2
-XMB2 MID MID VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.5 m=4
+XMB1 VB1 VB1 MID VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 m=2
+XMB2 MID MID VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.5 m=2
 XMB3 VB3 VB3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.5
 
-* start-up: pulls the mirror on while A is low
-XMSP K A VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=1.5
-XMSN K A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5
+* start-up: pulls the mirror on while B is low
+XMSP K B VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=1.5
+XMSN K B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5
 XMS C K T VSS sky130_fd_pr__nfet_01v8 L=1 W=1.5
 XMSE T EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5
 
