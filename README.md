@@ -2,16 +2,16 @@
 
 lansize is a Tcl tool that sizes an inductorless low-noise amplifier for the 0.3 to 1.0 GHz band on SKY130 and carries it through Magic layout, netgen LVS and extraction. Every design is judged by `signoff`.
 
-The first cell is `lna`, the amplifier core. A common-gate device sets the input match, and a common-source path with a cancelling device is combined with it at the output to cancel its noise.
+The first cell is `lna`. A common-gate device sets the input match, and a common-source path with a cancelling device is combined with it at the output to cancel its noise. The cell holds its own bias, an enable that cuts every DC path from the supply, and a 6 dB gain step.
 
 | Port | Function |
 | --- | --- |
 | IN | RF input, driven from a 50 ohm source |
-| OUT | output |
-| VDD | supply |
+| OUT | output, into the 200 fF mixer input |
+| EN | high enables the cell, low leaves leakage only |
+| GS | high selects the full gain, low the gain 6 dB lower |
+| VDD | 1.8 V supply |
 | VSS | ground and substrate |
-| VB1 | gate bias of the common-gate and cascode devices |
-| VB3 | gate bias of the cancelling device |
 
 ## Files
 
@@ -19,8 +19,9 @@ The first cell is `lna`, the amplifier core. A common-gate device sets the input
 | --- | --- |
 | cells/lna.spice | schematic netlist of the cell |
 | layout/lna.tcl | Magic script that draws the layout |
-| benches/ | ngspice testbenches (operating point, gain and match, noise figure, input with the supply off) and their bias |
+| benches/ | ngspice testbenches (operating point, gain and match, noise figure, input with the supply off) |
 | signoff/lna.toml | signoff configuration of the cell |
+| signoff/lna.crossings.toml | corners at the crossings of the specification's ranges, run by `make crossings` |
 | signoff/pending | items that are not met yet, one a line |
 | lib/lansize/ | Tcl packages |
 | tests/ | the test runner and its test files |
@@ -32,12 +33,13 @@ The PDK must be installed as `$PDK_ROOT/sky130A`. The tools are Magic, netgen, n
 
 ## Usage
 
-Both commands are run from the root of the repository.
+The commands are run from the root of the repository.
 
 | Command | Action |
 | --- | --- |
 | `make` | builds the layout and characterises the default design through signoff |
 | `make test` | builds every layout and netlist from source, runs the tests, then `signoff run signoff/lna.toml`, and prints signoff/pending |
+| `make crossings` | runs the op, ac and noise benches on the extracted cell at the corners of signoff/lna.crossings.toml, outside CI, and writes build/crossings/report.txt |
 
 On a fresh machine, `bash .ci/run` installs the packages that are missing and then runs `make test`. It is also the CI script.
 
