@@ -121,11 +121,15 @@ proc cell_shapes {cell} {
     close $handle
     set shapes {}
     set layer ""
+    # Magic writes a cell without magscale, in units of 10 nm rather than 5 nm, when every
+    # edge lies on the 10 nm grid.
+    set units 100.0
     foreach line [split $text \n] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> up down]} { set units [expr {100.0 * $down / $up}] }
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            dict lappend shapes $layer [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] \
-                [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
+            dict lappend shapes $layer [list [expr {$x1 / $units}] [expr {$y1 / $units}] \
+                [expr {$x2 / $units}] [expr {$y2 / $units}]]
         }
     }
     return $shapes
