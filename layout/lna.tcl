@@ -160,8 +160,8 @@ proc place {cell x y {orient 0}} {
 # transistor block
 
 proc mos_defaults {} {
-    return {rows 1 spine 1.0 bar_height 2.5 bar_gap 0.4 spine_gap 0.4
-            gate_gap 0.2 gate_bar 1.0 gate_side 1.0 gate_strap 1.5 wide_sides 1 routed {}}
+    return {even drain odd source rows 1 spine 1.0 bar_height 2.5 bar_gap 0.4 spine_gap 0.4
+            gate_gap 0.2 gate_bar 1.0 gate_side 1.0 gate_strap 1.5 wide_sides 1 routed {} well ""}
 }
 
 proc mos_layout {block} {
@@ -214,8 +214,8 @@ proc mos_layout {block} {
     set odd_net [dict get $nets $odd]
     set left_x2 [expr {$first - 0.16 - $spine_gap}]
     set right_x1 [expr {$last + 0.16 + $spine_gap}]
-    set spines [list $even_net [list [expr {$left_x2 - [spine_width $block $even_net]}] $left_x2] \
-                     $odd_net [list $right_x1 [expr {$right_x1 + [spine_width $block $odd_net]}]]]
+    set spines [dict create left [list [expr {$left_x2 - [spine_width $block $even_net]}] $left_x2] \
+                            right [list $right_x1 [expr {$right_x1 + [spine_width $block $odd_net]}]]]
 
     # gate bars on met1 over the pads of each gap, closed by side bars
     # A side bar under a spine of its own widens to fill it, since no neighbour shares it.
@@ -241,7 +241,7 @@ proc mos_layout {block} {
 
     # poly bars join the free finger ends to the next contacted finger
     set diffs {}
-    foreach box [dict get $shapes ndiff] {
+    foreach box [concat {*}[dict values [dict filter $shapes key ?diff]]] {
         lassign $box - y1 - y2
         set merged 0
         for {set index 0} {$index < [llength $diffs]} {incr index} {
@@ -265,8 +265,8 @@ proc mos_layout {block} {
     }
     lappend strips [list $poly_x1 $below $poly_x2 $poly_y2]
 
-    set left [expr {min($gate_x1, [lindex [dict get $spines $even_net] 0])}]
-    set right [expr {max($gate_x2, [lindex [dict get $spines $odd_net] 1])}]
+    set left [expr {min($gate_x1, [lindex [dict get $spines left] 0])}]
+    set right [expr {max($gate_x2, [lindex [dict get $spines right] 1])}]
     dict set block cell $cell
     dict set block columns $columns
     dict set block bars $bars
@@ -292,8 +292,8 @@ proc mos_draw {block x y channel_of} {
     place $cell $x $y
     set pins {}
 
-    lassign [dict get $spines $left_net] left_x1 left_x2
-    lassign [dict get $spines $right_net] right_x1 right_x2
+    lassign [dict get $spines left] left_x1 left_x2
+    lassign [dict get $spines right] right_x1 right_x2
     foreach bar $bars {
         lassign $bar parity y1 y2
         set via_y1 [expr {$y1 + 0.03}]
@@ -772,8 +772,8 @@ proc row_origins {blocks start channel_of} {
         if {$previous ne "" && [dict get $previous right_net] ne "" &&
             [dict get $previous right_net] eq [dict get $block left_net] &&
             ![dict exists $channel_of [dict get $block left_net]]} {
-            set shared [dict get $previous spines [dict get $previous right_net]]
-            set here [dict get $block spines [dict get $block left_net]]
+            set shared [dict get $previous spines right]
+            set here [dict get $block spines left]
             set origin [grid [expr {[lindex $origins end] + [lindex $shared 1] - [lindex $here 1]}]]
         } elseif {$previous eq ""} {
             set origin [grid [expr {$x - $x1}]]
@@ -974,7 +974,8 @@ dict for {net places} $south_ports {
                 lassign [dict get $block extent] x1 - x2
                 lappend spans [list [expr {$origin + $x1 + 0.4}] 0 [expr {$origin + $x2 - 0.4}] 0]
             } else {
-                lassign [dict get $block spines $spine] x1 x2
+                set side [expr {[dict get $block left_net] eq $spine ? "left" : "right"}]
+                lassign [dict get $block spines $side] x1 x2
                 lappend spans [list [expr {$origin + $x1}] 0 [expr {$origin + $x2}] 0]
             }
         }
