@@ -400,6 +400,7 @@ proc res_layout {block channel_of} {
     dict set block extent [span [list {*}$pads $outline]]
     dict set block left_net ""
     dict set block right_net ""
+    dict set block well ""
     return $block
 }
 
@@ -618,10 +619,10 @@ proc mim_draw {block} {
     return $block
 }
 
-# substrate guard ring about its centre line
+# guard rings about their centre line, on the substrate or in an nwell
 
 proc guard_defaults {} {
-    return {metal 0.6 rungs {}}
+    return {metal 0.6 rungs {} tap p}
 }
 
 proc guard_draw {ring} {
@@ -631,8 +632,9 @@ proc guard_draw {ring} {
     # The kit's side vias would meet its top and bottom ones at the corners
     # closer than mcon.2 allows, so the sides are held back from them.
     set side [expr {100.0 * ($y2 - $y1 - 1.0) / ($y2 - $y1 - 0.17)}]
+    lassign [dict get {p {psd psc psub} n {nsd nsc nwell}} $tap] diffusion contact well
     set parameters [dict merge $sky130::ruleset [dict create \
-        plus_diff_type psd plus_contact_type psc sub_type psub \
+        plus_diff_type $diffusion plus_contact_type $contact sub_type $well \
         viagb 100 viagt 100 viagl $side viagr $side full_metal 1]]
     box values [grid [expr {($x1 + $x2) / 2.0}]]um [grid [expr {($y1 + $y2) / 2.0}]]um \
         [grid [expr {($x1 + $x2) / 2.0}]]um [grid [expr {($y1 + $y2) / 2.0}]]um
@@ -645,9 +647,9 @@ proc guard_draw {ring} {
     # rungs
     # The rungs keep every transistor within 15 um of a tap (LU.2) whatever the row height.
     foreach y $rungs {
-        rect psd [expr {$x1 - 0.085}] [expr {$y - 0.085}] [expr {$x2 + 0.085}] [expr {$y + 0.085}]
+        rect $diffusion [expr {$x1 - 0.085}] [expr {$y - 0.085}] [expr {$x2 + 0.085}] [expr {$y + 0.085}]
         rect li [expr {$x1 - 0.085}] [expr {$y - 0.085}] [expr {$x2 + 0.085}] [expr {$y + 0.085}]
-        rect psc [expr {$x1 + 0.6}] [expr {$y - 0.085}] [expr {$x2 - 0.6}] [expr {$y + 0.085}]
+        rect $contact [expr {$x1 + 0.6}] [expr {$y - 0.085}] [expr {$x2 - 0.6}] [expr {$y + 0.085}]
         rect mcon [expr {$x1 + 0.7}] [expr {$y - 0.085}] [expr {$x2 - 0.7}] [expr {$y + 0.085}]
         rect m1 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
     }
@@ -655,6 +657,44 @@ proc guard_draw {ring} {
     rect m1 [expr {$x1 - $half}] [expr {$y2 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
     rect m1 [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x1 + $half}] [expr {$y2 + $half}]
     rect m1 [expr {$x2 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
+}
+
+# well rings
+# A ring's centre line lies gap out from the blocks of its run, and its metal reaches
+# margin out, so that row placement keeps room for it.
+
+proc well_defaults {} {
+    return {gap 1.0 margin 1.3}
+}
+
+# Each run of neighbours in one well gets a ring of its own, tied at its west end.
+proc well_draw {blocks origins y channel_of} {
+    set gap [dict get [well_defaults] gap]
+    set runs {}
+    set previous ""
+    foreach block $blocks origin $origins {
+        set well [dict get $block well]
+        set box [shift [dict get $block extent] $origin $y]
+        if {$well ne "" && $well eq $previous} {
+            lset runs end 1 [span [list [lindex $runs end 1] $box]]
+        } elseif {$well ne ""} {
+            lappend runs [list $well $box]
+        }
+        set previous $well
+    }
+    set pins {}
+    foreach run $runs {
+        lassign $run well box
+        set ring [grow $box $gap]
+        guard_draw [dict create box $ring tap n]
+        lassign $ring x1 y1 - y2
+        set side [dict get $channel_of $well]
+        set ring_y [expr {$side eq "n" ? $y2 : $y1}]
+        set via [list [expr {$x1 - 0.27}] [expr {$ring_y - 0.24}] [expr {$x1 + 0.37}] [expr {$ring_y + 0.24}]]
+        via1 {*}$via
+        lappend pins [list $well $side [grow $via 0.03]]
+    }
+    return $pins
 }
 
 # channels: met1 tracks along the row, met2 straps across them
@@ -762,28 +802,36 @@ proc route {tracks pins reach {drops {}} {fixed {}} {bare {}}} {
 
 # row placement
 # Neighbours with one net on their facing spines share a single spine.
+# Where the well changes, each side that lies in a well keeps room for its ring.
 
 proc row_origins {blocks start channel_of} {
+    set margin [dict get [well_defaults] margin]
     set origins {}
     set x $start
     set previous ""
+    set previous_well ""
     foreach block $blocks {
         lassign [dict get $block extent] x1 - x2
-        if {$previous ne "" && [dict get $previous right_net] ne "" &&
+        set well [dict get $block well]
+        set space [expr {$previous eq "" ? 0.0 : 1.5}]
+        if {$well ne $previous_well} {
+            set space [expr {$space + ($well ne "") * $margin + ($previous_well ne "") * $margin}]
+        }
+        if {$previous ne "" && $well eq $previous_well && [dict get $previous right_net] ne "" &&
             [dict get $previous right_net] eq [dict get $block left_net] &&
             ![dict exists $channel_of [dict get $block left_net]]} {
             set shared [dict get $previous spines right]
             set here [dict get $block spines left]
             set origin [grid [expr {[lindex $origins end] + [lindex $shared 1] - [lindex $here 1]}]]
-        } elseif {$previous eq ""} {
-            set origin [grid [expr {$x - $x1}]]
         } else {
-            set origin [grid [expr {$x + 1.5 - $x1}]]
+            set origin [grid [expr {$x + $space - $x1}]]
         }
         lappend origins $origin
         set x [expr {$origin + $x2}]
         set previous $block
+        set previous_well $well
     }
+    if {$previous_well ne ""} { set x [expr {$x + $margin}] }
     return [list $origins $x]
 }
 
