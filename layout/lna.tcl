@@ -842,67 +842,167 @@ proc next_fold {fingers rows} {
     return 0
 }
 
-# floor plan
-
-set schematic [read_subckt [file join $root cells lna.spice] lna]
-
-set channels {
-    s {VSS 3.0 VDD 2.0 VB3 0.6}
-    n {X 1.0 G3 2.0 VB1 3.0 OUT 2.5}
+proc block_height {block} {
+    lassign [dict get $block extent] - y1 - y2
+    set out [expr {[dict get $block well] ne "" ? [dict get [well_defaults] margin] : 0.0}]
+    return [expr {$y2 - $y1 + 2 * $out}]
 }
-set dropped {S s}
-set row {
-    XM1  {even drain odd source wide {S 4.0}}
-    XM3  {even drain odd source wide {OUT 2.0 VSS 3.0}}
-    XM2  {even source odd drain wide {VSS 5.0 D2 2.0} wide_sides 0}
-    XM2C {even source odd drain wide {D2 2.0 OUT 2.0}}
-    XRB  {}
-    XRF  {}
-    XRL  {narrow {OUT}}
-    XR1  {narrow {X}}
-    XRG3 {}
+
+# Transistors are folded into more rows until the row ends at limit. Each step takes
+# the fold that leaves the row lowest, and of those the one that narrows it most.
+proc fold_row {blocks start limit channel_of} {
+    set folded {}
+    while {[lindex [row_origins $blocks $start $channel_of] 1] > $limit} {
+        set height 0
+        foreach block $blocks { set height [expr {max($height, [block_height $block])}] }
+        set best {}
+        for {set index 0} {$index < [llength $blocks]} {incr index} {
+            set block [lindex $blocks $index]
+            if {![dict exists $block fingers]} continue
+            set rows [next_fold [dict get $block fingers] [dict get $block rows]]
+            if {!$rows} continue
+            set key [list [dict get $block name] $rows]
+            if {![dict exists $folded $key]} {
+                dict set block rows $rows
+                dict set folded $key [mos_layout $block]
+            }
+            set candidate [dict get $folded $key]
+            lassign [dict get $block extent] x1 - x2
+            lassign [dict get $candidate extent] fold_x1 - fold_x2
+            set gain [expr {($x2 - $x1) - ($fold_x2 - $fold_x1)}]
+            if {$gain <= 0} continue
+            set after [grid [expr {max($height, [block_height $candidate])}]]
+            if {$best eq "" || $after < [lindex $best 0] || ($after == [lindex $best 0] && $gain > [lindex $best 1])} {
+                set best [list $after $gain $index $candidate]
+            }
+        }
+        if {$best eq ""} { error "the row does not fit within [format %.2f $limit] um" }
+        lset blocks [lindex $best 2] [lindex $best 3]
+    }
+    return $blocks
 }
-set west_ports {VB1}
-set south_ports {VSS {{XM3 VSS} {XM2 VSS}} VDD {XRL XR1}}
-set east_ports {OUT VB3}
 
-set channel_of {}
-dict for {side tracks} $channels {
-    foreach {net width} $tracks { dict set channel_of $net $side }
-}
-set channel_of [dict merge $channel_of $dropped]
-
-cellname create lna
-
-set blocks {}
-dict for {name options} $row {
-    set device [dict get $schematic $name]
+# A pfet lies in a well of its bulk net. An nfet's bulk is the substrate.
+proc device_block {name options device channel_of} {
     set params [dict get $device params]
     set model [regsub {^sky130_fd_pr__} [dict get $device model] {}]
-    if {[string match nfet_* $model]} {
-        lassign [dict get $device nets] drain gate source
+    if {[string match ?fet_* $model]} {
+        lassign [dict get $device nets] drain gate source bulk
+        set well [expr {[string match pfet_* $model] ? $bulk : ""}]
+        if {$well eq "" && $bulk ne "VSS"} { error "$name: the bulk of an nfet must be VSS" }
         set copies [expr {[dict exists $params m] ? int([dict get $params m]) : 1}]
         set nf [expr {[dict exists $params nf] ? int([dict get $params nf]) : 1}]
         set fingers [expr {$nf * $copies}]
         set block [dict merge $options [dict create name $name model [dict get $device model] fingers $fingers \
             w [grid [expr {[dict get $params w] / $nf}]] l [grid [dict get $params l]] \
-            nets [dict create drain $drain gate $gate source $source] routed [dict keys $channel_of]]]
-        lappend blocks [mos_layout $block]
-    } elseif {[string match res_* $model]} {
+            nets [dict create drain $drain gate $gate source $source] well $well routed [dict keys $channel_of]]]
+        return [mos_layout $block]
+    }
+    if {[string match res_* $model]} {
         set block [dict merge $options [dict create name $name \
             model [dict get $device model] l [grid [dict get $params l]] \
             nets [lrange [dict get $device nets] 0 1]]]
-        lappend blocks [res_layout $block $channel_of]
-    } else {
-        error "$name: no block draws $model"
+        return [res_layout $block $channel_of]
     }
+    error "$name: no block draws $model"
+}
+
+# floor plan
+
+set schematic [read_subckt [file join $root cells lna.spice] lna]
+
+# Channels run south to north, one under each row and one over the last. The first
+# lists its tracks from its row down, the others from the row under them up.
+set channels {
+    {VDD 2.0 VB3 0.6 F 0.6 VSS 3.0}
+    {X 1.0 G3 2.0 SB 0.6 EN 0.6 OUT 2.5 VB1 3.0}
+    {MID 0.6 VB3 0.6 VSS 1.0 VDD 1.0 ENB 0.6 C 0.6 P 0.6 A 0.6 Q 0.6 GSB 0.6 GS 0.6 EN 0.6}
+    {B 0.6 K 0.6 VDD 1.0 VSS 1.0}
+}
+set dropped {S s}
+# A spine that two neighbours share is drawn 2 um wide, so that their gate side bars under it stay apart.
+set rows {
+    {
+        XM1  {even drain odd source wide {S 4.0}}
+        XM3  {even drain odd source wide {OUT 2.0 VSS 3.0}}
+        XM2  {even source odd drain wide {VSS 5.0 D2 2.0} wide_sides 0}
+        XM2C {even source odd drain wide {D2 2.0 OUT 2.0}}
+        XRB  {}
+        XMSB {}
+        XMSF {even source odd drain}
+        XRF  {}
+        XRL  {narrow {OUT}}
+        XR1  {narrow {X}}
+        XRG3 {}
+    }
+    {
+        XMP4  {}
+        XMP3  {}
+        XMB1  {}
+        XMB2  {}
+        XMNE1 {}
+        XMCB1 {}
+        XMCB3 {}
+        XMNE3 {}
+        XMB3  {}
+        XMCS  {}
+    }
+    {
+        XMR1  {}
+        XRR   {}
+        XMR2  {}
+        XMSN  {}
+        XMS   {wide {T 2.0}}
+        XMSE  {wide {T 2.0}}
+        XMNI  {}
+        XMNEB {}
+        XMPI  {}
+        XMPE  {}
+        XMSP  {}
+        XMP1  {}
+        XMP2  {}
+        XMPG  {}
+        XMNG  {}
+        XMST  {}
+        XRST  {}
+    }
+}
+# Each riser joins the tracks of its net in the channels named, west of the rows between them.
+set risers {VDD {0 2 3} VB3 {0 2} EN {1 2}}
+set west_ports {EN 1 GS 2}
+set south_ports {VSS {{XM3 VSS} {XM2 VSS}} VDD {XRL XR1}}
+set east_ports {OUT 1}
+# OUT and VB1 stay on met1 all along, since their channel lies wholly under input
+# plates and met2 there would couple them to IN.
+set bare_nets {0 {VSS} 1 {OUT VB1 X G3}}
+
+# each row's nets and the side its channel lies on
+# A net in both channels of a row is taken to the north one.
+set row_channels {}
+for {set index 0} {$index < [llength $rows]} {incr index} {
+    set channel_of {}
+    foreach {net width} [lindex $channels $index] { dict set channel_of $net s }
+    foreach {net width} [lindex $channels [expr {$index + 1}]] { dict set channel_of $net n }
+    if {$index == 0} { set channel_of [dict merge $channel_of $dropped] }
+    lappend row_channels $channel_of
+}
+
+cellname create lna
+
+set row_blocks {}
+foreach row $rows channel_of $row_channels {
+    set blocks {}
+    dict for {name options} $row {
+        lappend blocks [device_block $name $options [dict get $schematic $name] $channel_of]
+    }
+    lappend row_blocks $blocks
 }
 
 set plates {}
 set main ""
 dict for {name device} $schematic {
     if {![string match *cap_mim_m3_1 [dict get $device model]]} {
-        if {![dict exists $row $name]} { error "$name has no place in the floor plan" }
+        if {![dict exists [concat {*}$rows] $name]} { error "$name has no place in the floor plan" }
         continue
     }
     set params [dict get $device params]
@@ -923,55 +1023,83 @@ set width [dict get $mim width]
 set height [dict get $mim height]
 set ring_inset 0.9
 set west_zone [expr {$ring_inset + 4.0}]
+set west_via [expr {$ring_inset + 0.3 + 1.2}]
+set east_via [expr {$width - $ring_inset - 0.3 - 1.2 - 0.5}]
 
-# Transistors are folded into more rows, widest first, until the row
-# clears the odd plate's drops.
-set limit [expr {[dict get $mim reserve] - 2.0}]
-while {[lindex [row_origins $blocks $west_zone $channel_of] 1] > $limit} {
-    set widest -1
-    set widest_width 0
-    for {set index 0} {$index < [llength $blocks]} {incr index} {
-        set block [lindex $blocks $index]
-        if {![dict exists $block fingers]} continue
-        set fingers [dict get $block fingers]
-        set rows [dict get $block rows]
-        lassign [dict get $block extent] x1 - x2
-        if {[next_fold $fingers $rows] && $x2 - $x1 > $widest_width} {
-            set widest $index
-            set widest_width [expr {$x2 - $x1}]
-        }
+# risers in turn from the west, as wide as their narrowest track up to 1 um, and the rows east of them
+set riser_x [expr {$west_via + 0.9}]
+set riser_boxes {}
+dict for {net span} $risers {
+    set riser_width 1.0
+    foreach channel $span {
+        set riser_width [expr {min($riser_width, [dict get [lindex $channels $channel] $net])}]
     }
-    if {$widest < 0} { error "the row does not fit beside the capacitor drops" }
-    set block [lindex $blocks $widest]
-    dict set block rows [next_fold [dict get $block fingers] [dict get $block rows]]
-    lset blocks $widest [mos_layout $block]
+    dict set riser_boxes $net [list $riser_x [expr {$riser_x + $riser_width}]]
+    set riser_x [expr {$riser_x + $riser_width + 0.4}]
+}
+set starts [lrepeat [llength $rows] [expr {max($west_zone, $riser_x + 0.2)}]]
+
+# The first row clears the odd plate's drops, the others the east ports.
+set limits [lrepeat [llength $rows] [expr {$east_via - 1.0}]]
+lset limits 0 [expr {[dict get $mim reserve] - 2.0}]
+for {set index 0} {$index < [llength $rows]} {incr index} {
+    lset row_blocks $index [fold_row [lindex $row_blocks $index] [lindex $starts $index] \
+        [lindex $limits $index] [lindex $row_channels $index]]
 }
 load lna
 
-# ring and channel heights
+# ring, row and channel heights
 set ring_box [list $ring_inset [expr {[dict get $mim bus] + 0.6}] [expr {$width - $ring_inset}] 0]
 set channel_gap 2.0
 set rung_gap 0.8
-set row_bottom 1e9; set row_top -1e9
-foreach block $blocks {
-    lassign [dict get $block extent] - y1 - y2
-    set row_bottom [expr {min($row_bottom, $y1)}]
-    set row_top [expr {max($row_top, $y2)}]
+set margin [dict get [well_defaults] margin]
+set edge [expr {[lindex $ring_box 1] + 0.8 + [channel_height [lindex $channels 0]] + $channel_gap}]
+set tracks [list [track_boxes [lindex $channels 0] [expr {$edge - $channel_gap}] s 0 0]]
+set row_ys {}
+set rungs {}
+foreach blocks $row_blocks channel [lrange $channels 1 end] {
+    set row_bottom 1e9; set row_top -1e9
+    foreach block $blocks {
+        lassign [dict get $block extent] - y1 - y2
+        set out [expr {[dict get $block well] ne "" ? $margin : 0.0}]
+        set row_bottom [expr {min($row_bottom, $y1 - $out)}]
+        set row_top [expr {max($row_top, $y2 + $out)}]
+    }
+    set row_y [grid [expr {$edge - $row_bottom}]]
+    set north_edge [expr {$row_y + $row_top + $channel_gap}]
+    lappend row_ys $row_y
+    lappend rungs [expr {$edge - $rung_gap}] [expr {$north_edge - $channel_gap + $rung_gap}]
+    lappend tracks [track_boxes $channel $north_edge n 0 0]
+    set edge [expr {$north_edge + [channel_height $channel] - 0.5 + $channel_gap}]
 }
-set south_edge [expr {[lindex $ring_box 1] + 0.8 + [channel_height [dict get $channels s]] + $channel_gap}]
-set row_y [grid [expr {$south_edge - $row_bottom}]]
-set north_edge [expr {$row_y + $row_top + $channel_gap}]
-set ring_top [expr {$north_edge + [channel_height [dict get $channels n]] + 0.8}]
-lset ring_box 3 $ring_top
+lset ring_box 3 [expr {$north_edge + [channel_height [lindex $channels end]] + 0.8}]
 
-# row, west to east
+# The ring paints the substrate over its whole box, so it goes down before the wells inside it.
+guard_draw [dict create box $ring_box rungs $rungs]
+
+# rows, west to east, with pins on the channel under or over them
 set pins {}
-lassign [row_origins $blocks $west_zone $channel_of] origins row_east
-foreach block $blocks origin $origins {
-    if {[dict exists $block fingers]} {
-        lappend pins {*}[mos_draw $block $origin $row_y $channel_of]
-    } else {
-        lappend pins {*}[res_draw $block $origin $row_y $channel_of]
+set row_origin_lists {}
+set row_ends {}
+for {set index 0} {$index < [llength $rows]} {incr index} {
+    set blocks [lindex $row_blocks $index]
+    set channel_of [lindex $row_channels $index]
+    set row_y [lindex $row_ys $index]
+    lassign [row_origins $blocks [lindex $starts $index] $channel_of] origins row_east
+    lappend row_origin_lists $origins
+    lappend row_ends $row_east
+    set row_pins {}
+    foreach block $blocks origin $origins {
+        if {[dict exists $block fingers]} {
+            lappend row_pins {*}[mos_draw $block $origin $row_y $channel_of]
+        } else {
+            lappend row_pins {*}[res_draw $block $origin $row_y $channel_of]
+        }
+    }
+    lappend row_pins {*}[well_draw $blocks $origins $row_y $channel_of]
+    foreach pin $row_pins {
+        lassign $pin net side box
+        lappend pins [list $net [expr {$side eq "n" ? $index + 1 : $index}] $box]
     }
 }
 
@@ -980,33 +1108,29 @@ foreach block $blocks origin $origins {
 # supply stubs further east.
 set drop_boxes {}
 foreach pin $pins {
-    lassign $pin net side box
-    if {$net eq [lindex $main 0] && $side eq "s"} { lappend drop_boxes $box }
+    lassign $pin net channel box
+    if {$net eq [lindex $main 0] && $channel == 0} { lappend drop_boxes $box }
 }
 lassign [span $drop_boxes] drop_x1 - drop_x2
 dict set mim strip_span [list [expr {$drop_x1 - 1.0}] [expr {$drop_x2 + 1.0}]]
 set mim [mim_draw $mim]
 foreach pin [dict get $mim pins] {
     lassign $pin net side box
-    if {$side eq "n" && [lindex $box 0] < $row_east + 1.5} {
+    if {$side eq "n" && [lindex $box 0] < [lindex $row_ends 0] + 1.5} {
         error "the row runs into the drop of $net at x = [lindex $box 0]"
     }
-    lappend pins $pin
+    lappend pins [list $net [expr {$side eq "n" ? 1 : 0}] $box]
 }
 
-# channels
-set reach {}
-set west_via [expr {$ring_inset + 0.3 + 1.2}]
-set east_via [expr {$width - $ring_inset - 0.3 - 1.2 - 0.5}]
-foreach net $west_ports { dict set reach $net [list [expr {$west_via - 0.2}]] }
-foreach net $east_ports { dict set reach $net [list [expr {$east_via + 0.7}]] }
-dict set reach VSS [list $ring_inset [expr {$width - $ring_inset}]]
-set south_tracks [track_boxes [dict get $channels s] [expr {$south_edge - $channel_gap}] s 0 0]
-set north_tracks [track_boxes [dict get $channels n] $north_edge n 0 0]
-set south_pins {}
-set north_pins {}
-foreach pin $pins {
-    if {[lindex $pin 1] eq "s"} { lappend south_pins $pin } else { lappend north_pins $pin }
+# risers
+dict for {net box} $riser_boxes {
+    set span [dict get $risers $net]
+    lassign $box x1 x2
+    lassign [dict get [lindex $tracks [lindex $span 0]] $net] - y1
+    lassign [dict get [lindex $tracks [lindex $span end]] $net] - - - y2
+    foreach channel $span {
+        lappend pins [list $net $channel [list $x1 $y1 $x2 $y2]]
+    }
 }
 
 # south ports come up from the cell edge under the blocks named for them
@@ -1016,20 +1140,22 @@ dict for {net places} $south_ports {
     set spans {}
     foreach place $places {
         lassign $place name spine
-        foreach block $blocks origin $origins {
-            if {[dict get $block name] ne $name} continue
-            if {$spine eq ""} {
-                lassign [dict get $block extent] x1 - x2
-                lappend spans [list [expr {$origin + $x1 + 0.4}] 0 [expr {$origin + $x2 - 0.4}] 0]
-            } else {
-                set side [expr {[dict get $block left_net] eq $spine ? "left" : "right"}]
-                lassign [dict get $block spines $side] x1 x2
-                lappend spans [list [expr {$origin + $x1}] 0 [expr {$origin + $x2}] 0]
+        foreach blocks $row_blocks origins $row_origin_lists {
+            foreach block $blocks origin $origins {
+                if {[dict get $block name] ne $name} continue
+                if {$spine eq ""} {
+                    lassign [dict get $block extent] x1 - x2
+                    lappend spans [list [expr {$origin + $x1 + 0.4}] 0 [expr {$origin + $x2 - 0.4}] 0]
+                } else {
+                    set side [expr {[dict get $block left_net] eq $spine ? "left" : "right"}]
+                    lassign [dict get $block spines $side] x1 x2
+                    lappend spans [list [expr {$origin + $x1}] 0 [expr {$origin + $x2}] 0]
+                }
             }
         }
     }
     lassign [span $spans] x1 - x2
-    lassign [dict get $south_tracks $net] - - - y2
+    lassign [dict get [lindex $tracks 0] $net] - - - y2
     set stub [list $x1 0 $x2 [expr {$y2 - 0.03}]]
     rect m2 {*}$stub
     # Only the ground stub may touch the guard ring's met1, so only it is doubled on met1.
@@ -1040,25 +1166,42 @@ dict for {net places} $south_ports {
     lappend stubs [list $net $stub]
     port_label $net m2 [list [lindex $stub 0] 0 [lindex $stub 2] 0.5] s
 }
-# The odd plate's straps rise through the south channel, so the north is routed first.
-# OUT and VB1 stay on met1 all along, since the north channel lies wholly under input
-# plates and met2 there would couple them to IN.
-set north_straps [route $north_tracks $north_pins $reach {} {} [dict create OUT $width VB1 $width X $width G3 $width]]
-route $south_tracks $south_pins $reach [dict create [lindex $main 0] [dict get $mim strip]] [concat $stubs $north_straps] [dict create VSS $width]
 
-guard_draw [dict create box $ring_box rungs [list \
-    [expr {$south_edge - $rung_gap}] [expr {$north_edge - $channel_gap + $rung_gap}]]]
+# channels, north first, since straps rise through the channels under them
+set straps $stubs
+for {set channel [expr {[llength $channels] - 1}]} {$channel >= 0} {incr channel -1} {
+    set reach {}
+    foreach {net at} $west_ports {
+        if {$at == $channel} { dict set reach $net [list [expr {$west_via - 0.2}]] }
+    }
+    foreach {net at} $east_ports {
+        if {$at == $channel} { dict set reach $net [list [expr {$east_via + 0.7}]] }
+    }
+    if {[dict exists [lindex $tracks $channel] VSS]} {
+        dict set reach VSS [list $ring_inset [expr {$width - $ring_inset}]]
+    }
+    set drops {}
+    if {$channel == 0} { dict set drops [lindex $main 0] [dict get $mim strip] }
+    set bare {}
+    if {[dict exists $bare_nets $channel]} {
+        foreach net [dict get $bare_nets $channel] { dict set bare $net $width }
+    }
+    set here {}
+    foreach pin $pins {
+        if {[lindex $pin 1] == $channel} { lappend here $pin }
+    }
+    set straps [route [lindex $tracks $channel] $here $reach $drops $straps $bare]
+}
 
 # ports on the cell edge
-set tracks [dict merge $south_tracks $north_tracks]
-foreach net $west_ports {
-    lassign [dict get $tracks $net] - y1 - y2
+foreach {net channel} $west_ports {
+    lassign [dict get [lindex $tracks $channel] $net] - y1 - y2
     via1 $west_via [expr {$y1 + 0.06}] [expr {$west_via + 0.5}] [expr {$y2 - 0.06}]
     rect m2 0 [expr {$y1 + 0.03}] [expr {$west_via + 0.53}] [expr {$y2 - 0.03}]
     port_label $net m2 [list 0 [expr {$y1 + 0.03}] 0.5 [expr {$y2 - 0.03}]] w
 }
-foreach net $east_ports {
-    lassign [dict get $tracks $net] - y1 - y2
+foreach {net channel} $east_ports {
+    lassign [dict get [lindex $tracks $channel] $net] - y1 - y2
     via1 $east_via [expr {$y1 + 0.06}] [expr {$east_via + 0.5}] [expr {$y2 - 0.06}]
     rect m2 [expr {$east_via - 0.03}] [expr {$y1 + 0.03}] $width [expr {$y2 - 0.03}]
     port_label $net m2 [list [expr {$width - 0.5}] [expr {$y1 + 0.03}] $width [expr {$y2 - 0.03}]] e
@@ -1066,6 +1209,7 @@ foreach net $east_ports {
 set in_y [expr {[dict get $mim bus] + [lindex [dict get $mim slot] 1] + 0.6}]
 port_label IN m3 [list 0 [expr {$in_y - 5.0}] 0.5 [expr {$in_y + 5.0}]] w
 
-puts "lna: [format %.2f $width] x [format %.2f $height] um, row ends at [format %.2f $row_east] um"
+puts "lna: [format %.2f $width] x [format %.2f $height] um, ring top at [format %.2f [lindex $ring_box 3]] um,\
+    rows end at [join [lmap x $row_ends {format %.2f $x}] {, }] um"
 gds write lna
 quit -noprompt
