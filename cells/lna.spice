@@ -41,7 +41,7 @@ XRL VDD OUT VSS sky130_fd_pr__res_high_po_5p73 L=1.82
 
 * gain step: accumulation capacitor and resistor across OUT, grounded when GS is low
 XMCS P OUT P P sky130_fd_pr__pfet_01v8_lvt L=2 W=5 m=30
-XRST P Q VSS sky130_fd_pr__res_high_po_5p73 L=0.5
+XRST P Q VSS sky130_fd_pr__res_high_po_5p73 L=0.51
 XMST Q GSB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 m=16
 XMPG GSB GS VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2
 XMNG GSB GS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5
