@@ -108,11 +108,18 @@ proc read_subckt {path cell} {
 
 # generated cells and their shapes
 
+# A cell is made once for each set of parameters: the kit hands back the same cell for
+# the same parameters, and Magic complains of its timestamp when it is saved again.
 proc make_cell {device args} {
-    set cell [magic::gencell_makecell sky130::$device {*}$args]
-    load $cell
-    save $cell
-    return $cell
+    global made_cells
+    set key [list $device {*}$args]
+    if {![info exists made_cells] || ![dict exists $made_cells $key]} {
+        set cell [magic::gencell_makecell sky130::$device {*}$args]
+        load $cell
+        save $cell
+        dict set made_cells $key $cell
+    }
+    return [dict get $made_cells $key]
 }
 
 proc cell_shapes {cell} {
