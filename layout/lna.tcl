@@ -207,6 +207,8 @@ proc mos_layout {block} {
     lassign [lindex $bodies 0] body_y1 body_y2
     set usable [expr {$body_y2 - $body_y1}]
     set count [expr {2 * max(1, round(($usable + $bar_gap) / (2 * ($bar_height + $bar_gap))))}]
+    # Fingers narrower than two bars and their gap close the gap down to the met2 spacing.
+    if {$count == 2} { set bar_gap [expr {max(0.14, min($bar_gap, $usable - 2 * 0.32))}] }
     set height [expr {($usable - ($count - 1) * $bar_gap) / $count}]
     if {$height < 0.32} { error "$name: fingers too narrow for strapping" }
     set bars {}
