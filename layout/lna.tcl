@@ -654,7 +654,7 @@ proc guard_draw {ring} {
     set half [expr {$metal / 2.0}]
 
     # rungs
-    # The rungs keep every transistor within 15 um of a tap (LU.2) whatever the row height.
+    # The rungs keep every transistor within 15 um of a tap (LU.2) in a row of limited height.
     foreach y $rungs {
         rect $diffusion [expr {$x1 - 0.085}] [expr {$y - 0.085}] [expr {$x2 + 0.085}] [expr {$y + 0.085}]
         rect li [expr {$x1 - 0.085}] [expr {$y - 0.085}] [expr {$x2 + 0.085}] [expr {$y + 0.085}]
@@ -857,9 +857,10 @@ proc block_height {block} {
     return [expr {$y2 - $y1 + 2 * $out}]
 }
 
-# Transistors are folded into more rows until the row ends at limit. Each step takes
-# the fold that leaves the row lowest, and of those the one that narrows it most.
-proc fold_row {blocks start limit channel_of} {
+# Transistors are folded into more rows until the row ends at limit, and no row grows
+# higher than highest. Each step takes the fold that leaves the row lowest, and of those
+# the one that narrows it most.
+proc fold_row {blocks start limit highest channel_of} {
     set folded {}
     while {[lindex [row_origins $blocks $start $channel_of] 1] > $limit} {
         set height 0
@@ -881,11 +882,15 @@ proc fold_row {blocks start limit channel_of} {
             set gain [expr {($x2 - $x1) - ($fold_x2 - $fold_x1)}]
             if {$gain <= 0} continue
             set after [grid [expr {max($height, [block_height $candidate])}]]
+            if {$after > $highest} continue
             if {$best eq "" || $after < [lindex $best 0] || ($after == [lindex $best 0] && $gain > [lindex $best 1])} {
                 set best [list $after $gain $index $candidate]
             }
         }
-        if {$best eq ""} { error "the row does not fit within [format %.2f $limit] um" }
+        if {$best eq ""} {
+            error "the row of [dict get [lindex $blocks 0] name] does not fit within [format %.2f $limit] um\
+                and [format %.2f $highest] um high: move a device to another row"
+        }
         lset blocks [lindex $best 2] [lindex $best 3]
     }
     return $blocks
@@ -1048,19 +1053,21 @@ dict for {net span} $risers {
 }
 set starts [lrepeat [llength $rows] [expr {max($west_zone, $riser_x + 0.2)}]]
 
-# The first row clears the odd plate's drops, the others the east ports.
+# The first row clears the odd plate's drops, the others the east ports. A row stays low
+# enough for the rungs on either side to keep its middle within 15 um of a tap (LU.2).
+set rung_gap 0.8
+set highest [expr {2 * (15.0 - $rung_gap) - 1.0}]
 set limits [lrepeat [llength $rows] [expr {$east_via - 1.0}]]
 lset limits 0 [expr {[dict get $mim reserve] - 2.0}]
 for {set index 0} {$index < [llength $rows]} {incr index} {
     lset row_blocks $index [fold_row [lindex $row_blocks $index] [lindex $starts $index] \
-        [lindex $limits $index] [lindex $row_channels $index]]
+        [lindex $limits $index] $highest [lindex $row_channels $index]]
 }
 load lna
 
 # ring, row and channel heights
 set ring_box [list $ring_inset [expr {[dict get $mim bus] + 0.6}] [expr {$width - $ring_inset}] 0]
 set channel_gap 2.0
-set rung_gap 0.8
 set margin [dict get [well_defaults] margin]
 set edge [expr {[lindex $ring_box 1] + 0.8 + [channel_height [lindex $channels 0]] + $channel_gap}]
 set tracks [list [track_boxes [lindex $channels 0] [expr {$edge - $channel_gap}] s 0 0]]
