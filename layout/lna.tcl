@@ -108,8 +108,8 @@ proc read_subckt {path cell} {
 
 # generated cells and their shapes
 
-# A cell is made once for each set of parameters: the kit hands back the same cell for
-# the same parameters, and Magic complains of its timestamp when it is saved again.
+# The kit hands back one cell for one set of parameters, and Magic complains of its
+# timestamp when that cell is saved twice.
 proc make_cell {device args} {
     global made_cells
     set key [list $device {*}$args]
@@ -628,7 +628,7 @@ proc mim_draw {block} {
     return $block
 }
 
-# guard rings about their centre line, on the substrate or in an nwell
+# guard rings about their centre line
 
 proc guard_defaults {} {
     return {metal 0.6 rungs {} tap p}
@@ -669,14 +669,13 @@ proc guard_draw {ring} {
 }
 
 # well rings
-# A ring's centre line lies gap out from the blocks of its run, and its metal reaches
-# margin out, so that row placement keeps room for it.
+# A ring runs gap out from its blocks, and its metal ends margin out.
 
 proc well_defaults {} {
     return {gap 1.0 margin 1.3}
 }
 
-# Each run of neighbours in one well gets a ring of its own, tied at its west end.
+# one ring round each run of neighbours in a well
 proc well_draw {blocks origins y channel_of} {
     set gap [dict get [well_defaults] gap]
     set runs {}
@@ -896,7 +895,7 @@ proc fold_row {blocks start limit highest channel_of} {
     return $blocks
 }
 
-# A pfet lies in a well of its bulk net. An nfet's bulk is the substrate.
+# block of one device
 proc device_block {name options device channel_of} {
     set params [dict get $device params]
     set model [regsub {^sky130_fd_pr__} [dict get $device model] {}]
@@ -990,7 +989,7 @@ set east_ports {OUT 1}
 # plates and met2 there would couple them to IN.
 set bare_nets {0 {VSS} 1 {OUT VB1 X G3}}
 
-# each row's nets and the side its channel lies on
+# channel sides of each row
 # A net in both channels of a row is taken to the north one.
 set row_channels {}
 for {set index 0} {$index < [llength $rows]} {incr index} {
@@ -1040,7 +1039,7 @@ set west_zone [expr {$ring_inset + 4.0}]
 set west_via [expr {$ring_inset + 0.3 + 1.2}]
 set east_via [expr {$width - $ring_inset - 0.3 - 1.2 - 0.5}]
 
-# risers in turn from the west, as wide as their narrowest track up to 1 um, and the rows east of them
+# riser places, west of the rows
 set riser_x [expr {$west_via + 0.9}]
 set riser_boxes {}
 dict for {net span} $risers {
@@ -1093,7 +1092,7 @@ lset ring_box 3 [expr {$north_edge + [channel_height [lindex $channels end]] + 0
 # The ring paints the substrate over its whole box, so it goes down before the wells inside it.
 guard_draw [dict create box $ring_box rungs $rungs]
 
-# rows, west to east, with pins on the channel under or over them
+# rows, west to east
 set pins {}
 set row_origin_lists {}
 set row_ends {}
@@ -1183,7 +1182,7 @@ dict for {net places} $south_ports {
     port_label $net m2 [list [lindex $stub 0] 0 [lindex $stub 2] 0.5] s
 }
 
-# channels, north first, since straps rise through the channels under them
+# Straps rise through the channels under their own, so the channels are routed north first.
 set straps $stubs
 for {set channel [expr {[llength $channels] - 1}]} {$channel >= 0} {incr channel -1} {
     set reach {}
