@@ -173,11 +173,18 @@ The sixteen MIM plates (fifteen for Cin and one for Cc3) form a 4 by 4 array
 that covers the cell. The bottom plates are joined on met3 into one IN plane,
 and the top plates run down each column on met4 to a bus along the south edge,
 where a met3 strip under the bus takes S down to the devices. The transistors
-and resistors sit in rows under the array, with routing channels on li, met1
-and met2 above and below each row. Wide transistors are folded into several
-rows. One closed ptap ring on li and met1, tied to VSS, encloses every device,
-and two tap rungs cross it to keep every device within the latch-up distance
-of a tap.
+and resistors sit in three rows under the array, with routing channels on li,
+met1 and met2 above and below each row; neighbouring rows share the channel
+between them. The south row holds the RF devices with the enable switches MSB
+and MSF, the middle row the mirror outputs, the replicas, the decoupling and
+MCS, and the north row the reference, the start-up, the enable inverters and
+the rest of the gain step. Wide transistors are folded into several rows, no
+further than keeps a row low enough for its tap rungs. One closed ptap ring
+on li and met1, tied to VSS, encloses every device, and a tap rung on each
+side of every row keeps every device within the latch-up distance of a tap.
+Each run of pfets has an ntap ring of its own: MCS's is tied to P, the others
+to VDD. VDD, VB3 and EN rise on met2 west of the rows from one channel to the
+next.
 
 The kit's generator contacts each finger at one end only at L = 0.15 um, so
 poly strips in the gaps tie every finger end to its neighbour's contact, and
@@ -194,13 +201,13 @@ inverted swing of OUT multiplied that coupling at the input.
    * - IN
      - west
      - met3
-   * - VB1
+   * - EN, GS
      - west
      - met2
    * - VSS, VDD
      - south
      - met2
-   * - OUT, VB3
+   * - OUT
      - east
      - met2
 
