@@ -985,9 +985,6 @@ set risers {VDD {0 2 3} VB3 {0 2} EN {1 2}}
 set west_ports {EN 1 GS 2}
 set south_ports {VSS {{XM3 VSS} {XM2 VSS}} VDD {XRL XR1}}
 set east_ports {OUT 1}
-# OUT and VB1 stay on met1 all along, since their channel lies wholly under input
-# plates and met2 there would couple them to IN.
-set bare_nets {0 {VSS} 1 {OUT VB1 X G3}}
 
 # channel sides of each row
 # A net in both channels of a row is taken to the north one.
@@ -1197,9 +1194,11 @@ for {set channel [expr {[llength $channels] - 1}]} {$channel >= 0} {incr channel
     }
     set drops {}
     if {$channel == 0} { dict set drops [lindex $main 0] [dict get $mim strip] }
+    # Every channel lies under input plates, where met2 would couple a track to IN, so past
+    # the south channel only the supplies are doubled on met2.
     set bare {}
-    if {[dict exists $bare_nets $channel]} {
-        foreach net [dict get $bare_nets $channel] { dict set bare $net $width }
+    foreach {net -} [lindex $channels $channel] {
+        if {$channel > 0 ? $net ni {VDD VSS} : $net eq "VSS"} { dict set bare $net $width }
     }
     set here {}
     foreach pin $pins {
