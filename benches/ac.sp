@@ -8,6 +8,10 @@ RS SRC IN 50
 CL OUT 0 200f
 XDUT IN OUT EN GS VDD 0 lna
 
+* a start near the enabled operating point spares ngspice its gmin stepping on the extracted cell
+.nodeset v(XDUT.VB1)=1.5 v(XDUT.B)=1.3 v(XDUT.C)=1.05 v(XDUT.A)=0.8 v(XDUT.MID)=0.69 v(XDUT.VB3)=0.78
++ v(XDUT.S)=0.66 v(XDUT.X)=1.14 v(XDUT.D2)=0.6 v(OUT)=1.18
+
 .control
 set num_threads=1
 ac lin 71 0.3e9 1.0e9
