@@ -26,7 +26,7 @@ XRB S SB VSS sky130_fd_pr__res_high_po_2p85 L=5
 XMSB SB EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 m=8
 
 * common-source path, gate dc-coupled to S, cascoded from VB1
-XM2 D2 S VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.5 m=160
+XM2 D2 S VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.5 m=176
 XM2C OUT VB1 D2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 m=60
 XRF OUT F VSS sky130_fd_pr__res_high_po_0p69 L=4
 XMSF F EN S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 m=4
@@ -34,7 +34,7 @@ XMSF F EN S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 m=4
 * cancelling path
 XCC3 G3 X sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 XRG3 VB3 G3 VSS sky130_fd_pr__res_high_po_0p35 L=8
-XM3 OUT G3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 m=16
+XM3 OUT G3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 m=12
 
 * output load
 XRL VDD OUT VSS sky130_fd_pr__res_high_po_5p73 L=1.6
@@ -48,7 +48,7 @@ XMNG GSB GS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5
 
 * reference current, a gate-source voltage across RR
 XMR1 B A VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2
-XRR A VSS VSS sky130_fd_pr__res_high_po_0p35 L=12
+XRR A VSS VSS sky130_fd_pr__res_high_po_0p35 L=12.5
 XMR2 C B A VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 m=12
 XMP1 C C VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=5 m=4
 XMP2 B C VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=5 m=4
