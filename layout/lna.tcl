@@ -728,9 +728,9 @@ proc channel_height {tracks} {
     return $total
 }
 
-proc route {tracks pins reach {drops {}} {fixed {}} {bare {}}} {
+# A strap of a net in thin is no wider than the width it names there.
+proc route {tracks pins reach {drops {}} {fixed {}} {thin {}}} {
     set straps $fixed
-    set extents {}
 
     # nets with a drop go straight down to it and need no track
     foreach pin $pins {
@@ -751,6 +751,12 @@ proc route {tracks pins reach {drops {}} {fixed {}} {bare {}}} {
             if {$pin_net ne $net} continue
             lassign $box x1 y1 x2 y2
             lassign $track - ty1 - ty2
+            lappend straps [list $net $box]
+            if {[dict exists $thin $net] && $x2 - $x1 > [dict get $thin $net]} {
+                set middle [expr {($x1 + $x2) / 2.0}]
+                set x1 [expr {$middle - [dict get $thin $net] / 2.0}]
+                set x2 [expr {$middle + [dict get $thin $net] / 2.0}]
+            }
             set strap [list $x1 [expr {min($y1, $ty1)}] $x2 [expr {max($y2, $ty2)}]]
             rect m2 {*}$strap
             lappend straps [list $net $strap]
@@ -759,35 +765,7 @@ proc route {tracks pins reach {drops {}} {fixed {}} {bare {}}} {
         }
         if {[dict exists $reach $net]} { lappend ends {*}[dict get $reach $net] }
         if {[llength $ends]} {
-            set extent [list [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]]
-            rect m1 [lindex $extent 0] $ty1 [lindex $extent 1] $ty2
-            dict set extents $net $extent
-        }
-    }
-
-    # met2 over each track wherever no other net crosses it
-    # Wide met2 needs 0.28 um to its neighbours (m2.3ab), so crossings are cleared by 0.35 um.
-    dict for {net extent} $extents {
-        lassign [dict get $tracks $net] - ty1 - ty2
-        set blocked {}
-        foreach strap $straps {
-            lassign $strap strap_net box
-            lassign $box x1 y1 x2 y2
-            if {$strap_net eq $net || $y2 < $ty1 - 0.35 || $y1 > $ty2 + 0.35} continue
-            lappend blocked [list [expr {$x1 - 0.35}] [expr {$x2 + 0.35}]]
-        }
-        set from [lindex $extent 0]
-        if {[dict exists $bare $net]} {
-            set from [expr {max($from, [dict get $bare $net])}]
-        }
-        foreach gap [concat [lsort -real -index 0 $blocked] [list [list [lindex $extent 1] 1e9]]] {
-            lassign $gap gap_x1 gap_x2
-            set to [expr {min($gap_x1, [lindex $extent 1])}]
-            if {$to - $from >= 0.8} {
-                rect m2 $from [expr {$ty1 + 0.03}] $to [expr {$ty2 - 0.03}]
-                rect via1 [expr {$from + 0.06}] [expr {$ty1 + 0.06}] [expr {$to - 0.06}] [expr {$ty2 - 0.06}]
-            }
-            set from [expr {max($from, $gap_x2)}]
+            rect m1 [tcl::mathfunc::min {*}$ends] $ty1 [tcl::mathfunc::max {*}$ends] $ty2
         }
     }
 
@@ -985,6 +963,9 @@ set risers {VDD {0 2 3} VB3 {0 2} EN {1 2}}
 set west_ports {EN 1 GS 2}
 set south_ports {VSS {{XM3 VSS} {XM2 VSS}} VDD {XRL XR1}}
 set east_ports {OUT 1}
+# Straps of the bias and control nets are narrowed, as their met2 lies under the input plates.
+set thin {}
+foreach net {VB1 VB3 G3 SB EN ENB GS GSB A B C K T MID} { dict set thin $net 0.4 }
 
 # channel sides of each row
 # A net in both channels of a row is taken to the north one.
@@ -1194,17 +1175,11 @@ for {set channel [expr {[llength $channels] - 1}]} {$channel >= 0} {incr channel
     }
     set drops {}
     if {$channel == 0} { dict set drops [lindex $main 0] [dict get $mim strip] }
-    # Every channel lies under input plates, where met2 would couple a track to IN, so past
-    # the south channel only the supplies are doubled on met2.
-    set bare {}
-    foreach {net -} [lindex $channels $channel] {
-        if {$channel > 0 ? $net ni {VDD VSS} : $net eq "VSS"} { dict set bare $net $width }
-    }
     set here {}
     foreach pin $pins {
         if {[lindex $pin 1] == $channel} { lappend here $pin }
     }
-    set straps [route [lindex $tracks $channel] $here $reach $drops $straps $bare]
+    set straps [route [lindex $tracks $channel] $here $reach $drops $straps $thin]
 }
 
 # ports on the cell edge
