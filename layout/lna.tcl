@@ -335,13 +335,16 @@ proc mos_draw {block x y channel_of} {
     set gate_y1 [lindex $bottom_bar 1]
     foreach strip $strips { rect poly {*}[shift $strip $x $y] }
 
-    # gate bars doubled on met2 between the spines
-    # The met2 keeps 0.28 um from the bars and spines, as wide met2 needs (m2.3ab).
+    # gate bars of S doubled on met2 between the spines
+    # The met2 keeps 0.28 um from the bars and spines, as wide met2 needs (m2.3ab). Other
+    # gates stay on met1, since under the input plates their met2 would couple to IN.
+    set gate [dict get $nets gate]
     set inner_x1 [expr {$x + [lindex $columns 0] - 0.25}]
     set inner_x2 [expr {$x + [lindex $columns end] + 0.25}]
     foreach bar $gate_bars {
         lassign [shift $bar $x $y] - y1 - y2
         rect m1 {*}[shift $bar $x $y]
+        if {$gate ne "S"} continue
         rect m2 $inner_x1 [expr {$y1 + 0.07}] $inner_x2 [expr {$y2 - 0.07}]
         rect via1 [expr {$inner_x1 + 0.06}] [expr {$y1 + 0.08}] [expr {$inner_x2 - 0.06}] [expr {$y2 - 0.08}]
     }
@@ -352,7 +355,6 @@ proc mos_draw {block x y channel_of} {
     # gate straps off the bar that faces the gate's channel
     # Under the input plates a strap as wide as the fingers couples the gate to IN,
     # so a narrow strap is drawn at each end of the fingers instead.
-    set gate [dict get $nets gate]
     set side [dict get $channel_of $gate]
     lassign [expr {$side eq "n" ? $top_bar : $bottom_bar}] - bar_y1 - bar_y2
     set strap_x1 [expr {$x + [lindex $columns 0] - 0.2}]
@@ -360,10 +362,17 @@ proc mos_draw {block x y channel_of} {
     set strap_y1 [expr {$y + $bar_y1 + 0.07}]
     set strap_y2 [expr {$y + $bar_y2 - 0.07}]
     if {$gate_strap > 0 && $strap_x2 - $strap_x1 > 2 * $gate_strap + 1.0} {
-        lappend pins [list $gate $side [list $strap_x1 $strap_y1 [expr {$strap_x1 + $gate_strap}] $strap_y2]]
-        lappend pins [list $gate $side [list [expr {$strap_x2 - $gate_strap}] $strap_y1 $strap_x2 $strap_y2]]
+        set straps [list [list $strap_x1 $strap_y1 [expr {$strap_x1 + $gate_strap}] $strap_y2] \
+                         [list [expr {$strap_x2 - $gate_strap}] $strap_y1 $strap_x2 $strap_y2]]
     } else {
-        lappend pins [list $gate $side [list $strap_x1 $strap_y1 $strap_x2 $strap_y2]]
+        set straps [list [list $strap_x1 $strap_y1 $strap_x2 $strap_y2]]
+    }
+    foreach strap $straps {
+        lappend pins [list $gate $side $strap]
+        if {$gate eq "S"} continue
+        lassign $strap x1 y1 x2 y2
+        rect m2 {*}$strap
+        rect via1 [expr {$x1 + 0.06}] [expr {$y1 + 0.01}] [expr {$x2 - 0.06}] [expr {$y2 - 0.01}]
     }
     return $pins
 }
