@@ -167,7 +167,7 @@ proc place {cell x y {orient 0}} {
 # transistor block
 
 proc mos_defaults {} {
-    return {even drain odd source rows 1 spine 1.0 bar_height 2.5 bar_gap 0.4 spine_gap 0.4
+    return {even drain odd source rows 1 spine 1.0 bar_height 2.5 bar_gap 0.4 thin_bar 0.6 spine_gap 0.4
             gate_gap 0.2 gate_bar 1.0 gate_side 1.0 gate_strap 1.5 wide_sides 1 routed {} well ""}
 }
 
@@ -204,17 +204,26 @@ proc mos_layout {block} {
     }
 
     # source and drain bars on met2
+    # Under the input plates a thin bar at each end of the fingers couples less to IN than
+    # bars that fill them, so only a block with no thin_bar fills its fingers.
     lassign [lindex $bodies 0] body_y1 body_y2
     set usable [expr {$body_y2 - $body_y1}]
-    set count [expr {2 * max(1, round(($usable + $bar_gap) / (2 * ($bar_height + $bar_gap))))}]
-    # Fingers narrower than two bars and their gap close the gap down to the met2 spacing.
-    if {$count == 2} { set bar_gap [expr {max(0.14, min($bar_gap, $usable - 2 * 0.32))}] }
-    set height [expr {($usable - ($count - 1) * $bar_gap) / $count}]
+    if {$thin_bar > 0 && $usable >= 2 * $thin_bar + $bar_gap} {
+        set count 2
+        set height $thin_bar
+        set pitch [expr {$usable - $height}]
+    } else {
+        set count [expr {2 * max(1, round(($usable + $bar_gap) / (2 * ($bar_height + $bar_gap))))}]
+        # Fingers narrower than two bars and their gap close the gap down to the met2 spacing.
+        if {$count == 2} { set bar_gap [expr {max(0.14, min($bar_gap, $usable - 2 * 0.32))}] }
+        set height [expr {($usable - ($count - 1) * $bar_gap) / $count}]
+        set pitch [expr {$height + $bar_gap}]
+    }
     if {$height < 0.32} { error "$name: fingers too narrow for strapping" }
     set bars {}
     foreach body $bodies {
         for {set index 0} {$index < $count} {incr index} {
-            set y1 [expr {[lindex $body 0] + $index * ($height + $bar_gap)}]
+            set y1 [expr {[lindex $body 0] + $index * $pitch}]
             lappend bars [list [expr {$index % 2}] $y1 [expr {$y1 + $height}]]
         }
     }
@@ -923,9 +932,9 @@ set dropped {S s}
 # A spine that two neighbours share is drawn 2 um wide, so that their gate side bars under it stay apart.
 set rows {
     {
-        XM1  {even drain odd source wide {S 4.0}}
+        XM1  {even drain odd source wide {S 4.0} thin_bar 0}
         XM3  {even drain odd source wide {OUT 2.0 VSS 3.0}}
-        XM2  {even source odd drain wide {VSS 5.0 D2 2.0} wide_sides 0}
+        XM2  {even source odd drain wide {VSS 5.0 D2 2.0} wide_sides 0 thin_bar 0}
         XM2C {even source odd drain wide {D2 2.0 OUT 2.0}}
         XRB  {}
         XMSB {}
