@@ -981,9 +981,10 @@ set risers {VDD {0 2 3} VB3 {0 2} EN {1 2}}
 set west_ports {EN 1 GS 2}
 set south_ports {VSS {{XM3 VSS} {XM2 VSS}} VDD {XRL XR1}}
 set east_ports {OUT 1}
-# Straps of the bias and control nets are narrowed, as their met2 lies under the input plates.
+# Straps of VDD and of the bias and control nets are narrowed, as their met2 lies under the input plates.
 set thin {}
 foreach net {VB1 VB3 G3 SB EN ENB GS GSB A B C K T MID} { dict set thin $net 0.4 }
+dict set thin VDD 0.6
 
 # channel sides of each row
 # A net in both channels of a row is taken to the north one.
