@@ -188,9 +188,12 @@ next.
 
 The kit's generator contacts each finger at one end only at L = 0.15 um, so
 poly strips in the gaps tie every finger end to its neighbour's contact, and
-every gate is strapped at both ends of its fingers. OUT, VB1, X and G3 are
-kept on met1 under the IN plates, because on met2 they coupled to IN and the
-inverted swing of OUT multiplied that coupling at the input.
+every gate is strapped at both ends of its fingers. Met2 under the IN plates
+couples to IN, and the inverted swing of OUT multiplies that coupling at the
+input. So every channel track is drawn on met1 alone, and only the gate bars
+of S are doubled on met2. The straps of VDD and of the bias and control nets
+are narrowed to 0.6 and 0.4 um. Every transistor but M1 and M2 joins its
+fingers with a thin met2 bar at each end rather than bars that fill them.
 
 .. list-table::
    :header-rows: 1
