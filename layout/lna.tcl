@@ -167,7 +167,7 @@ proc place {cell x y {orient 0}} {
 # transistor block
 
 proc mos_defaults {} {
-    return {even drain odd source rows 1 spine 1.0 bar_height 2.5 bar_gap 0.4 spine_gap 0.4
+    return {even drain odd source rows 1 spine 1.0 bar_height 2.5 bar_gap 0.4 thin_bar 0.6 spine_gap 0.4
             gate_gap 0.2 gate_bar 1.0 gate_side 1.0 gate_strap 1.5 wide_sides 1 routed {} well ""}
 }
 
@@ -204,17 +204,26 @@ proc mos_layout {block} {
     }
 
     # source and drain bars on met2
+    # Under the input plates a thin bar at each end of the fingers couples less to IN than
+    # bars that fill them, so only a block with no thin_bar fills its fingers.
     lassign [lindex $bodies 0] body_y1 body_y2
     set usable [expr {$body_y2 - $body_y1}]
-    set count [expr {2 * max(1, round(($usable + $bar_gap) / (2 * ($bar_height + $bar_gap))))}]
-    # Fingers narrower than two bars and their gap close the gap down to the met2 spacing.
-    if {$count == 2} { set bar_gap [expr {max(0.14, min($bar_gap, $usable - 2 * 0.32))}] }
-    set height [expr {($usable - ($count - 1) * $bar_gap) / $count}]
+    if {$thin_bar > 0 && $usable >= 2 * $thin_bar + $bar_gap} {
+        set count 2
+        set height $thin_bar
+        set pitch [expr {$usable - $height}]
+    } else {
+        set count [expr {2 * max(1, round(($usable + $bar_gap) / (2 * ($bar_height + $bar_gap))))}]
+        # Fingers narrower than two bars and their gap close the gap down to the met2 spacing.
+        if {$count == 2} { set bar_gap [expr {max(0.14, min($bar_gap, $usable - 2 * 0.32))}] }
+        set height [expr {($usable - ($count - 1) * $bar_gap) / $count}]
+        set pitch [expr {$height + $bar_gap}]
+    }
     if {$height < 0.32} { error "$name: fingers too narrow for strapping" }
     set bars {}
     foreach body $bodies {
         for {set index 0} {$index < $count} {incr index} {
-            set y1 [expr {[lindex $body 0] + $index * ($height + $bar_gap)}]
+            set y1 [expr {[lindex $body 0] + $index * $pitch}]
             lappend bars [list [expr {$index % 2}] $y1 [expr {$y1 + $height}]]
         }
     }
@@ -335,13 +344,16 @@ proc mos_draw {block x y channel_of} {
     set gate_y1 [lindex $bottom_bar 1]
     foreach strip $strips { rect poly {*}[shift $strip $x $y] }
 
-    # gate bars doubled on met2 between the spines
-    # The met2 keeps 0.28 um from the bars and spines, as wide met2 needs (m2.3ab).
+    # gate bars of S doubled on met2 between the spines
+    # The met2 keeps 0.28 um from the bars and spines, as wide met2 needs (m2.3ab). Other
+    # gates stay on met1, since under the input plates their met2 would couple to IN.
+    set gate [dict get $nets gate]
     set inner_x1 [expr {$x + [lindex $columns 0] - 0.25}]
     set inner_x2 [expr {$x + [lindex $columns end] + 0.25}]
     foreach bar $gate_bars {
         lassign [shift $bar $x $y] - y1 - y2
         rect m1 {*}[shift $bar $x $y]
+        if {$gate ne "S"} continue
         rect m2 $inner_x1 [expr {$y1 + 0.07}] $inner_x2 [expr {$y2 - 0.07}]
         rect via1 [expr {$inner_x1 + 0.06}] [expr {$y1 + 0.08}] [expr {$inner_x2 - 0.06}] [expr {$y2 - 0.08}]
     }
@@ -352,7 +364,6 @@ proc mos_draw {block x y channel_of} {
     # gate straps off the bar that faces the gate's channel
     # Under the input plates a strap as wide as the fingers couples the gate to IN,
     # so a narrow strap is drawn at each end of the fingers instead.
-    set gate [dict get $nets gate]
     set side [dict get $channel_of $gate]
     lassign [expr {$side eq "n" ? $top_bar : $bottom_bar}] - bar_y1 - bar_y2
     set strap_x1 [expr {$x + [lindex $columns 0] - 0.2}]
@@ -360,10 +371,17 @@ proc mos_draw {block x y channel_of} {
     set strap_y1 [expr {$y + $bar_y1 + 0.07}]
     set strap_y2 [expr {$y + $bar_y2 - 0.07}]
     if {$gate_strap > 0 && $strap_x2 - $strap_x1 > 2 * $gate_strap + 1.0} {
-        lappend pins [list $gate $side [list $strap_x1 $strap_y1 [expr {$strap_x1 + $gate_strap}] $strap_y2]]
-        lappend pins [list $gate $side [list [expr {$strap_x2 - $gate_strap}] $strap_y1 $strap_x2 $strap_y2]]
+        set straps [list [list $strap_x1 $strap_y1 [expr {$strap_x1 + $gate_strap}] $strap_y2] \
+                         [list [expr {$strap_x2 - $gate_strap}] $strap_y1 $strap_x2 $strap_y2]]
     } else {
-        lappend pins [list $gate $side [list $strap_x1 $strap_y1 $strap_x2 $strap_y2]]
+        set straps [list [list $strap_x1 $strap_y1 $strap_x2 $strap_y2]]
+    }
+    foreach strap $straps {
+        lappend pins [list $gate $side $strap]
+        if {$gate eq "S"} continue
+        lassign $strap x1 y1 x2 y2
+        rect m2 {*}$strap
+        rect via1 [expr {$x1 + 0.06}] [expr {$y1 + 0.01}] [expr {$x2 - 0.06}] [expr {$y2 - 0.01}]
     }
     return $pins
 }
@@ -728,9 +746,9 @@ proc channel_height {tracks} {
     return $total
 }
 
-proc route {tracks pins reach {drops {}} {fixed {}} {bare {}}} {
+# A strap of a net in thin is no wider than the width it names there.
+proc route {tracks pins reach {drops {}} {fixed {}} {thin {}}} {
     set straps $fixed
-    set extents {}
 
     # nets with a drop go straight down to it and need no track
     foreach pin $pins {
@@ -751,6 +769,12 @@ proc route {tracks pins reach {drops {}} {fixed {}} {bare {}}} {
             if {$pin_net ne $net} continue
             lassign $box x1 y1 x2 y2
             lassign $track - ty1 - ty2
+            lappend straps [list $net $box]
+            if {[dict exists $thin $net] && $x2 - $x1 > [dict get $thin $net]} {
+                set middle [expr {($x1 + $x2) / 2.0}]
+                set x1 [expr {$middle - [dict get $thin $net] / 2.0}]
+                set x2 [expr {$middle + [dict get $thin $net] / 2.0}]
+            }
             set strap [list $x1 [expr {min($y1, $ty1)}] $x2 [expr {max($y2, $ty2)}]]
             rect m2 {*}$strap
             lappend straps [list $net $strap]
@@ -759,35 +783,7 @@ proc route {tracks pins reach {drops {}} {fixed {}} {bare {}}} {
         }
         if {[dict exists $reach $net]} { lappend ends {*}[dict get $reach $net] }
         if {[llength $ends]} {
-            set extent [list [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]]
-            rect m1 [lindex $extent 0] $ty1 [lindex $extent 1] $ty2
-            dict set extents $net $extent
-        }
-    }
-
-    # met2 over each track wherever no other net crosses it
-    # Wide met2 needs 0.28 um to its neighbours (m2.3ab), so crossings are cleared by 0.35 um.
-    dict for {net extent} $extents {
-        lassign [dict get $tracks $net] - ty1 - ty2
-        set blocked {}
-        foreach strap $straps {
-            lassign $strap strap_net box
-            lassign $box x1 y1 x2 y2
-            if {$strap_net eq $net || $y2 < $ty1 - 0.35 || $y1 > $ty2 + 0.35} continue
-            lappend blocked [list [expr {$x1 - 0.35}] [expr {$x2 + 0.35}]]
-        }
-        set from [lindex $extent 0]
-        if {[dict exists $bare $net]} {
-            set from [expr {max($from, [dict get $bare $net])}]
-        }
-        foreach gap [concat [lsort -real -index 0 $blocked] [list [list [lindex $extent 1] 1e9]]] {
-            lassign $gap gap_x1 gap_x2
-            set to [expr {min($gap_x1, [lindex $extent 1])}]
-            if {$to - $from >= 0.8} {
-                rect m2 $from [expr {$ty1 + 0.03}] $to [expr {$ty2 - 0.03}]
-                rect via1 [expr {$from + 0.06}] [expr {$ty1 + 0.06}] [expr {$to - 0.06}] [expr {$ty2 - 0.06}]
-            }
-            set from [expr {max($from, $gap_x2)}]
+            rect m1 [tcl::mathfunc::min {*}$ends] $ty1 [tcl::mathfunc::max {*}$ends] $ty2
         }
     }
 
@@ -936,9 +932,9 @@ set dropped {S s}
 # A spine that two neighbours share is drawn 2 um wide, so that their gate side bars under it stay apart.
 set rows {
     {
-        XM1  {even drain odd source wide {S 4.0}}
+        XM1  {even drain odd source wide {S 4.0} thin_bar 0}
         XM3  {even drain odd source wide {OUT 2.0 VSS 3.0}}
-        XM2  {even source odd drain wide {VSS 5.0 D2 2.0} wide_sides 0}
+        XM2  {even source odd drain wide {VSS 5.0 D2 2.0} wide_sides 0 thin_bar 0}
         XM2C {even source odd drain wide {D2 2.0 OUT 2.0}}
         XRB  {}
         XMSB {}
@@ -985,6 +981,10 @@ set risers {VDD {0 2 3} VB3 {0 2} EN {1 2}}
 set west_ports {EN 1 GS 2}
 set south_ports {VSS {{XM3 VSS} {XM2 VSS}} VDD {XRL XR1}}
 set east_ports {OUT 1}
+# Straps of VDD and of the bias and control nets are narrowed, as their met2 lies under the input plates.
+set thin {}
+foreach net {VB1 VB3 G3 SB EN ENB GS GSB A B C K T MID} { dict set thin $net 0.4 }
+dict set thin VDD 0.6
 
 # channel sides of each row
 # A net in both channels of a row is taken to the north one.
@@ -1194,17 +1194,11 @@ for {set channel [expr {[llength $channels] - 1}]} {$channel >= 0} {incr channel
     }
     set drops {}
     if {$channel == 0} { dict set drops [lindex $main 0] [dict get $mim strip] }
-    # Every channel lies under input plates, where met2 would couple a track to IN, so past
-    # the south channel only the supplies are doubled on met2.
-    set bare {}
-    foreach {net -} [lindex $channels $channel] {
-        if {$channel > 0 ? $net ni {VDD VSS} : $net eq "VSS"} { dict set bare $net $width }
-    }
     set here {}
     foreach pin $pins {
         if {[lindex $pin 1] == $channel} { lappend here $pin }
     }
-    set straps [route [lindex $tracks $channel] $here $reach $drops $straps $bare]
+    set straps [route [lindex $tracks $channel] $here $reach $drops $straps $thin]
 }
 
 # ports on the cell edge
