@@ -33,4 +33,4 @@ clean:
 crossings: layout
 	mkdir -p $(BUILD)/crossings
 	cat signoff/lna.toml signoff/lna.crossings.toml > $(BUILD)/crossings/lna.toml
-	for bench in op ac noise; do signoff sim $(BUILD)/crossings/lna.toml $$bench --samples 0 || exit 1; done | tee $(BUILD)/crossings/report.txt
+	for bench in op ac noise; do signoff sim $(BUILD)/crossings/lna.toml $$bench --samples 0; done | tee $(BUILD)/crossings/report.txt

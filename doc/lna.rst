@@ -1,6 +1,6 @@
-===================
-lna amplifier core
-===================
+==========
+lna cell
+==========
 
 Circuit
 =======
@@ -10,11 +10,13 @@ common-gate device M1 presents the 50 ohm input at node S. Its channel noise
 appears with opposite signs at S and at its drain X. The common-source device
 M2 senses S directly, and the cancelling device M3 senses X through Cc3. Both
 drive OUT with the same sign for the signal, so the signal adds while the noise
-of M1 cancels at OUT.
+of M1 cancels at OUT. The cell holds its own bias, an enable and a 6 dB gain
+step, and no bias port is left.
 
 The schematic is cells/lna.spice. Every device is a kit device: nfet_01v8,
-res_high_po and cap_mim_m3_1. Resistor lengths are those of the kit's
-generator classes, whose values include the contact heads.
+nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt, res_high_po and cap_mim_m3_1.
+Resistor lengths are those of the kit's generator classes, whose values
+include the contact heads.
 
 .. list-table::
    :header-rows: 1
@@ -28,43 +30,39 @@ generator classes, whose values include the contact heads.
      - S (top plate) to IN
      - input coupling, sets S11 at 0.3 GHz
    * - M1
-     - 28 fingers of 5 um, L 0.15 um
+     - nfet_01v8, 20 fingers of 5 um, L 0.15 um
      - drain X, gate VB1, source S
      - common-gate matching device
    * - R1
-     - res_high_po_2p85, L 4.88 um, 700 ohm
+     - res_high_po_2p85, L 7 um
      - VDD to X
      - common-gate load
-   * - Rb
-     - res_high_po_2p85, L 4.35 um, 640 ohm
-     - S to VSS
-     - DC path of M1, sets the level of S
+   * - Rb, MSB
+     - res_high_po_2p85, L 5 um, and nfet_01v8, 8 fingers of 5 um
+     - S to SB, SB to VSS with gate EN
+     - DC path of M1, opened by EN low
    * - M2
-     - 168 fingers of 2.5 um, L 0.15 um
+     - nfet_01v8_lvt, 176 fingers of 2.5 um, L 0.15 um
      - drain D2, gate S
      - common-source path
    * - M2C
-     - 60 fingers of 5 um, L 0.15 um
+     - nfet_01v8, 60 fingers of 5 um, L 0.15 um
      - drain OUT, gate VB1, source D2
      - cascode of M2
-   * - RF
-     - res_high_po_0p69, L 2.28 um, 1.6 kohm
-     - OUT to S
-     - feedback, takes a share of the match
-   * - Cc3
-     - one plate of 16 by 16 um, 0.52 pF
-     - G3 (top plate) to X
-     - coupling to the cancelling device
-   * - Rg3
-     - res_high_po_0p35, L 8 um, 8.9 kohm
-     - VB3 to G3
-     - gate bias of M3
+   * - RF, MSF
+     - res_high_po_0p69, L 4 um, and nfet_01v8, 4 fingers of 5 um
+     - OUT to F, F to S with gate EN
+     - feedback, opened by EN low
+   * - Cc3, Rg3
+     - one plate of 16 by 16 um, and res_high_po_0p35, L 8 um
+     - X to G3, VB3 to G3
+     - coupling and gate bias of M3
    * - M3
-     - 24 fingers of 2.5 um, L 0.15 um
+     - nfet_01v8, 12 fingers of 2.5 um, L 0.15 um
      - drain OUT, gate G3
      - cancelling transconductor
    * - RL
-     - res_high_po_5p73, L 1.82 um, 176 ohm
+     - res_high_po_5p73, L 1.6 um
      - VDD to OUT
      - output load
 
@@ -77,90 +75,104 @@ generator classes, whose values include the contact heads.
      - RF input, 50 ohm
    * - OUT
      - RF output into the 200 fF mixer input
+   * - EN
+     - high enables the cell, low leaves leakage only
+   * - GS
+     - high selects the full gain, low the gain 6 dB lower
    * - VDD, VSS
      - 1.8 V supply and ground
-   * - VB1
-     - gate bias of M1 and M2C, must be held at RF ground
-   * - VB3
-     - gate bias of M3
 
 Departures from the plan
 ------------------------
 
-The gate of M2 is DC-coupled to S, so Cc2 is left out. This saves about
-2,000 um2 of MIM and removes the reactance of Cc2 from the input match. The
-level of S is then set by M1 and Rb, and the current of M2 follows from it.
+The gate of M2 is DC-coupled to S, so Cc2 is left out, and M2 is cascoded by
+M2C, whose gate shares VB1 with M1. These were the departures of the first
+cell and are kept.
 
-M2 is cascoded by M2C, whose gate shares VB1 with M1. Without it, the Miller
-capacitance of a 500 um M2 put about 1.7 pF at S in a schematic study, and S11
-reached -9 dB at the band edges. With the cascode the capacitance at S is
-0.62 pF at 0.5 GHz (schematic, tt; Cgg is 0.29 pF for M2 and 0.10 pF for M1), and the
-gain rises because the output resistance of M2 no longer loads OUT. RF now carries a small DC current, because OUT sits
-above S.
+M2 and its replica are nfet_01v8_lvt, where the plan names nfet_01v8. The gate
+of M1 sits at VB1 = V(S) + VGS1, and with a regular M2 the review found VB1
+30 mV under VDD at ss, -40 C, so no current source could feed it. The low
+threshold device lowers V(S) by about 0.1 V. M1 stays a regular device,
+because an lvt M1 at its low current density runs near weak inversion, and its
+transconductance, and with it the input resistance, then moved from 33 to 63
+ohm between -40 and 100 C in the schematic.
 
-M2 and M3 use fingers of 2.5 um and M1 and M2C fingers of 5 um. Magic's
-resistance extraction charges every finger the resistance of its gate poly,
-and with 10 um fingers the gate resistance of M2 alone, about 49 ohm in series
-with S, raised the noise figure by more than 2 dB. The transistors are written
-as repeated single fingers (W per finger and m), which is the form that
-extraction gives. At equal bias a 2.5 um finger carries about a quarter less
-current as a single device than as one finger of a device written with nf,
-so the nf form predicted currents that the extracted cell never reached.
+The bias mirror, the start-up and the two inverters use pfets, which the plan
+does not list. A current must be sourced into VB1 from VDD, and the inverse of
+EN and GS must be made without a static current. The mirror uses pfet_01v8_lvt,
+because the regular pfet_01v8 needs about 1.1 V of gate voltage at these
+currents, which left the reference no headroom at -40 C.
 
 Bias
 ====
 
-For this first cell VB1 and VB3 are ports. The benches drive them from
-benches/bias.inc, a stand-in for the on-chip bias that is planned. A reference
-current feeds a diode-connected copy of M1 stacked on a diode-connected copy
-of M2, each built from fingers of its own device, so S settles near the gate
-voltage that gives M2 its reference current density at every corner. VB3 comes
-from a diode-connected copy of M3. The reference currents are drawn from VDD
-and are counted in idd_ma.
+A reference current is set by the gate-source voltage of MR1 across RR. MR2
+follows node B and forces V(A) = VGS(MR1) across RR, and the pfet mirror MP1
+and MP2 returns the current of RR to MR1, so that I = VGS(MR1)/RR. MR1 runs at
+a high current density, where its gate voltage falls less with temperature
+than at the core's densities. The mirror outputs MP3 and MP4 feed the replica
+stacks. MB1 over MB2 copies M1 over M2 finger for finger, so VB1 settles where
+M2 sees its replica's current density, and MB3 copies M3 for VB3. The
+replica fingers are separate instances in the extracted netlist, so each draws
+its own mismatch.
 
 .. list-table::
    :header-rows: 1
 
-   * - Reference
-     - Replica
-     - Density
-   * - 100 uA
-     - M1 copy of 2 fingers of 5 um over an M2 copy of 4 fingers of 2.5 um
-     - 10 uA/um
-   * - 16.67 uA
-     - M3 copy of 1 finger of 2.5 um
-     - 6.7 uA/um
+   * - Branch
+     - Devices
+     - Current at tt
+   * - reference
+     - MR1 (lvt, 2 um), RR (0p35, L 12.5 um), MR2 (lvt, 12 fingers of 5 um)
+     - 50 uA in MR1
+   * - VB1 replica
+     - MP3 (5 fingers), MB1 (2 fingers of 5 um), MB2 (lvt, 2 fingers of 2.5 um)
+     - 58 uA
+   * - VB3 replica
+     - MP4 (2 fingers), MB3 (1 finger of 2.5 um)
+     - 27 uA
 
-The current of M1 is not set by the replica ratio. It is whatever S and Rb
-leave, V(S)/Rb less the DC current that RF brings from OUT.
+As a hand check of the reference at tt, 27 C (schematic operating point), V(A)
+is 0.704 V and RR measures 13.4 kohm in a separate run, which gives 52.5 uA.
+MR1 carries 50.1 uA, about 5 percent less, because MP2 works at a lower drain
+voltage than the diode MP1.
 
-Operating point at tt
----------------------
+The core does not copy the reference exactly. M1's current is set by Rb and
+V(S), not by the mirror, and its drain-source voltage is 0.49 V against the
+0.81 V of the diode-connected MB1 at tt, so V(S) stands 10 to 40 mV under the
+replica's MID on the extracted cell (27 mV at tt on the schematic).
+The offset is least at the hot corners, where the noise figure needs the
+current, and largest at ss, -40 C. A resistor-defined reference still moves
+with the res corner, so the supply current ranges from 3.3 mA at ss_cold to
+5.6 mA at ff_hot.
 
-Node voltages are from the op bench of the signoff run named under Figures,
-on the extracted cell. Branch currents and transconductances are from an .op
-of the schematic with the same bench bias, because the extracted netlist has
-no device to probe by name.
+The start-up inverter MSP, MSN watches B. While B is low it turns on MS, which
+pulls the mirror's gate line C down through MSE, so the reference cannot rest
+at zero current. MSP is a regular pfet, so it is fully off once B rises above
+about 1.2 V.
 
-.. list-table::
-   :header-rows: 1
+VB1 and VB3 are decoupled to VSS by nfet capacitors MCB1 (10 fingers of 5 by
+4 um) and MCB3 (4 fingers), which lie under the MIM array.
 
-   * - Quantity
-     - Value
-   * - supply current, bias references included (extracted)
-     - 5.04 mA
-   * - V(S), V(X), V(OUT) (extracted)
-     - 0.756 V, 1.097 V, 1.074 V
-   * - I(M1), I(M2), I(M3) (schematic)
-     - 1.00 mA, 3.53 mA, 0.50 mA
-   * - gm1, gm2, gm3 (schematic)
-     - 15.9 mS, 50.9 mS, 7.3 mS
-   * - VB1, VB3 (schematic)
-     - 1.619 V, 0.741 V
+Enable
+======
 
-As a hand check, Rb carries V(S)/Rb = 0.758/639 = 1.19 mA in the schematic,
-which is I(M1) plus the 0.19 mA that RF brings from OUT at
-(1.059 - 0.758)/1600 A.
+EN low turns MPE on, which lifts C to VDD and turns the mirror off, and the
+inverter MPI, MNI takes ENB high, so MNEB, MNE1 and MNE3 pull B, VB1 and VB3
+to VSS. M1, M2C and M3 are then off, and MSB and MSF open the return of Rb and
+the RF path, so no DC path from VDD remains. With the supply at 0 V the same
+switches are open, and the input reads 4.2 kohm or more at 0.9 GHz, where Rb
+alone had held it at 0.5 kohm.
+
+Gain step
+=========
+
+GS low turns MST on through the inverter MPG, MNG, which grounds XRST and the
+accumulation capacitor MCS (a pfet_01v8_lvt of 30 fingers of 5 by 2 um whose
+drain, source and well are P and whose gate is OUT). The capacitor and resistor
+then lie in series across OUT and lower its impedance at RF. No DC current
+flows in either setting. With GS high, P floats and OUT sees MCS in series with
+the small capacitance of P.
 
 Layout
 ======
@@ -228,16 +240,19 @@ extracted cell. The source is 50 ohm and OUT is loaded with 200 fF.
      - Analysis
      - Figures
    * - op
-     - .op
-     - idd_ma, and vout_v, vs_v and vx_v for the operating point
+     - .op with EN and GS high, GS low, then EN low
+     - idd_ma, the greater current of the two GS settings; idd_off_ua; node
+       voltages of the operating point
    * - ac
-     - .ac from 0.3 to 1.0 GHz in 10 MHz steps
-     - gain_min_db, v(OUT)/v(IN); s11_max_db, from 2 v(IN)/v(SRC) - 1; gain_900m_db
+     - .ac from 0.3 to 1.0 GHz in 10 MHz steps, GS high then low
+     - gain_min_db, v(OUT)/v(IN); s11_max_db, from 2 v(IN)/v(SRC) - 1;
+       gain_900m_db; s11_low_max_db; gain_step_db, the full-gain gain less
+       the low-gain gain at 0.9 GHz
    * - noise
      - .noise and .ac at 0.9 GHz
      - nf_db
    * - off
-     - .ac at 0.9 GHz with VDD, VB1 and VB3 at 0 V
+     - .ac at 0.9 GHz with VDD, EN and GS at 0 V
      - rin_off_kohm
 
 The noise figure is referred to a source at 290 K at every corner. The source
@@ -252,14 +267,92 @@ loads in the same way: a 100 ohm input must read an S11 of -9.542 dB, an
 output of twice the input a gain of 6.021 dB, and 500 ohm with 1 pF across it
 an off-state resistance of 0.5 kohm.
 
+The configuration selects ngspice's KLU solver, which runs the extracted cell
+about four times faster than the sparse solver. ngspice has no noise analysis
+under KLU, so the noise bench returns to the sparse solver. The op, ac and
+noise benches start from a .nodeset near the enabled operating point, which
+spares ngspice its gmin stepping on the extracted cell.
+
 Figures
 =======
 
 Every figure below is from one whole `signoff run signoff/lna.toml` of commit
-ecc4274 on 2026-12-24, on the netlist that Magic extracted with wiring
-resistance and capacitance. The run ended in SIGNOFF OPEN, with drc, lvs, pex
-and lock passed and the open items listed at the end of this page. The
-stand-in bias of benches/bias.inc is used throughout.
+c209f03 on 2026-12-24, on the netlist that Magic extracted with wiring
+resistance and capacitance and with the cell's own bias. The run ended in
+SIGNOFF FAIL with drc, lvs, pex and lock passed and the spec group failed. The
+s11 and s11_mc rows miss and are listed on signoff/pending with this page's
+figures. The rows mu and mu_mc are not measured, and the stale pending row of
+rin_off, which this run showed met, has been removed since.
+
+Margins
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst corner
+     - Worst figure
+     - Margin
+   * - gain
+     - at least 14 dB
+     - ff_hot
+     - 16.19 dB
+     - 2.19 dB
+   * - nf
+     - at most 5.0 dB
+     - ss_hot
+     - 4.90 dB
+     - 0.10 dB
+   * - s11
+     - at most -10 dB
+     - ff_hot
+     - -8.66 dB
+     - missed by 1.34 dB
+   * - idd
+     - at most 6 mA
+     - ff_hot
+     - 5.64 mA
+     - 0.36 mA
+   * - area
+     - at most 20,000 um2
+     - the cell
+     - 17,035 um2
+     - 2,965 um2
+   * - gain_mc
+     - at least 14 dB
+     - tt, sample 37
+     - 17.32 dB
+     - 3.32 dB
+   * - nf_mc
+     - at most 5.0 dB
+     - tt, sample 32
+     - 4.02 dB
+     - 0.98 dB
+   * - s11_mc
+     - at most -10 dB
+     - tt, sample 35
+     - -9.86 dB
+     - missed by 0.14 dB, 10 of 40 samples outside
+   * - idd_mc
+     - at most 6 mA
+     - tt, sample 5
+     - 4.94 mA
+     - 1.06 mA
+   * - rin_off
+     - at least 2 kohm
+     - ss_hot
+     - 4.16 kohm
+     - 2.16 kohm
+   * - mu, mu_mc
+     - at least 1
+     - not measured
+     - 
+     - no sp bench yet
+
+Corners
+-------
 
 .. list-table::
    :header-rows: 1
@@ -269,151 +362,115 @@ stand-in bias of benches/bias.inc is used throughout.
      - NF (dB)
      - S11 (dB)
      - Idd (mA)
+     - Gain step (dB)
+     - Idd with EN low (uA)
    * - tt
-     - 18.78
-     - 3.78
-     - -12.08
-     - 5.04
+     - 18.14
+     - 3.84
+     - -10.16
+     - 4.64
+     - 3.98
+     - 0.001
    * - tt_cold
-     - 19.57
-     - 3.00
-     - -12.09
-     - 4.66
-   * - tt_hot
-     - 17.90
-     - 4.62
-     - -11.64
-     - 5.35
-   * - ss_cold
-     - 20.14
-     - 3.00
-     - -12.33
-     - 4.60
-   * - ss_hot
-     - 18.10
-     - 4.65
-     - -11.80
-     - 5.27
-   * - ff_cold
-     - 18.58
-     - 3.05
-     - -11.20
-     - 4.89
-   * - ff_hot
-     - 16.41
-     - 4.71
+     - 19.19
+     - 3.01
      - -10.49
-     - 5.49
-   * - limit
-     - at least 14
-     - at most 5.0
-     - at most -10
-     - at most 6
+     - 4.21
+     - 4.10
+     - 0.0002
+   * - tt_hot
+     - 16.93
+     - 4.77
+     - -9.44
+     - 4.91
+     - 3.72
+     - 0.056
+   * - ss_cold
+     - 18.52
+     - 3.35
+     - -11.63
+     - 3.32
+     - 4.04
+     - 0.0002
+   * - ss_hot
+     - 16.94
+     - 4.90
+     - -10.07
+     - 4.30
+     - 3.84
+     - 0.015
+   * - ff_cold
+     - 19.12
+     - 2.94
+     - -9.49
+     - 5.18
+     - 3.95
+     - 0.0003
+   * - ff_hot
+     - 16.19
+     - 4.82
+     - -8.66
+     - 5.64
+     - 3.33
+     - 0.25
 
 Gain is the least value of v(OUT)/v(IN) and S11 the greatest value, both over
-0.3 to 1.0 GHz. The noise figure is at 0.9 GHz. The least margins are the noise
-figure at ff_hot (0.29 dB) and S11 at ff_hot (0.51 dB), where S11 is set at
-1 GHz by the shunt capacitance at IN and S.
+0.3 to 1.0 GHz. The noise figure is at 0.9 GHz. The mismatch rows ran 40
+samples at tt with signoff's fixed seeds, from 4.20 to 4.94 mA, 17.32 to
+18.83 dB, 3.74 to 4.02 dB and -10.50 to -9.86 dB.
 
-Mismatch, 40 samples at tt with signoff's fixed seeds:
+The stretch rows gain_step (3.3 to 4.1 dB against 5.5 to 6.5 dB) and
+s11_low_gain (-9.4 to -7.4 dB against -10 dB) are missed. The schematic gave a
+step of 4.6 to 7.2 dB, and the wiring of OUT, P and Q takes the rest, as
+listed under lansize:bench:gain_step on signoff/pending.
 
-.. list-table::
-   :header-rows: 1
+Input match
+-----------
 
-   * - Row
-     - Least
-     - Greatest
-     - Limit
-   * - gain_mc
-     - 18.17 dB
-     - 19.13 dB
-     - at least 14 dB
-   * - nf_mc
-     - 3.72 dB
-     - 3.98 dB
-     - at most 5.0 dB
-   * - s11_mc
-     - -12.39 dB
-     - -11.79 dB
-     - at most -10 dB
-   * - idd_mc
-     - 4.59 mA
-     - 5.36 mA
-     - at most 6 mA
-
-The replica fingers of the bench bias are separate instances, because the
-kit's mismatch term scales with the device's own width and ignores an instance
-m. Written as one instance with m, the replica drew a single mismatch and
-spread idd_mc from 4.30 to 5.71 mA in the signoff run of commit 6b40970. For the same reason a mismatch run of the
-schematic, whose transistors carry m, overstates the spread, and only the
-extracted netlist, with one device a finger, gives it properly.
-
-Extraction
-----------
-
-Extraction costs the most at ff_hot. Against the schematic with the same bias
-the figures there moved as follows, in simulations of the netlist of an
-earlier layout with its wiring resistors or capacitors taken out one kind at a
-time:
+S11 misses at ff_hot, ff_cold and tt_hot, at both band edges. The wiring that
+lies under the input plates gives IN 755 fF to nets other than S (324 fF of it
+to VSS, 66 fF to VDD, 53 fF to OUT and 48 fF to P) in the extraction of the
+run above, and 884 fF in that of the signoff run of commit 305070a, before the
+tracks under the plates were taken off met2. The table gives ngspice runs of
+the ac and noise benches' analyses at ff_hot on those extracted netlists, with
+parts of the wiring capacitance removed or moved.
 
 .. list-table::
    :header-rows: 1
 
    * - Netlist at ff_hot
-     - Gain (dB)
-     - S11 (dB)
+     - S11 at 0.3 GHz (dB)
+     - S11 at 1.0 GHz (dB)
      - NF (dB)
-   * - extracted
-     - 15.95
-     - -9.90
-     - 4.90
-   * - wiring resistance removed
-     - 16.64
-     - -9.95
-     - 4.53
-   * - wiring capacitance removed
-     - 17.32
-     - -11.53
-     - 4.49
-   * - both removed
-     - 17.97
-     - -11.77
-     - 4.14
+   * - commit 305070a, extracted
+     - -9.5
+     - -8.7
+     - 4.86
+   * - commit 305070a, IN's wiring capacitance to every net but S removed
+     - -11.2
+     - -11.7
+     - 4.60
+   * - commit 305070a, all wiring capacitance removed
+     - -11.1
+     - -13.0
+     - 4.38
+   * - commit c209f03, extracted
+     - -9.4
+     - -8.6
+     - 4.82
+   * - commit c209f03, IN's wiring capacitance to every net but S moved to S
+     - -9.5
+     - -12.5
+     - 5.32
 
-The largest single wiring capacitances on the input were IN to VSS (the
-bottom plates over the substrate, about 260 fF), S to VSS, and the couplings
-of IN to OUT and VB1. The layout was reworked against these, and the sizes
-were then chosen on the extracted netlist.
+Moving the bottom plates' coupling from IN to S would meet S11 at 1 GHz but
+costs 0.5 dB of noise figure, because the capacitance at S upsets the
+cancellation, so the plate orientation is kept. At 0.3 GHz the cap-low corners
+are held by the reactance of Cin, 15 plates at the generator's largest size of
+30 um, and a fifth column of plates would take the cell over the area row.
 
-Area
-====
+Crossings
+---------
 
-The cell is 131.04 by 130.00 um, 17,035 um2 in the signoff run above, against
-the area row of 20,000 um2. The MIM array takes the whole footprint, and every
-device and resistor lies under it.
+CROSSINGS_TABLE
 
-Open items
-==========
-
-.. list-table::
-   :header-rows: 1
-
-   * - Item
-     - State
-   * - mu, mu_mc
-     - not measured, because the sp bench is not built yet
-   * - rin_off
-     - missed at every corner (0.42 to 0.56 kohm against at least 2 kohm),
-       because Rb still joins S to VSS with the supply off; the enable switch
-       in the return of Rb is not built yet
-   * - stretch rows iip3, noise_measure, gain_step, s11_low_gain, settle,
-       idd_off
-     - not measured, because their benches or the parts they judge are not
-       built yet
-   * - bias, enable and gain step
-     - VB1 and VB3 are ports driven by the bench; the replica bias, EN and GS
-       come with the completed cell
-   * - LEF, guard-ring check, planted faults
-     - not built yet
-
-signoff/pending lists each of these.
