@@ -3,8 +3,8 @@ Design review
 =============
 
 Cases raised against the plan and how the project answers each. Findings 1 to
-12 of the first review are answered under First review. Its findings 13 to 16,
-from its section Review of the cell as built, are added with the crossing runs.
+12 of the first review are answered under First review, and findings 13 to 16,
+from its section Review of the cell as built, under Cell as built.
 
 First review
 ============
@@ -16,18 +16,17 @@ plan was mended for each of them (*lansize architecture*). The table below
 gives the answer of this project, that is, what its cell, benches and tests
 contain now.
 
-The lna cell as now drafted has EN and GS ports and its own bias. EN low takes
-VB1 and VB3 to VSS, turns off the bias mirror and its start-up, and opens two
-nfet switches, one in the return of Rb and one in series with RF at its S end.
-GS high selects the full gain. GS low closes an nfet switch that grounds an
+The lna cell has EN and GS ports and its own bias. EN low takes VB1 and VB3 to
+VSS, turns off the bias mirror and its start-up, and opens two nfet switches,
+one in the return of Rb and one in series with RF at its S end. GS high
+selects the full gain. GS low closes an nfet switch that grounds an
 accumulation capacitor and a resistor, which lie in series across OUT. The op
 bench reports as idd_ma the greater supply current of the two GS settings and
 prints idd_off_ua with EN low. The ac bench prints gain_step_db and
-s11_low_max_db beside the figures of the full setting.
+s11_low_max_db beside the figures of the full setting. The figures of the cell
+are in the design note of the lna cell, from the signoff run of commit
+c209f03.
 
-The layout generator does not yet draw the devices that the draft adds, and it
-stops at their nets, so the drafted cell has no layout, extraction or signoff
-run yet. Simulated figures of the drafted cell are therefore not given here.
 Where a row covers a finding, the table names the row and its bench. The rows
 are those of the lna configuration, whose limits are the specification's. The
 binding rows gain, nf, s11 and idd are judged at the seven corners tt, tt_cold,
@@ -183,6 +182,63 @@ holds it.
        the project sets no seed for them. There is no spec dict and no make mc
        yet, so the project has no seed of its own.
      - Open, as lansize:mc:make_mc.
+
+Cell as built
+=============
+
+Findings 13 to 16 were raised against the first signed-off cell, which had a
+stand-in bias of ideal current sources. Each was run again on the cell with
+its own bias, extracted, in the signoff run of commit c209f03 and in
+`make crossings` at commit 552e871.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 13
+     - Opening the return of Rb alone left S joined to VDD through RF and RL,
+       and the off bench read 1.55 to 1.97 kohm against at least 2 kohm.
+     - high
+     - Fixed. EN low opens MSB in the return of Rb and MSF in series with RF
+       at its S end. The off bench reads 4.16 to 5.20 kohm at the seven
+       corners. MSF adds 4 fingers of drain at S, which the s11 row judges.
+     - Row rin_off at every corner, met.
+   * - 14
+     - A resistor-defined reference moved Idd and NF past their limits.
+     - high
+     - Partly fixed. The reference is a gate-source voltage across RR, at a
+       current density where that voltage falls with the resistor at the ff
+       corners, and the replicas are copies of M1, M2 and M3. Idd stays at
+       5.64 mA or less and NF at 4.90 dB or less at the seven corners, with
+       margins of 0.36 mA and 0.10 dB. The res corner still moves the current
+       from 3.32 to 5.64 mA.
+     - Rows idd and nf at every corner, and idd_mc and nf_mc over 40 samples
+       that include the bias devices, all met.
+   * - 15
+     - VB1 had no headroom for a current source at ss, -40 C.
+     - medium
+     - Fixed at 1.8 V. M2 and its replica are nfet_01v8_lvt, which lowers
+       V(S), and VB1 is 1.65 V at ss_cold, fed by an lvt pfet mirror. At
+       1.62 V and ss, -40 C the mirror still starves (VB1 1.57 V) and the
+       crossing misses gain and NF.
+     - Rows idd, nf and s11 at ss_cold, met. The 1.62 V crossing is listed
+       under lansize:crossings:run.
+   * - 16
+     - Fast and hot at 1.62 V missed S11, and two crossings held NF by
+       hundredths.
+     - high
+     - Not fixed. The two crossings of passives against transistors hold and
+       are corners of the lna configuration. The 1.62 V crossings and ff,
+       -40 C at 1.98 V miss (ff, 100 C, 1.62 V gives S11 -8.05 dB and NF
+       5.21 dB). S11 also misses at three of the seven corners, because the
+       wiring under the input plates gives IN 755 fF to other nets.
+     - Corners ss_hot_passives_low and ff_cold_passives_high of the lna
+       configuration. The misses are listed as lna:spec:s11, lna:spec:s11_mc
+       and lansize:crossings:run.
 
 Second review
 =============

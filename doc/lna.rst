@@ -472,5 +472,54 @@ are held by the reactance of Cin, 15 plates at the generator's largest size of
 Crossings
 ---------
 
-CROSSINGS_TABLE
+The shortest benches ran once on the extracted cell at the crossings of the
+specification's ranges (`make crossings` at commit 552e871, whose cell is that
+of the run above). The two crossings of passives against transistors hold
+every binding row and are corners of signoff/lna.toml. The other three miss
+and stay in signoff/lna.crossings.toml.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Idd (mA)
+     - Gain (dB)
+     - S11 (dB)
+     - NF (dB)
+     - State
+   * - ss, -40 C, 1.62 V, res and cap high
+     - 1.62
+     - 12.56
+     - -10.47
+     - 7.07
+     - misses gain and NF
+   * - ff, 100 C, 1.62 V, res and cap low
+     - 4.56
+     - 14.77
+     - -8.05
+     - 5.21
+     - misses S11 and NF
+   * - ss, 100 C, 1.8 V, res and cap low
+     - 5.31
+     - 17.16
+     - -10.42
+     - 4.83
+     - holds, corner ss_hot_passives_low
+   * - ff, -40 C, 1.8 V, res and cap high
+     - 3.97
+     - 19.01
+     - -10.20
+     - 2.97
+     - holds, corner ff_cold_passives_high
+   * - ff, -40 C, 1.98 V, res and cap low
+     - 6.28
+     - 20.38
+     - -9.16
+     - 2.73
+     - misses Idd and S11
+
+At ss, -40 C and 1.62 V, VB1 needs 1.57 V, so the mirror output MP3 has 50 mV
+and starves, and the supply current falls to 1.6 mA. The supply current rises
+by about a fifth from 1.8 to 1.98 V at ff, -40 C, so the bias is not
+independent of the supply. The cause was not isolated.
 
