@@ -2,7 +2,7 @@ package require Tcl 8.6
 package provide lansize::reading 0.1
 
 namespace eval lansize::reading {
-    namespace export figures within
+    namespace export figures within number
 }
 
 # figures printed as "name = number" in a bench output
@@ -16,7 +16,7 @@ proc lansize::reading::figures {text names} {
         set rest [string trim $rest]
         set value ""
         if {[regexp {^(\S+)(\s+\w+=.*)?$} $rest -> printed]} {
-            set value [Number $printed]
+            set value [number $printed]
         }
         if {$value eq ""} {
             error "figure $name is garbled: [string trim $line]"
@@ -38,7 +38,7 @@ proc lansize::reading::figures {text names} {
 }
 
 # a finite decimal number, or the empty string
-proc lansize::reading::Number {text} {
+proc lansize::reading::number {text} {
     if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $text]} {
         return ""
     }
