@@ -1,0 +1,6 @@
+kit = "sky130"
+
+[[spec]]
+name = "gain"
+min = 14
+min = 15

@@ -1,0 +1,5 @@
+kind = "analog"
+kit = "sky130"
+
+[corner]
+name = "tt"

@@ -1,0 +1,1 @@
+dict create kit sky130A vdd

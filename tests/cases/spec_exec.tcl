@@ -1,0 +1,1 @@
+dict create kit [exec echo sky130A]

@@ -1,0 +1,1 @@
+list kit sky130A vdd
