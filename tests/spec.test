@@ -3,6 +3,8 @@ namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
+file mkdir [file join $root build tests]
+tcltest::configure -tmpdir [file join $root build tests] {*}$argv
 lappend auto_path [file join $root lib]
 package require lansize::spec 0.1
 namespace import lansize::spec::validate lansize::spec::limits lansize::spec::disagreements
@@ -193,10 +195,27 @@ test spec-6.4 {odd-length result} -body {
     lansize::spec::read [file join $cases spec_odd.tcl]
 } -returnCodes error -match glob -result {*spec_odd.tcl: the result is not a dict}
 
+test spec-6.5 {a spec that never ends is stopped by a command count} -body {
+    lansize::spec::read [file join $cases spec_endless.tcl]
+} -returnCodes error -match glob -result {*spec_endless.tcl: script error: command count limit exceeded}
+
 # disagreements
 test spec-7.1 {supply current changed} -body {
     join [disagreements [dict replace $default idd_max 7e-3] $locked] \n
-} -result {idd_max: spec 7 mA against 6 mA in rows idd and idd_mc}
+} -result {idd_max: spec 7 mA against 6 mA in row idd}
+
+test spec-7.1.1 {one of the two current rows changed, in each of them} -body {
+    list [disagreements $default [changeRow $locked idd max 5]] \
+        [disagreements $default [changeRow $locked idd_mc max 5]]
+} -result {{{idd_max: spec 6 mA against 5 mA in row idd}} {{idd_max: spec 6 mA against 5 mA in row idd_mc}}}
+
+test spec-7.1.2 {noise row changed in the mismatch row only} -body {
+    disagreements $default [changeRow $locked nf_mc max 4.5]
+} -result {{nf_max_db: spec 5 dB against 4.5 dB in row nf_mc}}
+
+test spec-7.1.3 {limits of another kit on this machine} -body {
+    disagreements $default [dict replace $locked top [dict replace [dict get $locked top] kit ihp-sg13g2]]
+} -result {{kit: spec sky130A does not begin with ihp-sg13g2 from the limits}}
 
 test spec-7.2 {corner missing} -body {
     join [disagreements [dict replace $default corners {tt tt_cold ss_cold ss_hot ff_cold ff_hot}] $locked] \n

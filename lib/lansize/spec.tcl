@@ -36,7 +36,9 @@ proc lansize::spec::read {path} {
         error "$path: cannot be read: $text"
     }
 
+    # a count of commands, not seconds, stops a spec that never ends
     set child [interp create -safe]
+    interp limit $child command -value 100000
     try {
         set spec [$child eval $text]
     } on error message {
@@ -320,19 +322,19 @@ proc lansize::spec::disagreements {spec limits} {
     # binding figures
     Gather idd_max {
         set ours [expr {[dict get $spec idd_max] * 1e3}]
-        Same $ours [Extreme $rows max max {idd idd_mc}] mA "rows idd and idd_mc"
+        Each $rows max {idd idd_mc} $ours mA
     }
     Gather gain_min_db {
-        Same [dict get $spec gain_min_db] [Extreme $rows min min {gain gain_mc}] dB "rows gain and gain_mc"
+        Each $rows min {gain gain_mc} [dict get $spec gain_min_db] dB
     }
     Gather nf_max_db {
-        Same [dict get $spec nf_max_db] [Extreme $rows max max {nf nf_mc}] dB "rows nf and nf_mc"
+        Each $rows max {nf nf_mc} [dict get $spec nf_max_db] dB
     }
     Gather s11_max_db {
-        Same [dict get $spec s11_max_db] [Extreme $rows max max {s11 s11_mc}] dB "rows s11 and s11_mc"
+        Each $rows max {s11 s11_mc} [dict get $spec s11_max_db] dB
     }
     Gather area_max_um2 {
-        Same [dict get $spec area_max_um2] [Extreme $rows max max area] um2 "row area"
+        Each $rows max area [dict get $spec area_max_um2] um2
     }
 
     # mismatch samples
@@ -446,9 +448,11 @@ proc lansize::spec::Field {what table field} {
     return $value
 }
 
-proc lansize::spec::Extreme {rows function field names} {
-    set values [lmap name $names {Field row [Row $rows $name] $field}]
-    return [tcl::mathfunc::$function {*}$values]
+# every row that holds a limit must hold the spec's own value
+proc lansize::spec::Each {rows field names ours unit} {
+    foreach name $names {
+        Same $ours [Field row [Row $rows $name] $field] $unit "row $name"
+    }
 }
 
 proc lansize::spec::Mentions {rows name pattern form} {

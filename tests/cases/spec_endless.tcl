@@ -1,0 +1,2 @@
+set count 0
+while 1 {incr count}

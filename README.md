@@ -17,13 +17,16 @@ The first cell is `lna`. A common-gate device sets the input match, and a common
 
 | Path | Contents |
 | --- | --- |
+| bin/lansize | the command line |
+| specs/lna.tcl | the default spec of the lna cell |
+| specs/tag_receiver.tcl | stages of a sub-GHz tag receiver around the lna cell |
 | cells/lna.spice | schematic netlist of the cell |
 | layout/lna.tcl | Magic script that draws the layout |
 | benches/ | ngspice testbenches (operating point, gain and match, noise figure, input with the supply off) |
 | signoff/lna.toml | signoff configuration of the cell |
 | signoff/lna.crossings.toml | corners at the crossings of the specification's ranges, run by `make crossings` |
 | signoff/pending | items that are not met yet, one a line |
-| lib/lansize/ | Tcl packages |
+| lib/lansize/ | Tcl packages (spec reader, cascade arithmetic, bench figures) |
 | tests/ | the test runner and its test files |
 | doc/ | the design as built, its signed-off figures and the design review |
 
@@ -40,10 +43,37 @@ The commands are run from the root of the repository.
 | `make` | builds the layout and characterises the default design through signoff |
 | `make test` | builds every layout and netlist from source, runs the tests, then `signoff run signoff/lna.toml`, and prints signoff/pending |
 | `make crossings` | runs the op, ac and noise benches on the extracted cell at the corners of signoff/lna.crossings.toml, outside CI, and writes build/crossings/report.txt |
+| `bin/lansize check SPEC ?-limits LIMITS?` | reads a spec dict, prints its keys, and with `-limits` compares it with a limits file such as signoff/lna.limits.toml |
+| `bin/lansize cascade STAGES ?-bandwidth HZ? ?-snr DB?` | prints the budget of a chain of stages (doc/cascade.rst) |
+
+`bin/lansize` exits with status 1 and a message that names the key or stage when its input is wrong, and with status 2 on a usage error.
 
 On a fresh machine, `bash .ci/run` installs the packages that are missing and then runs `make test`. It is also the CI script.
 
 The layout is written to build/layout/ and the signoff reports to build/signoff/lna/.
+
+## Spec
+
+A spec is a Tcl script whose result is a dict. It is run in a safe interpreter with a limit of 100,000 commands. specs/lna.tcl holds the default.
+
+| Key | Meaning | Range |
+| --- | --- | --- |
+| kit | process kit under PDK_ROOT | sky130A |
+| band | lower and upper edge, Hz | 10e6 to 6e9, lower edge first |
+| source_ohm | source resistance, ohm | 10 to 1000 |
+| vdd | supply, V | 1.62 to 1.98 |
+| idd_max | supply current cap, A | 1e-4 to 50e-3 |
+| load_farad | load capacitance, F | 0 to 10e-12 |
+| corners | corner names such as tt, ss_cold or ff_hot | must hold tt |
+| mc_seed | seed of `make mc` | integer, 0 to 2147483647 |
+| mc_samples | mismatch samples | integer, 1 to 10000 |
+| gain_min_db | least gain over the band, dB | 0 to 40 |
+| nf_max_db | greatest noise figure, dB | 0.5 to 20 |
+| nf_hz | frequency of the noise figure, Hz | inside the band |
+| s11_max_db | greatest input reflection, dB | -40 to -3 |
+| area_max_um2 | cell area, um2 | 1000 to 1e6 |
+
+Every key must be given once, and no other key is accepted. Numbers are decimal (`0x10`, `nan` and `1.8V` are refused). An unset PDK_ROOT stops the check. With `-limits`, `bin/lansize check` compares every number that the spec shares with the limits file: the corner names and their order, the supply of every corner, each row's limit, the mismatch sample count, and the band, load, source and noise frequency written in the rows' descriptions.
 
 ## Signoff verdict
 
@@ -65,5 +95,7 @@ The package `lansize::reading` reads the figures that a testbench prints as `nam
 | --- | --- |
 | `figures text names` | dict of each name in `names` and its value |
 | `within value target tolerance` | 1 when `value` lies within `target` plus or minus `tolerance`, else 0 |
+
+| `number text` | the value of a finite decimal number, or the empty string |
 
 `figures` raises an error that names the figure when a figure is missing, is printed twice with different values, or is not a finite number (`nan`, `inf` and `3.5.1` are rejected). Fields that `meas` prints after the value, such as `at=`, are ignored.
