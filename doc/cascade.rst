@@ -168,9 +168,10 @@ left out until the two-tone bench exists, so the chain's IIP3 below is that of
 the mixer and the baseband amplifier alone.
 
 `bin/lansize cascade specs/tag_receiver.tcl -bandwidth 250e3 -snr 10`, run on
-commit COMMIT, prints a gain of 38.7 dB, F 6.553, NF 8.16 dB
+commit c44d1bd, prints a gain of 38.7 dB, F 6.553, NF 8.16 dB
 (1610 K), an IIP3 of -14.2 dBm at the input and a sensitivity of -101.9 dBm in
 a 250 kHz channel at 10 dB SNR. The lna takes 53.2 percent of the excess noise
-factor and the baseband amplifier 36.2 percent. The LNA's 16 dB of voltage gain
-leaves the baseband amplifier a large share, so each dB of LNA gain is worth
-more to this chain than to the 2.4 GHz example of the reference.
+factor and the baseband amplifier 36.2 percent. One dB more LNA gain lowers this chain's
+noise figure by 0.31 dB, against 0.18 dB in the 2.4 GHz example of the
+reference (the same command with the LNA stage's gain raised by 1 dB), because
+the baseband amplifier still takes a large share behind 16 dB of gain.
