@@ -173,5 +173,6 @@ commit c44d1bd, prints a gain of 38.7 dB, F 6.553, NF 8.16 dB
 a 250 kHz channel at 10 dB SNR. The lna takes 53.2 percent of the excess noise
 factor and the baseband amplifier 36.2 percent. One dB more LNA gain lowers this chain's
 noise figure by 0.31 dB, against 0.18 dB in the 2.4 GHz example of the
-reference (the same command with the LNA stage's gain raised by 1 dB), because
+reference (from `budget` with the LNA stage's gain raised by 1 dB, a
+scratch run outside the tests), because
 the baseband amplifier still takes a large share behind 16 dB of gain.
