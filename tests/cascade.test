@@ -247,6 +247,10 @@ test cascade-5.1 {empty stage list} -body {
     budget {}
 } -returnCodes error -result {stage list is empty}
 
+test cascade-5.1.1 {a stage list that is not a Tcl list} -body {
+    budget "{name A nf_db 1 gain_db 10"
+} -returnCodes error -result {stage list is not a Tcl list}
+
 test cascade-5.2 {garbled noise figure} -body {
     budget {{name A nf_db 1.2dB gain_db 10}}
 } -returnCodes error -result {stage 1 (A): key nf_db is not a number: 1.2dB}
