@@ -248,7 +248,7 @@ test cascade-5.1 {empty stage list} -body {
 } -returnCodes error -result {stage list is empty}
 
 test cascade-5.1.1 {a stage list that is not a Tcl list} -body {
-    budget "{name A nf_db 1 gain_db 10"
+    budget "\{name A nf_db 1 gain_db 10"
 } -returnCodes error -result {stage list is not a Tcl list}
 
 test cascade-5.2 {garbled noise figure} -body {
