@@ -6,18 +6,8 @@ lappend auto_path [file join $root lib]
 package require lansize::cascade 0.1
 namespace import lansize::cascade::*
 
-proc fixture {} {
-    set channel [open [file join $::root tests fixtures reference_budgets.tcl]]
-    set text [read $channel]
-    close $channel
-    set interpreter [interp create -safe]
-    try {
-        return [$interpreter eval $text]
-    } finally {
-        interp delete $interpreter
-    }
-}
-set reference [fixture]
+package require lansize::spec 0.1
+set reference [lansize::spec::evaluate [file join $root tests fixtures reference_budgets.tcl]]
 
 # the three-stage table also prints each factor and contribution, which are results
 dict set reference friis_inputs [lmap stage [dict get $reference friis_stages] {

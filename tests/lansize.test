@@ -75,7 +75,7 @@ test lansize-2.4 {a missing stage file} -body {
 
 test lansize-2.5 {a stage file that never ends} -body {
     lansize cascade [case spec_endless.tcl]
-} -match glob -result {1 {lansize: *spec_endless.tcl: command count limit exceeded}}
+} -match glob -result {1 {lansize: *spec_endless.tcl: script error: command count limit exceeded}}
 
 # usage
 test lansize-3.1 {usage errors} -body {

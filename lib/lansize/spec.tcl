@@ -3,7 +3,7 @@ package require lansize::reading 0.1
 package provide lansize::spec 0.1
 
 namespace eval lansize::spec {
-    namespace export read validate limits disagreements
+    namespace export read evaluate validate limits disagreements
 
     # key, kind, lower and upper edge, unit
     variable keys {
@@ -28,25 +28,34 @@ namespace eval lansize::spec {
 
 # spec files
 
-proc lansize::spec::read {path} {
+proc lansize::spec::Contents {path} {
     if {[catch {
         set channel [open $path]
         try {::read $channel} finally {close $channel}
     } text]} {
         error "$path: cannot be read: $text"
     }
+    return $text
+}
 
-    # a count of commands, not seconds, stops a spec that never ends
+# result of a Tcl data script, such as a spec or a stage list
+proc lansize::spec::evaluate {path} {
+    set text [Contents $path]
+
+    # a count of commands, not seconds, stops a script that never ends
     set child [interp create -safe]
     interp limit $child command -value 100000
     try {
-        set spec [$child eval $text]
+        return [$child eval $text]
     } on error message {
         error "$path: script error: $message"
     } finally {
         interp delete $child
     }
+}
 
+proc lansize::spec::read {path} {
+    set spec [evaluate $path]
     if {[catch {llength $spec} count] || $count % 2 != 0} {
         error "$path: the result is not a dict"
     }
@@ -206,12 +215,7 @@ proc lansize::spec::Kit {kit} {
 # limits files
 
 proc lansize::spec::limits {path} {
-    if {[catch {
-        set channel [open $path]
-        try {::read $channel} finally {close $channel}
-    } content]} {
-        error "$path: cannot be read: $content"
-    }
+    set content [Contents $path]
 
     set top [dict create]
     set tables [dict create corner {} spec {}]
