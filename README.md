@@ -54,7 +54,7 @@ The layout is written to build/layout/ and the signoff reports to build/signoff/
 
 ## Spec
 
-A spec is a Tcl script whose result is a dict. It is run in a safe interpreter with a limit of 100,000 commands. specs/lna.tcl holds the default.
+A spec is a Tcl script whose result is a dict. It is run in a safe interpreter with a limit of 100,000 commands, which stops a script that never ends unless its loop body is empty (such a loop runs no command and hangs the reader). specs/lna.tcl holds the default.
 
 | Key | Meaning | Range |
 | --- | --- | --- |
