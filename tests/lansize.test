@@ -3,6 +3,8 @@ namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
+file mkdir [file join $root build tests]
+tcltest::configure -tmpdir [file join $root build tests] {*}$argv
 
 # exit status, standard output and standard error of one command line
 proc lansize {args} {
@@ -22,6 +24,18 @@ proc case {name} {
     file join $::cases $name
 }
 
+# the default spec with one change, written where tcltest keeps its files
+proc variant {name from to} {
+    set channel [open [file join $::root specs lna.tcl]]
+    set text [read $channel]
+    close $channel
+    set changed [string map [list $from $to] $text]
+    if {$changed eq $text} {
+        error "specs/lna.tcl holds no '$from'"
+    }
+    tcltest::makeFile $changed $name
+}
+
 # check
 test lansize-1.1 {the default spec reads clean} -body {
     lassign [lansize check [file join $root specs lna.tcl]] status output
@@ -35,12 +49,12 @@ test lansize-1.2 {the default spec agrees with the locked limits} -body {
 } -result {0 1}
 
 test lansize-1.3 {a kit that is not on this machine} -body {
-    lassign [lansize check [case spec_nokit.tcl]] status output
+    lassign [lansize check [variant spec_nokit.tcl "kit sky130A" "kit nokit"]] status output
     list $status [string match "lansize: *spec_nokit.tcl: key kit: nokit is not a kit under PDK_ROOT" $output]
 } -result {1 1}
 
 test lansize-1.4 {a missing key} -body {
-    lassign [lansize check [case spec_no_vdd.tcl]] status output
+    lassign [lansize check [variant spec_no_vdd.tcl "vdd 1.8 \\\n" ""]] status output
     list $status [string match "lansize: *spec_no_vdd.tcl: key vdd: missing" $output]
 } -result {1 1}
 
