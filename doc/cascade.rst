@@ -163,7 +163,9 @@ is the usual approximation for an on-chip voltage-mode interface.
      - planning figure
 
 The figures of the lna come from a run that ended without sign-off, and they are
-to be replaced by the signed-off figures once the cell signs off. Its IIP3 is
+to be replaced by the signed-off figures once the cell signs off. The locked
+list of open rows holds no row for this budget, so it is written here and not
+in signoff/pending; the cell's own open rows stand there. Its IIP3 is
 left out until the two-tone bench exists, so the chain's IIP3 below is that of
 the mixer and the baseband amplifier alone.
 
