@@ -1,0 +1,407 @@
+package require Tcl 8.6
+package require lansize::reading 0.1
+package require lansize::spec 0.1
+package provide lansize::tables 0.1
+
+namespace eval lansize::tables {
+    namespace export device at vgs resistor capacitor corner
+
+    variable folder [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tables]
+    variable cache [dict create]
+
+    # fields of a device table and the units they are written in
+    variable fields {id uA gm uS gds uS gmbs uS cgg fF cgd fF cgs fF cdd fF cdb fF}
+    variable scales {uA 1e-6 uS 1e-6 fF 1e-15}
+
+    # a bias or length this close to a grid edge is on it
+    variable edge 1e-9
+}
+
+# reading
+
+proc lansize::tables::Folder {folder} {
+    if {$folder eq ""} {
+        return $lansize::tables::folder
+    }
+    return $folder
+}
+
+proc lansize::tables::Read {path} {
+    if {![file exists $path]} {
+        error "$path: no such table"
+    }
+    set data [lansize::spec::evaluate $path]
+    if {[catch {dict size $data}]} {
+        error "$path: the result is not a dict"
+    }
+    return $data
+}
+
+proc lansize::tables::Field {path data field} {
+    if {![dict exists $data $field]} {
+        error "$path: field $field is missing"
+    }
+    dict get $data $field
+}
+
+proc lansize::tables::Number {path what text} {
+    set value [lansize::reading::number $text]
+    if {$value eq ""} {
+        error "$path: $what: '$text' is not a number"
+    }
+    return $value
+}
+
+proc lansize::tables::Numbers {path what text {count ""}} {
+    if {[catch {llength $text} length]} {
+        error "$path: $what is not a list"
+    }
+    if {$count ne "" && $length != $count} {
+        error "$path: $what holds $length values, not $count"
+    }
+    set values {}
+    foreach item $text {
+        lappend values [Number $path $what $item]
+    }
+    return $values
+}
+
+proc lansize::tables::Axis {path name text} {
+    set values [Numbers $path $name $text]
+    if {[llength $values] < 2} {
+        error "$path: $name holds fewer than two values"
+    }
+    foreach low [lrange $values 0 end-1] high [lrange $values 1 end] {
+        if {$high <= $low} {
+            error "$path: $name does not rise ($low then $high)"
+        }
+    }
+    return $values
+}
+
+# rows of a field, one per Vsb and Vds, as one flat list
+proc lansize::tables::Grid {path field text rows columns} {
+    if {[catch {llength $text} length]} {
+        error "$path: field $field is not a list"
+    }
+    if {$length != $rows} {
+        error "$path: field $field holds $length rows, not $rows"
+    }
+    set values {}
+    set row 0
+    foreach line $text {
+        incr row
+        lappend values {*}[Numbers $path "field $field row $row" $line $columns]
+    }
+    return $values
+}
+
+proc lansize::tables::Same {a b} {
+    expr {[string is double -strict $a] && [string is double -strict $b] && abs($a - $b) <= 1e-9 * max(abs($a), abs($b))}
+}
+
+# a device table, read once
+proc lansize::tables::device {model width length corner {folder ""}} {
+    variable cache
+    variable fields
+    variable scales
+    set folder [Folder $folder]
+    foreach {name value} [list W $width L $length] {
+        if {![string is double -strict $value]} {
+            error "$name '$value' is not a number"
+        }
+    }
+    set kind "$model W=$width L=$length"
+    if {![file isdirectory [file join $folder $corner]]} {
+        error "no tables at corner $corner"
+    }
+    set path [file join $folder $corner [format %s_w%g_l%g.tcl $model $width $length]]
+    if {![file exists $path]} {
+        error "no table of $kind at corner $corner"
+    }
+    set key [file normalize $path]
+    if {[dict exists $cache $key]} {
+        return [dict get $cache $key]
+    }
+
+    set data [Read $path]
+    foreach {field expected} [list model $model width $width length $length corner $corner] {
+        set found [Field $path $data $field]
+        if {$found ne $expected && ![Same $found $expected]} {
+            error "$path: $field is $found, not $expected"
+        }
+    }
+    if {[Field $path $data units] ne $fields} {
+        error "$path: units are {[dict get $data units]}, not {$fields}"
+    }
+
+    set table [dict create path $path model $model width $width length $length corner $corner]
+    foreach axis {vgs vds vsb} {
+        dict set table $axis [Axis $path $axis [Field $path $data $axis]]
+    }
+    set columns [llength [dict get $table vgs]]
+    set rows [expr {[llength [dict get $table vds]] * [llength [dict get $table vsb]]}]
+    foreach {field unit} $fields {
+        set scale [dict get $scales $unit]
+        set values [Grid $path $field [Field $path $data $field] $rows $columns]
+        dict set table $field [lmap value $values {expr {$value * $scale}}]
+    }
+    dict set table gamma [Grid $path gamma [Field $path $data gamma] $rows $columns]
+
+    # the search for a Vgs needs id to rise along every row
+    set values [dict get $table id]
+    for {set row 0} {$row < $rows} {incr row} {
+        set line [lrange $values [expr {$row * $columns}] [expr {($row + 1) * $columns - 1}]]
+        foreach low [lrange $line 0 end-1] high [lrange $line 1 end] {
+            if {$high <= $low} {
+                set drain [lindex [dict get $table vds] [expr {$row % [llength [dict get $table vds]]}]]
+                set body [lindex [dict get $table vsb] [expr {$row / [llength [dict get $table vds]]}]]
+                error "$path: id does not rise with Vgs at Vds $drain V, Vsb $body V"
+            }
+        }
+    }
+
+    # flicker parts at the first Vsb only
+    set noise [Field $path $data noise]
+    if {[catch {dict size $noise}]} {
+        error "$path: field noise is not a dict"
+    }
+    set hz [Numbers $path "noise hz" [Field $path $noise hz]]
+    set flicker [Field $path $data flicker]
+    if {[catch {dict size $flicker}] || [dict size $flicker] != [llength $hz]} {
+        error "$path: field flicker does not hold one grid for each of {[dict get $noise hz]}"
+    }
+    set parts [dict create]
+    foreach written [dict get $noise hz] frequency $hz {
+        if {![dict exists $flicker $written]} {
+            error "$path: field flicker has no grid at $written Hz"
+        }
+        dict set parts $frequency [Grid $path "flicker $written" [dict get $flicker $written] \
+            [llength [dict get $table vds]] $columns]
+    }
+    dict set table flicker $parts
+
+    dict set cache $key $table
+    return $table
+}
+
+# lookup
+
+# index of the grid cell that holds a value, and the fraction across it
+proc lansize::tables::Position {axis value name unit} {
+    variable edge
+    if {![string is double -strict $value]} {
+        error "$name '$value' is not a number"
+    }
+    set first [lindex $axis 0]
+    set last [lindex $axis end]
+    if {$value < $first - $edge || $value > $last + $edge} {
+        error "$name $value $unit is outside the table's [format %g $first] to [format %g $last] $unit"
+    }
+    set index 0
+    while {$index < [llength $axis] - 2 && $value > [lindex $axis $index+1]} {
+        incr index
+    }
+    set low [lindex $axis $index]
+    set high [lindex $axis $index+1]
+    set fraction [expr {($value - $low) / double($high - $low)}]
+    return [list $index [expr {min(1.0, max(0.0, $fraction))}]]
+}
+
+# linear interpolation on a flat grid of rows along the first axis
+proc lansize::tables::Blend {values sizes positions} {
+    set total 0.0
+    set corners [expr {1 << [llength $positions]}]
+    for {set corner 0} {$corner < $corners} {incr corner} {
+        set weight 1.0
+        set offset 0
+        set stride 1
+        foreach size $sizes position $positions bit [lsearch -all $sizes *] {
+            lassign $position index fraction
+            if {($corner >> $bit) & 1} {
+                set weight [expr {$weight * $fraction}]
+                incr index
+            } else {
+                set weight [expr {$weight * (1 - $fraction)}]
+            }
+            if {$weight == 0} break
+            incr offset [expr {$index * $stride}]
+            set stride [expr {$stride * $size}]
+        }
+        if {$weight != 0} {
+            set total [expr {$total + $weight * [lindex $values $offset]}]
+        }
+    }
+    return $total
+}
+
+proc lansize::tables::Positions {table gate drain body} {
+    list [Position [dict get $table vgs] $gate Vgs V] \
+        [Position [dict get $table vds] $drain Vds V] \
+        [Position [dict get $table vsb] $body Vsb V]
+}
+
+proc lansize::tables::Sizes {table} {
+    lmap axis {vgs vds vsb} {llength [dict get $table $axis]}
+}
+
+# The flicker parts are tabled at the first Vsb only. At another Vsb the part is taken from the
+# finger at the first Vsb with the same Vds and drain current, and from the lowest Vgs when the
+# current lies below that finger's range.
+proc lansize::tables::at {table gate drain body} {
+    variable fields
+    set positions [Positions $table $gate $drain $body]
+    set sizes [Sizes $table]
+    set result [dict create]
+    foreach {field unit} $fields {
+        dict set result $field [Blend [dict get $table $field] $sizes $positions]
+    }
+    dict set result ft [expr {[dict get $result gm] / (2 * acos(-1) * [dict get $result cgg])}]
+    dict set result gamma [Blend [dict get $table gamma] $sizes $positions]
+
+    set base [lindex [dict get $table vsb] 0]
+    set current [dict get $result id]
+    set lowest [Blend [dict get $table id] $sizes \
+        [list {0 0.0} [lindex $positions 1] [Position [dict get $table vsb] $base Vsb V]]]
+    if {$current <= $lowest} {
+        set matched [lindex [dict get $table vgs] 0]
+    } else {
+        set matched [vgs $table $current $drain $base]
+    }
+    set plane [list [Position [dict get $table vgs] $matched Vgs V] [lindex $positions 1]]
+    set flicker [dict create]
+    dict for {frequency values} [dict get $table flicker] {
+        dict set flicker $frequency [Blend $values [lrange $sizes 0 1] $plane]
+    }
+    dict set result flicker $flicker
+    return $result
+}
+
+# Vgs at which a finger carries a drain current, on the interpolated id
+proc lansize::tables::vgs {table current drain body} {
+    if {![string is double -strict $current]} {
+        error "drain current '$current' is not a number"
+    }
+    set axis [dict get $table vgs]
+    set sizes [Sizes $table]
+    set plane [lrange [Positions $table [lindex $axis 0] $drain $body] 1 2]
+    set values [dict get $table id]
+    set currents [dict create]
+    foreach index [list 0 [expr {[llength $axis] - 1}]] {
+        dict set currents $index [Blend $values $sizes [list [list $index 0.0] {*}$plane]]
+    }
+    set low 0
+    set high [expr {[llength $axis] - 1}]
+    set first [dict get $currents $low]
+    set last [dict get $currents $high]
+    if {$current < $first || $current > $last} {
+        error "drain current $current A is outside the table's $first to $last A at Vds $drain V, Vsb $body V"
+    }
+
+    # every row rises with Vgs, so their blend does too
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        dict set currents $middle [Blend $values $sizes [list [list $middle 0.0] {*}$plane]]
+        if {[dict get $currents $middle] <= $current} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set from [dict get $currents $low]
+    set fraction [expr {($current - $from) / ([dict get $currents $high] - $from)}]
+    set gate [lindex $axis $low]
+    expr {$gate + $fraction * ([lindex $axis $high] - $gate)}
+}
+
+# passives
+
+proc lansize::tables::Passives {corner folder} {
+    variable cache
+    set folder [Folder $folder]
+    if {![file isdirectory [file join $folder $corner]]} {
+        error "no tables at corner $corner"
+    }
+    set path [file join $folder $corner passives.tcl]
+    set key [file normalize $path]
+    if {[dict exists $cache $key]} {
+        return [dict get $cache $key]
+    }
+
+    set data [Read $path]
+    if {[Field $path $data corner] ne $corner} {
+        error "$path: corner is [dict get $data corner], not $corner"
+    }
+    if {[Field $path $data units] ne {resistors ohm capacitors fF}} {
+        error "$path: units are {[dict get $data units]}, not {resistors ohm capacitors fF}"
+    }
+    set lengths [Axis $path lengths [Field $path $data lengths]]
+    set sides [Axis $path sides [Field $path $data sides]]
+    set resistors [Field $path $data resistors]
+    if {[catch {dict size $resistors}]} {
+        error "$path: field resistors is not a dict"
+    }
+    set ohms [dict create]
+    dict for {model values} $resistors {
+        dict set ohms $model [Numbers $path "resistors $model" $values [llength $lengths]]
+    }
+    set farads [lmap value [Numbers $path capacitors [Field $path $data capacitors] [llength $sides]] {
+        expr {$value * 1e-15}
+    }]
+
+    set table [dict create path $path lengths $lengths resistors $ohms sides $sides capacitors $farads]
+    dict set cache $key $table
+    return $table
+}
+
+proc lansize::tables::resistor {model length corner {folder ""}} {
+    set table [Passives $corner $folder]
+    if {![dict exists $table resistors $model]} {
+        error "no table of $model at corner $corner"
+    }
+    set position [Position [dict get $table lengths] $length L um]
+    Blend [dict get $table resistors $model] [llength [dict get $table lengths]] [list $position]
+}
+
+# the capacitance per area is interpolated, which holds the area term exactly
+proc lansize::tables::capacitor {width length corner {folder ""}} {
+    set table [Passives $corner $folder]
+    foreach {name value} [list W $width L $length] {
+        if {![string is double -strict $value]} {
+            error "$name '$value' is not a number"
+        }
+    }
+    if {abs($width - $length) > 1e-9 * max(abs($width), abs($length))} {
+        error "MIM plates are tabled square only, not W $width um by L $length um"
+    }
+    set sides [dict get $table sides]
+    set position [Position $sides $width "side" um]
+    set perArea [lmap farad [dict get $table capacitors] side $sides {expr {$farad / ($side * $side)}}]
+    expr {[Blend $perArea [llength $sides] [list $position]] * $width * $length}
+}
+
+proc lansize::tables::corner {name {folder ""}} {
+    variable cache
+    set path [file join [Folder $folder] corners.tcl]
+    set key [file normalize $path]
+    if {![dict exists $cache $key]} {
+        set data [Read $path]
+        dict for {corner fields} $data {
+            if {[catch {dict size $fields}]} {
+                error "$path: corner $corner is not a dict"
+            }
+            foreach field {process temp res cap} {
+                Field $path $fields $field
+            }
+            Number $path "corner $corner temp" [dict get $fields temp]
+        }
+        dict set cache $key $data
+    }
+    set corners [dict get $cache $key]
+    if {![dict exists $corners $name]} {
+        error "no corner $name in the tables"
+    }
+    set fields [dict get $corners $name]
+    dict create process [dict get $fields process] temp [lansize::reading::number [dict get $fields temp]] \
+        res [dict get $fields res] cap [dict get $fields cap]
+}
