@@ -5,7 +5,7 @@ endif
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 BUILD := build
 
-.PHONY: all layout tests signoff test crossings clean
+.PHONY: all layout tests signoff test crossings tables clean
 
 all: layout signoff
 
@@ -34,3 +34,7 @@ crossings: layout
 	mkdir -p $(BUILD)/crossings
 	cat signoff/lna.toml signoff/lna.crossings.toml > $(BUILD)/crossings/lna.toml
 	for bench in op ac noise; do signoff sim $(BUILD)/crossings/lna.toml $$bench --samples 0; done | tee $(BUILD)/crossings/report.txt
+
+# kit tables of the transistors and passives, outside CI
+tables:
+	tclsh tables/generate.tcl
