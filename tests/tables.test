@@ -1,0 +1,406 @@
+package require tcltest 2.5
+namespace import tcltest::*
+
+source [file join [file dirname [file normalize [info script]]] decks.tcl]
+package require lansize::tables 0.1
+namespace import lansize::tables::*
+
+# the generator's deck writer and readers, for the runs of the arrangement itself
+source [file join $root tables generate.tcl]
+
+set tables [file join $root tables]
+set small [file join $cases tables_small]
+
+proc near {value target tolerance} {
+    expr {abs($value - $target) <= $tolerance * abs($target)}
+}
+
+# a value of a table file, read apart from the package
+proc written {path field row column} {
+    lindex [dict get [lansize::spec::evaluate $path] $field] $row $column
+}
+
+# a case deck on the kit's tt section, run in a folder of its own
+proc runCase {name {raw ""}} {
+    set marker "* the kit's tt section is put here by the test"
+    set text [readCase $name]
+    if {[string first $marker $text] < 0} {
+        error "$name has no line for the kit's section"
+    }
+    set folder [tcltest::makeDirectory [file rootname $name]-[pid]]
+    set channel [open [file join $folder $name] w]
+    puts -nonewline $channel [string map [list $marker ".lib \"[modelLibrary]\" tt"] $text]
+    close $channel
+    set here [pwd]
+    cd $folder
+    try {
+        set output [exec ngspice -b $name 2>@1]
+        checkRun $output
+        set plot {}
+        if {$raw ne ""} {
+            set plot [generate::raw [file join $folder $raw]]
+        }
+    } finally {
+        cd $here
+        tcltest::removeDirectory [file tail $folder]
+    }
+    list $output $plot
+}
+
+# a job of the generator, run and read the way the generator does
+proc runJob {job} {
+    set folder [tcltest::makeDirectory [dict get $job name]-[pid]]
+    set name [dict get $job name]
+    set channel [open [file join $folder $name.sp] w]
+    puts -nonewline $channel [dict get $job deck]
+    close $channel
+    set here [pwd]
+    cd $folder
+    try {
+        set output [exec ngspice -b $name.sp 2>@1]
+        checkRun $output
+        set results [generate::finish $job $folder $output]
+    } finally {
+        cd $here
+        tcltest::removeDirectory [file tail $folder]
+    }
+    return $results
+}
+
+proc cornerOf {name} {
+    foreach corner [generate::corners $generate::limits] {
+        if {[dict get $corner name] eq $name} {
+            return $corner
+        }
+    }
+    error "signoff/lna.limits.toml has no corner $name"
+}
+
+proc kT {temp} {
+    expr {$generate::boltzmann * ($temp + $generate::kelvin)}
+}
+
+# the fresh run of 20 fingers, once for every test that reads it
+proc fingers20 {} {
+    global fingers20
+    if {![info exists fingers20]} {
+        lassign [runCase tables_m20_tt.sp tables_m20_tt.noise.raw] output plot
+        if {[dict get $plot name] ne "Noise Spectral Density Curves"} {
+            error "the noise raw file holds [dict get $plot name]"
+        }
+        set values [figures $output {id_a id_low_a id_high_a}]
+        set index [lsearch -exact [lmap frequency [generate::vector $plot frequency] {
+            expr {abs($frequency - 0.9e9) < 1}
+        }] 1]
+        set total [expr {[lindex [generate::vector $plot onoise_spectrum] $index] ** 2}]
+        set flicker [expr {[lindex [generate::vector $plot onoise.m.xm1.msky130_fd_pr__nfet_01v8.1overf] $index] ** 2}]
+        set gm [expr {([dict get $values id_high_a] - [dict get $values id_low_a]) / 0.002}]
+        set fingers20 [dict create id [dict get $values id_a] gm $gm \
+            gamma [expr {($total - $flicker) / (4 * [kT 27] * $gm)}] \
+            flicker [expr {$flicker / ($total - $flicker)}]]
+    }
+    return $fingers20
+}
+
+set nfet [device nfet_01v8 5 0.15 tt]
+set path [file join $tables tt nfet_01v8_w5_l0.15.tcl]
+set perFinger {id gm gds gmbs cgg cgd cgs cdd cdb}
+
+# lookups on the grid
+test tables-1.1 {a grid point returns the written values} -body {
+    set found [at $nfet 0.85 0.6 0.35]
+    set scales {id 1e-6 gm 1e-6 gds 1e-6 gmbs 1e-6 cgg 1e-15 cgd 1e-15 cgs 1e-15 cdd 1e-15 cdb 1e-15 gamma 1}
+    # row 6 is Vsb 0.35 V and Vds 0.6 V, column 13 is Vgs 0.85 V
+    lmap {field scale} $scales {
+        if {[near [dict get $found $field] [expr {[written $path $field 6 13] * $scale}] 1e-12]} continue
+        set field
+    }
+} -result {}
+
+test tables-1.2 {a grid point at Vsb 0 returns the written flicker parts} -body {
+    set flicker [dict get [at $nfet 0.85 0.6 0] flicker]
+    set table [dict get [lansize::spec::evaluate $path] flicker]
+    lmap {written frequency} {0.3e9 300000000.0 0.5e9 500000000.0 0.9e9 900000000.0 1.0e9 1000000000.0} {
+        if {[near [dict get $flicker $frequency] [lindex [dict get $table $written] 1 13] 1e-12]} continue
+        set written
+    }
+} -result {}
+
+test tables-1.3 {a point inside a cell lies between its eight neighbours} -body {
+    set found [at $nfet 0.825 0.75 0.525]
+    set corners {}
+    foreach gate {0.8 0.85} {
+        foreach drain {0.6 0.9} {
+            foreach body {0.35 0.7} {
+                lappend corners [at $nfet $gate $drain $body]
+            }
+        }
+    }
+    lmap field [concat $perFinger gamma] {
+        set values [lmap corner $corners {dict get $corner $field}]
+        set value [dict get $found $field]
+        if {$value >= [tcl::mathfunc::min {*}$values] && $value <= [tcl::mathfunc::max {*}$values]} continue
+        set field
+    }
+} -result {}
+
+test tables-1.4 {a flicker part inside a cell at Vsb 0 lies between its neighbours} -body {
+    set found [dict get [at $nfet 0.825 0.75 0] flicker]
+    set corners [lmap {gate drain} {0.8 0.6 0.8 0.9 0.85 0.6 0.85 0.9} {dict get [at $nfet $gate $drain 0] flicker}]
+    lmap frequency [dict keys $found] {
+        set values [lmap corner $corners {dict get $corner $frequency}]
+        set value [dict get $found $frequency]
+        if {$value >= [tcl::mathfunc::min {*}$values] && $value <= [tcl::mathfunc::max {*}$values]} continue
+        set frequency
+    }
+} -result {}
+
+test tables-1.5 {the centre of a cell of the small case is the mean of its corners} -body {
+    set found [at [device nfet_01v8 5 0.15 tt $small] 0.3 0.45 0.175]
+    list [near [dict get $found id] 4.18125e-6 1e-12] [near [dict get $found gm] 81e-6 1e-12] \
+        [near [dict get $found ft] [expr {81e-6 / (2 * acos(-1) * 4.425e-15)}] 1e-12]
+} -result {1 1 1}
+
+test tables-1.6 {fT is gm over 2 pi cgg} -body {
+    set found [at $nfet 0.82 0.5 0.66]
+    near [dict get $found ft] [expr {[dict get $found gm] / (2 * acos(-1) * [dict get $found cgg])}] 1e-12
+} -result 1
+
+test tables-1.7 {every field of the lookup} -body {
+    lsort [dict keys [at $nfet 0.82 0.5 0.66]]
+} -result {cdb cdd cgd cgg cgs flicker ft gamma gds gm gmbs id}
+
+# grid edges
+set number 0
+foreach {name edge direction} {Vgs 0.2 -1 Vgs 1.3 1 Vds 0.3 -1 Vds 1.5 1 Vsb 0 -1 Vsb 0.7 1} {
+    set bias {0.8 0.6 0.35}
+    set index [lsearch {Vgs Vds Vsb} $name]
+    set inside [lreplace $bias $index $index $edge]
+    set outside [lreplace $bias $index $index [expr {$edge + $direction * 1e-6}]]
+
+    test tables-2.[incr number] "$name on the edge at $edge V" -body {
+        dict size [at $nfet {*}$inside]
+    } -result 12
+
+    test tables-2.[incr number] "$name just past the edge at $edge V" -body {
+        at $nfet {*}$outside
+    } -returnCodes error -match glob -result "$name * V is outside the table's * V"
+}
+
+foreach {edge direction} {0.5 -1 16 1} {
+    test tables-2.[incr number] "resistor on the edge at L $edge um" -body {
+        expr {[resistor res_high_po_2p85 $edge tt] > 0}
+    } -result 1
+
+    test tables-2.[incr number] "resistor just past the edge at L $edge um" -body {
+        resistor res_high_po_2p85 [expr {$edge + $direction * 1e-6}] tt
+    } -returnCodes error -match glob -result "L * um is outside the table's 0.5 to 16 um"
+}
+
+foreach {edge direction} {10 -1 30 1} {
+    test tables-2.[incr number] "MIM plate just past the edge at $edge um" -body {
+        set side [expr {$edge + $direction * 1e-6}]
+        capacitor $side $side tt
+    } -returnCodes error -match glob -result "side * um is outside the table's 10 to 30 um"
+}
+
+test tables-2.[incr number] {a MIM plate that is not square} -body {
+    capacitor 20 30 tt
+} -returnCodes error -result {MIM plates are tabled square only, not W 20 um by L 30 um}
+
+# the Vgs of a current
+test tables-3.1 {a current just below the range} -body {
+    set first [dict get [at $nfet 0.2 0.6 0.35] id]
+    vgs $nfet [expr {$first * (1 - 1e-6)}] 0.6 0.35
+} -returnCodes error -match glob -result {drain current * A is outside the table's * A at Vds 0.6 V, Vsb 0.35 V}
+
+test tables-3.2 {a current just above the range} -body {
+    set last [dict get [at $nfet 1.3 0.6 0.35] id]
+    vgs $nfet [expr {$last * (1 + 1e-6)}] 0.6 0.35
+} -returnCodes error -match glob -result {drain current * A is outside the table's * A at Vds 0.6 V, Vsb 0.35 V}
+
+test tables-3.3 {the ends of the range} -body {
+    list [vgs $nfet [dict get [at $nfet 0.2 0.6 0.35] id] 0.6 0.35] \
+        [vgs $nfet [dict get [at $nfet 1.3 0.6 0.35] id] 0.6 0.35]
+} -result {0.2 1.3}
+
+test tables-3.4 {vgs then at returns the current} -body {
+    lmap current {1e-6 2e-5 4e-4} {
+        near [dict get [at $nfet [vgs $nfet $current 0.5 0.66] 0.5 0.66] id] $current 1e-9
+    }
+} -result {1 1 1}
+
+test tables-3.5 {at then vgs returns the Vgs} -body {
+    near [vgs $nfet [dict get [at $nfet 0.82 0.5 0.66] id] 0.5 0.66] 0.82 1e-9
+} -result 1
+
+# passives and corners
+test tables-4.1 {resistors and MIM plates of the small case} -body {
+    list [near [resistor res_high_po_2p85 3 tt $small] 485 1e-12] [near [capacitor 15 15 tt $small] 450e-15 1e-12]
+} -result {1 1}
+
+test tables-4.2 {a written resistance and plate} -body {
+    set file [file join $tables tt passives.tcl]
+    set data [lansize::spec::evaluate $file]
+    list [near [resistor res_high_po_2p85 4 tt] [lindex [dict get $data resistors res_high_po_2p85] 3] 1e-12] \
+        [near [capacitor 30 30 tt] [expr {[lindex [dict get $data capacitors] 3] * 1e-15}] 1e-12]
+} -result {1 1}
+
+test tables-4.3 {a corner as recorded in the tables} -body {
+    list [corner tt] [corner ss_hot]
+} -result {{process tt temp 27.0 res nom cap nom} {process ss temp 100.0 res high cap high}}
+
+test tables-4.4 {the tables hold every corner of the limits as written there} -body {
+    lmap expected [generate::corners $generate::limits] {
+        set found [corner [dict get $expected name]]
+        if {[dict get $found process] eq [dict get $expected process]
+            && [dict get $found temp] == [dict get $expected temp]
+            && [dict get $found res] eq [dict get $expected res]
+            && [dict get $found cap] eq [dict get $expected cap]} continue
+        dict get $expected name
+    }
+} -result {}
+
+test tables-4.5 {every table file says it is generated} -body {
+    set files [concat [glob -directory $tables corners.tcl] [glob -directory $tables */*.tcl]]
+    set marked [lmap file $files {
+        set channel [open $file]
+        set line [gets $channel]
+        close $channel
+        if {$line ne $generate::marker} {
+            file tail $file
+        }
+    }]
+    list [llength $files] [lsearch -all -inline -not $marked {}]
+} -result {50 {}}
+
+test tables-4.6 {the tables stay under 1.5 MB} -body {
+    set bytes 0
+    foreach file [glob -directory $tables * */*] {
+        if {[file isfile $file]} {
+            incr bytes [file size $file]
+        }
+    }
+    expr {$bytes < 1.5e6}
+} -result 1
+
+# tables that cannot be read
+test tables-5.1 {a kind with no table} -body {
+    device nfet_01v8 5 0.3 tt
+} -returnCodes error -result {no table of nfet_01v8 W=5 L=0.3 at corner tt}
+
+test tables-5.2 {a corner with no tables} -body {
+    device nfet_01v8 5 0.15 sf
+} -returnCodes error -result {no tables at corner sf}
+
+test tables-5.3 {a resistor with no table} -body {
+    resistor res_high_po_1p00 2 tt
+} -returnCodes error -result {no table of res_high_po_1p00 at corner tt}
+
+test tables-5.4 {a corner that the tables do not record} -body {
+    corner sf
+} -returnCodes error -result {no corner sf in the tables}
+
+test tables-5.5 {the small case reads clean} -body {
+    dict get [device nfet_01v8 5 0.15 tt $small] vgs
+} -result {0.2 0.4 0.6}
+
+test tables-5.6 {a garbled number in a device table} -body {
+    device nfet_01v8 5 0.15 tt [file join $cases tables_garbled]
+} -returnCodes error -match glob -result {*tables_garbled/tt/nfet_01v8_w5_l0.15.tcl: field gm row 2: '2.2.0' is not a number}
+
+test tables-5.7 {a missing field in a device table} -body {
+    device nfet_01v8 5 0.15 tt [file join $cases tables_nofield]
+} -returnCodes error -match glob -result {*tables_nofield/tt/nfet_01v8_w5_l0.15.tcl: field cdb is missing}
+
+test tables-5.8 {a garbled number in a passive table} -body {
+    resistor res_high_po_2p85 2 tt [file join $cases tables_garbled]
+} -returnCodes error -match glob -result {*tables_garbled/tt/passives.tcl: resistors res_high_po_2p85: '6OO' is not a number}
+
+test tables-5.9 {a missing field in a passive table} -body {
+    capacitor 10 10 tt [file join $cases tables_nofield]
+} -returnCodes error -match glob -result {*tables_nofield/tt/passives.tcl: field sides is missing}
+
+# ngspice output that the generator must refuse
+set log "\nCircuit: lansize table\n\nDoing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+append log "No. of Data Rows : 1\nASCII raw file \"a.op.raw\"\n"
+
+test tables-6.1 {a clean log} -body {
+    generate::checkLog $log 27 a.op.raw
+} -result {}
+
+test tables-6.2 {a log with an error line} -body {
+    generate::checkLog "${log}Error: no such vector i(vd_3)\n" 27 a.op.raw
+} -returnCodes error -result {log line 7 is not understood: Error: no such vector i(vd_3)}
+
+test tables-6.3 {a log at another temperature than the corner's} -body {
+    generate::checkLog $log 100 a.op.raw
+} -returnCodes error -result {log line 4: the analysis ran at 27.000000 C, not at 100 C}
+
+test tables-6.4 {a log without the raw file} -body {
+    generate::checkLog $log 27 {a.op.raw a.g_low.raw}
+} -returnCodes error -result {the log reports the raw files {a.op.raw}, not {a.op.raw a.g_low.raw}}
+
+test tables-6.5 {a clean raw file} -body {
+    dict get [generate::raw [file join $cases tables_op.raw]] values
+} -result {v(a) 0.1 i(va) -0.00025 i(vb) 1e-12}
+
+test tables-6.6 {a raw file with nan} -body {
+    generate::raw [file join $cases tables_op_nan.raw]
+} -returnCodes error -match glob -result {*tables_op_nan.raw line 14: 'nan' is not a finite number}
+
+test tables-6.7 {a raw file with a value missing} -body {
+    generate::raw [file join $cases tables_op_short.raw]
+} -returnCodes error -match glob -result {*tables_op_short.raw line 15: '' is not a value of point 0}
+
+test tables-6.8 {a raw file with a line after the last point} -body {
+    generate::raw [file join $cases tables_op_unparsed.raw]
+} -returnCodes error -match glob -result {*tables_op_unparsed.raw line 16: 'Error: unknown vector' follows the last point}
+
+# second simulations
+test tables-7.1 {a known resistor reads 4kT/R through the arrangement of the tables} -body {
+    set corner [cornerOf tt]
+    set points {{0.8 0.5 0} {0.8 0.9 0.35} {0.8 1.2 0.7}}
+    set ohms {100 1000 10000}
+    set instances [lmap r $ohms index {0 1 2} {string cat "Xm_$index d_$index g_$index s_$index b_$index known r=" $r}]
+    set cells ".subckt known d g s b r=1k\nr1 d s {r}\n.ends known\n"
+    set results [runJob [generate::deviceJob tables_known_tt $corner $points $instances $cells]]
+    set found {}
+    foreach result $results r $ohms {
+        set expected [expr {4 * [kT 27] / $r}]
+        lappend found [lmap density [dict get $result thermal] {near $density $expected 1e-4}] \
+            [dict get $result flicker] [near [dict get $result gds] [expr {1.0 / $r}] 1e-6]
+    }
+    return $found
+} -result {{1 1 1 1} {0.0 0.0 0.0 0.0} 1 {1 1 1 1} {0.0 0.0 0.0 0.0} 1 {1 1 1 1} {0.0 0.0 0.0 0.0} 1}
+
+# the 50 mV Vgs grid puts the interpolated id 7 percent high at this bias near threshold, and the
+# 0.35 V Vsb grid another 2 percent, so id is held to 12 percent
+test tables-7.2 {20 fingers between grid points, id and gm against a fresh op run} -body {
+    set fresh [fingers20]
+    set found [at $nfet 0.82 0.5 0.66]
+    list [near [expr {20 * [dict get $found id]}] [dict get $fresh id] 0.12] \
+        [near [expr {20 * [dict get $found gm]}] [dict get $fresh gm] 0.05]
+} -result {1 1}
+
+test tables-7.3 {20 fingers between grid points, gamma at 0.9 GHz against a fresh noise run} -body {
+    near [dict get [at $nfet 0.82 0.5 0.66] gamma] [dict get [fingers20] gamma] 0.15
+} -result 1
+
+test tables-7.4 {20 fingers at Vsb 0.66 V, the flicker part at 0.9 GHz from Vsb 0} -body {
+    near [dict get [at $nfet 0.82 0.5 0.66] flicker 900000000.0] [dict get [fingers20] flicker] 0.2
+} -result 1
+
+test tables-7.5 {a grid point against the slopes of a fresh op run} -body {
+    set values [figures [lindex [runCase tables_slopes_tt.sp] 0] \
+        {id_a id_vg_low_a id_vg_high_a id_vd_low_a id_vd_high_a id_vb_low_a id_vb_high_a}]
+    set found [at $nfet 0.85 0.6 0.7]
+    set slopes [dict create \
+        gm [expr {([dict get $values id_vg_high_a] - [dict get $values id_vg_low_a]) / 0.002}] \
+        gds [expr {([dict get $values id_vd_high_a] - [dict get $values id_vd_low_a]) / 0.002}] \
+        gmbs [expr {([dict get $values id_vb_high_a] - [dict get $values id_vb_low_a]) / 0.002}]]
+    list [near [dict get $found id] [dict get $values id_a] 1e-4] \
+        {*}[lmap field {gm gds gmbs} {near [dict get $found $field] [dict get $slopes $field] 0.01}]
+} -result {1 1 1 1}
+
+cleanupTests
