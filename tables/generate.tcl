@@ -10,12 +10,25 @@ namespace eval generate {
     variable folder [file join $root build tables]
     variable output [file join $root tables]
 
-    # bias grid, V
-    variable vgs [list \
-        0.20 0.25 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 \
-        0.80 0.85 0.90 0.95 1.00 1.05 1.10 1.15 1.20 1.25 1.30]
-    variable vds {0.3 0.6 0.9 1.2 1.5}
-    variable vsb {0 0.35 0.7}
+    # bias grids, V, with a pfet's given as Vsg, Vsd and Vbs
+    variable grids {
+        nmos {
+            vgs {
+                0.20 0.25 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75
+                0.80 0.85 0.90 0.95 1.00 1.05 1.10 1.15 1.20 1.25 1.30
+            }
+            vds {0.3 0.6 0.9 1.2 1.5}
+            vsb {0 0.35 0.7 1.05}
+        }
+        pmos {
+            vgs {
+                0.20 0.25 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75
+                0.80 0.85 0.90 0.95 1.00 1.05 1.10 1.15 1.20 1.25 1.30 1.35 1.40
+            }
+            vds {0.2 0.3 0.5 0.7 0.9 1.2 1.5}
+            vsb {0}
+        }
+    }
 
     # model, finger width and length in um
     variable devices {
@@ -25,7 +38,15 @@ namespace eval generate {
         nfet_01v8_lvt 2.5 0.15
         nfet_01v8_lvt 2.5 0.25
         nfet_01v8_lvt 2   0.15
+        pfet_01v8_lvt 5   1
     }
+
+    # enable switch in triode
+    variable switchDevice {nfet_01v8 5 0.15}
+    variable switchVds 0.02
+    variable switchVgs {0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6 1.7 1.8}
+    variable switchVsb {0 0.35 0.7 1.05}
+
     variable resistors {res_high_po_0p35 res_high_po_0p69 res_high_po_1p41 res_high_po_2p85 res_high_po_5p73}
     variable lengths {0.5 1 2 4 8 16}
     variable sides {10 16 20 30}
@@ -145,13 +166,27 @@ proc generate::header {corner} {
     return $text
 }
 
+proc generate::polarity {model} {
+    if {[string match nfet_* $model]} {
+        return nmos
+    }
+    if {[string match pfet_* $model]} {
+        return pmos
+    }
+    error "$model is neither an nfet nor a pfet"
+}
+
+# one axis of a bias grid, as a plain list
+proc generate::axis {polarity name} {
+    variable grids
+    join [dict get $grids $polarity $name]
+}
+
 # bias points of one Vsb, Vgs fastest
-proc generate::points {body} {
-    variable vgs
-    variable vds
+proc generate::points {polarity body} {
     set points {}
-    foreach drain $vds {
-        foreach gate $vgs {
+    foreach drain [axis $polarity vds] {
+        foreach gate [axis $polarity vgs] {
             lappend points [list $gate $drain $body]
         }
     }
@@ -168,8 +203,9 @@ proc generate::instance {model width length index} {
 # ground through a common source of that terminal. The ac runs drive one common source at a time,
 # which gives one column of the Y matrix of every point. For the noise run, each drain current is
 # sensed by its own 0 V source and summed onto the output by a chain of 1 ohm CCVS. Nothing in that
-# path adds noise, and ngspice lists each device's share by part.
-proc generate::deviceDeck {job corner points instances {cells ""}} {
+# path adds noise, and ngspice lists each device's share by part. A pfet's points are magnitudes,
+# so its gate and drain are driven below the source and its bulk above it.
+proc generate::deviceDeck {job corner points instances {cells ""} {polarity nmos}} {
     variable slopeHz
     variable yHz
     variable noiseSweep
@@ -184,7 +220,11 @@ proc generate::deviceDeck {job corner points instances {cells ""}} {
     set index 0
     foreach point $points line $instances {
         lassign $point gate drain body
-        foreach terminal {g d s b} level [list $gate $drain 0 [expr {-$body}]] {
+        set levels [list $gate $drain 0 [expr {-$body}]]
+        if {$polarity eq "pmos"} {
+            set levels [list [expr {-$gate}] [expr {-$drain}] 0 $body]
+        }
+        foreach terminal {g d s b} level $levels {
             append deck "v${terminal}_$index ${terminal}_$index ${terminal}_common dc $level\n"
         }
         append deck $line \n
@@ -238,6 +278,28 @@ proc generate::passiveDeck {job corner} {
     append deck "\n.control\nset num_threads=1\nset filetype=ascii\n"
     append deck "op\nwrite $job.op.raw\n"
     append deck "ac lin 1 $capacitorHz $capacitorHz\nwrite $job.ac.raw\n"
+    append deck ".endc\n\n.end\n"
+    return $deck
+}
+
+proc generate::switchDeck {job corner points instances {cells ""}} {
+    variable switchVds
+    set deck "lansize table $job, drain current at Vds [format %g [expr {$switchVds * 1e3}]] mV\n\n"
+    append deck [header $corner] $cells \n
+
+    set index 0
+    foreach point $points line $instances {
+        lassign $point gate body
+        foreach terminal {g d s b} level [list $gate $switchVds 0 [expr {-$body}]] {
+            append deck "v${terminal}_$index ${terminal}_$index 0 dc $level\n"
+        }
+        append deck $line \n
+        append deck ".save i(vd_$index)\n"
+        incr index
+    }
+
+    append deck "\n.control\nset num_threads=1\nset filetype=ascii\n"
+    append deck "op\nwrite $job.op.raw\n"
     append deck ".endc\n\n.end\n"
     return $deck
 }
@@ -394,7 +456,7 @@ proc generate::scalar {plot name} {
 # results
 
 # Y matrix entries, as currents into the terminals of each point for 1 V on the column's terminal
-proc generate::readY {op lows highs count} {
+proc generate::readY {op lows highs count {polarity nmos}} {
     variable slopeHz
     variable yHz
     set omega [expr {2 * acos(-1) * $yHz}]
@@ -441,9 +503,14 @@ proc generate::readY {op lows highs count} {
         # current. At 1 GHz the real parts hold further losses, which in weak inversion outweigh gm
         # and turn it negative at some points. The op values of the BSIM4 instance are taken behind
         # its diffusion resistances (gm 1 percent above the terminal gm at Vgs 0.85 V, Vds 0.5 V and
-        # Vsb 0.65 V).
+        # Vsb 0.65 V). A pfet's drain current leaves the drain, so only its sign is turned. Its Y
+        # entries are positive as they are, because the magnitudes rise where the levels fall.
+        set current [scalar $op i(vd_$index)]
+        if {$polarity eq "nmos"} {
+            set current [expr {-$current}]
+        }
         lappend results [dict create \
-            id [expr {-[scalar $op i(vd_$index)]}] \
+            id $current \
             gm [lindex [dict get $y low dg] 0] \
             gds [lindex [dict get $y low dd] 0] \
             gmbs [lindex [dict get $y low db] 0] \
@@ -580,37 +647,71 @@ proc generate::readPassives {op ac} {
     return [dict create resistance $resistance capacitance $capacitance]
 }
 
+proc generate::readSwitch {op count} {
+    variable switchVds
+    set results {}
+    for {set index 0} {$index < $count} {incr index} {
+        set current [expr {-[scalar $op i(vd_$index)]}]
+        if {$current <= 0} {
+            error "point $index carries $current A at Vds $switchVds V"
+        }
+        lappend results [expr {$switchVds / $current}]
+    }
+    return $results
+}
+
 # jobs
 
 proc generate::label {model width length} {
     return ${model}_w[format %g $width]_l[format %g $length]
 }
 
-proc generate::deviceJob {job corner points instances {cells ""}} {
-    dict create name $job kind device corner $corner count [llength $points] \
-        deck [deviceDeck $job $corner $points $instances $cells] \
+proc generate::deviceJob {job corner points instances {cells ""} {polarity nmos}} {
+    dict create name $job kind device polarity $polarity corner $corner count [llength $points] \
+        deck [deviceDeck $job $corner $points $instances $cells $polarity] \
         raws [lmap plot {op g_low g_high d_low d_high s_low s_high b_low b_high noise} {
             string cat $job . $plot .raw
         }]
 }
 
+proc generate::switchJob {job corner points instances {cells ""}} {
+    dict create name $job kind switch corner $corner count [llength $points] \
+        deck [switchDeck $job $corner $points $instances $cells] raws [list $job.op.raw]
+}
+
 proc generate::jobs {corners} {
     variable devices
-    variable vsb
+    variable switchDevice
+    variable switchVgs
+    variable switchVsb
     set jobs {}
     foreach corner $corners {
         set name [dict get $corner name]
         foreach {model width length} $devices {
             set label [label $model $width $length]
-            foreach body $vsb {
-                set points [points $body]
+            set polarity [polarity $model]
+            foreach body [axis $polarity vsb] {
+                set points [points $polarity $body]
                 set instances {}
                 foreach point $points {
                     lappend instances [instance $model $width $length [llength $instances]]
                 }
-                lappend jobs [deviceJob ${name}_${label}_vsb$body $corner $points $instances]
+                lappend jobs [deviceJob ${name}_${label}_vsb$body $corner $points $instances "" $polarity]
             }
         }
+
+        # switch points, Vgs fastest
+        lassign $switchDevice model width length
+        set points {}
+        set instances {}
+        foreach body $switchVsb {
+            foreach gate $switchVgs {
+                lappend points [list $gate $body]
+                lappend instances [instance $model $width $length [llength $instances]]
+            }
+        }
+        lappend jobs [switchJob ${name}_ron_[label $model $width $length] $corner $points $instances]
+
         set job ${name}_passives
         lappend jobs [dict create name $job kind passives corner $corner \
             deck [passiveDeck $job $corner] raws [list $job.op.raw $job.ac.raw]]
@@ -628,22 +729,29 @@ proc generate::writeFile {path text} {
 proc generate::finish {job directory log} {
     checkLog $log [dict get $job corner temp] [dict get $job raws]
     set plots [lmap file [dict get $job raws] {raw [file join $directory $file]}]
-    set names [list {Operating Point} {*}[lrepeat 8 {AC Analysis}] {Noise Spectral Density Curves}]
-    if {[dict get $job kind] eq "passives"} {
-        set names {{Operating Point} {AC Analysis}}
-    }
+    set names [dict get {
+        device {{Operating Point} {AC Analysis} {AC Analysis} {AC Analysis} {AC Analysis}
+            {AC Analysis} {AC Analysis} {AC Analysis} {AC Analysis} {Noise Spectral Density Curves}}
+        passives {{Operating Point} {AC Analysis}}
+        switch {{Operating Point}}
+    } [dict get $job kind]]
     foreach plot $plots file [dict get $job raws] name $names {
         if {[dict get $plot name] ne $name} {
             error "$file holds the plot '[dict get $plot name]', not '$name'"
         }
     }
-    if {[dict get $job kind] eq "passives"} {
-        return [readPassives {*}$plots]
+    switch -- [dict get $job kind] {
+        passives {
+            return [readPassives {*}$plots]
+        }
+        switch {
+            return [readSwitch [lindex $plots 0] [dict get $job count]]
+        }
     }
     set count [dict get $job count]
     set lows [lmap {low high} [lrange $plots 1 8] {set low}]
     set highs [lmap {low high} [lrange $plots 1 8] {set high}]
-    set y [readY [lindex $plots 0] $lows $highs $count]
+    set y [readY [lindex $plots 0] $lows $highs $count [dict get $job polarity]]
     set noise [readNoise [lindex $plots 9] $count]
     return [lmap bias $y parts $noise {dict merge $bias $parts}]
 }
@@ -750,9 +858,7 @@ proc generate::number {value} {
 }
 
 # rows of one field, one row per Vsb and Vds, Vgs along the row
-proc generate::rows {values} {
-    variable vgs
-    set count [llength $vgs]
+proc generate::rows {values count} {
     set text "\{\n"
     for {set start 0} {$start < [llength $values]} {incr start $count} {
         set row [lrange $values $start [expr {$start + $count - 1}]]
@@ -763,13 +869,11 @@ proc generate::rows {values} {
 }
 
 # Gamma is written over the whole grid and the flicker parts at Vsb 0 only, which keeps the
-# tables near 1.4 MB. The lookup takes the flicker part of a finger at Vsb 0 with the same Vds and
-# drain current. Against the parts simulated at Vsb 0.35 and 0.7 V, that is within 20 percent at
-# every grid point above 1 uA, over all corners and kinds.
+# tables near 1.9 MB. The lookup takes the flicker part of a finger at Vsb 0 with the same Vds and
+# drain current. Against the parts simulated at Vsb 0.35, 0.7 and 1.05 V, that is within 37 percent
+# at every nfet grid point above 1 uA over all corners, and within 27 percent where the part is at
+# least 1 percent of the thermal sum.
 proc generate::deviceTable {corner model width length points} {
-    variable vgs
-    variable vds
-    variable vsb
     variable noiseHz
     variable gammaHz
     variable fields
@@ -778,6 +882,11 @@ proc generate::deviceTable {corner model width length points} {
     variable kelvin
     variable marker
 
+    set polarity [polarity $model]
+    set vgs [axis $polarity vgs]
+    set vds [axis $polarity vds]
+    set vsb [axis $polarity vsb]
+    set columns [llength $vgs]
     set kT [expr {$boltzmann * ([dict get $corner temp] + $kelvin)}]
     set gammaAt [lsearch -exact $noiseHz $gammaHz]
     set parts [dict get [lindex $points 0] parts]
@@ -800,24 +909,45 @@ proc generate::deviceTable {corner model width length points} {
     }
 
     set text "$marker\n"
+    if {$polarity eq "pmos"} {
+        append text "# vgs, vds and vsb hold Vsg, Vsd and Vbs of the pfet, and id, gm, gds and gmbs are magnitudes\n"
+    }
     append text "# gamma is the sum of the noise parts under thermal at [format %g [expr {$gammaHz / 1e9}]] GHz over 4kTgm,\n"
-    append text "# and each flicker value is the 1overf part over that sum at its own frequency, at Vsb [lindex $vsb 0] only\n"
+    append text "# and each flicker value is the 1overf part over that sum at its own frequency, at vsb [lindex $vsb 0] only\n"
     append text "dict create \\\n"
     append text "    model $model \\\n    width $width \\\n    length $length \\\n"
     append text "    corner [dict get $corner name] \\\n"
+    append text "    polarity $polarity \\\n"
     append text "    vgs {$vgs} \\\n    vds {$vds} \\\n    vsb {$vsb} \\\n"
     append text "    units {$fields} \\\n"
     foreach {field unit} $fields {
         set scale [dict get $scales $unit]
-        append text "    $field [rows [lmap point $points {expr {[dict get $point $field] / $scale}}]] \\\n"
+        append text "    $field [rows [lmap point $points {expr {[dict get $point $field] / $scale}}] $columns] \\\n"
     }
     append text "    noise {hz {$noiseHz} gamma_hz $gammaHz thermal {$thermal} flicker 1overf} \\\n"
-    append text "    gamma [rows $gamma] \\\n"
+    append text "    gamma [rows $gamma $columns] \\\n"
     append text "    flicker \{\n"
     foreach hz $noiseHz {
-        append text "        $hz [string map [list \n "\n    "] [rows [dict get $flicker $hz]]]\n"
+        append text "        $hz [string map [list \n "\n    "] [rows [dict get $flicker $hz] $columns]]\n"
     }
     append text "    \}\n"
+    return $text
+}
+
+proc generate::switchTable {corner model width length values} {
+    variable switchVds
+    variable switchVgs
+    variable switchVsb
+    variable marker
+    set text "$marker\n"
+    append text "# ron is Vds over the drain current of one finger at Vds [format %g [expr {$switchVds * 1e3}]] mV\n"
+    append text "dict create \\\n"
+    append text "    model $model \\\n    width $width \\\n    length $length \\\n"
+    append text "    corner [dict get $corner name] \\\n"
+    append text "    vds $switchVds \\\n"
+    append text "    vgs {$switchVgs} \\\n    vsb {$switchVsb} \\\n"
+    append text "    units {ron ohm} \\\n"
+    append text "    ron [rows $values [llength $switchVgs]]\n"
     return $text
 }
 
@@ -869,7 +999,7 @@ proc generate::writeTables {files} {
 proc generate::main {arguments} {
     variable limits
     variable devices
-    variable vsb
+    variable switchDevice
     variable folder
 
     set workers 4
@@ -897,9 +1027,15 @@ proc generate::main {arguments} {
         set name [dict get $corner name]
         foreach {model width length} $devices {
             set label [label $model $width $length]
-            set points [concat {*}[lmap body $vsb {dict get $results ${name}_${label}_vsb$body}]]
+            set points [concat {*}[lmap body [axis [polarity $model] vsb] {
+                dict get $results ${name}_${label}_vsb$body
+            }]]
             dict set files $name/$label.tcl [deviceTable $corner $model $width $length $points]
         }
+        lassign $switchDevice model width length
+        set label [label $model $width $length]
+        dict set files $name/ron_$label.tcl \
+            [switchTable $corner $model $width $length [dict get $results ${name}_ron_$label]]
         dict set files $name/passives.tcl [passiveTable $corner [dict get $results ${name}_passives]]
     }
     writeTables $files
