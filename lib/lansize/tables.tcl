@@ -4,7 +4,7 @@ package require lansize::spec 0.1
 package provide lansize::tables 0.1
 
 namespace eval lansize::tables {
-    namespace export device at vgs resistor capacitor corner
+    namespace export device at vgs ron resistor capacitor corner
 
     variable folder [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tables]
     variable cache [dict create]
@@ -12,6 +12,12 @@ namespace eval lansize::tables {
     # fields of a device table and the units they are written in
     variable fields {id uA gm uS gds uS gmbs uS cgg fF cgd fF cgs fF cdd fF cdb fF}
     variable scales {uA 1e-6 uS 1e-6 fF 1e-15}
+
+    # fields interpolated in their logarithm along Vgs
+    variable logarithmic {id gm gds gmbs}
+
+    # names of the bias axes, a pfet's being magnitudes
+    variable biases {nmos {Vgs Vds Vsb} pmos {Vsg Vsd Vbs}}
 
     # a bias or length this close to a grid edge is on it
     variable edge 1e-9
@@ -66,10 +72,10 @@ proc lansize::tables::Numbers {path what text {count ""}} {
     return $values
 }
 
-proc lansize::tables::Axis {path name text} {
+proc lansize::tables::Axis {path name text {least 2}} {
     set values [Numbers $path $name $text]
-    if {[llength $values] < 2} {
-        error "$path: $name holds fewer than two values"
+    if {[llength $values] < $least} {
+        error "$path: $name holds [llength $values] values, fewer than $least"
     }
     foreach low [lrange $values 0 end-1] high [lrange $values 1 end] {
         if {$high <= $low} {
@@ -105,6 +111,7 @@ proc lansize::tables::device {model width length corner {folder ""}} {
     variable cache
     variable fields
     variable scales
+    variable biases
     set folder [Folder $folder]
     foreach {name value} [list W $width L $length] {
         if {![string is double -strict $value]} {
@@ -131,13 +138,19 @@ proc lansize::tables::device {model width length corner {folder ""}} {
             error "$path: $field is $found, not $expected"
         }
     }
+    set polarity [Field $path $data polarity]
+    set expected [expr {[string match pfet_* $model] ? "pmos" : "nmos"}]
+    if {$polarity ne $expected} {
+        error "$path: polarity is $polarity, not $expected"
+    }
     if {[Field $path $data units] ne $fields} {
         error "$path: units are {[dict get $data units]}, not {$fields}"
     }
 
-    set table [dict create path $path model $model width $width length $length corner $corner]
-    foreach axis {vgs vds vsb} {
-        dict set table $axis [Axis $path $axis [Field $path $data $axis]]
+    set table [dict create path $path model $model width $width length $length corner $corner \
+        polarity $polarity names [dict get $biases $polarity]]
+    foreach axis {vgs vds vsb} least {2 2 1} {
+        dict set table $axis [Axis $path $axis [Field $path $data $axis] $least]
     }
     set columns [llength [dict get $table vgs]]
     set rows [expr {[llength [dict get $table vds]] * [llength [dict get $table vsb]]}]
@@ -149,6 +162,7 @@ proc lansize::tables::device {model width length corner {folder ""}} {
     dict set table gamma [Grid $path gamma [Field $path $data gamma] $rows $columns]
 
     # the search for a Vgs needs id to rise along every row
+    lassign [dict get $table names] gateName drainName bodyName
     set values [dict get $table id]
     for {set row 0} {$row < $rows} {incr row} {
         set line [lrange $values [expr {$row * $columns}] [expr {($row + 1) * $columns - 1}]]
@@ -156,7 +170,7 @@ proc lansize::tables::device {model width length corner {folder ""}} {
             if {$high <= $low} {
                 set drain [lindex [dict get $table vds] [expr {$row % [llength [dict get $table vds]]}]]
                 set body [lindex [dict get $table vsb] [expr {$row / [llength [dict get $table vds]]}]]
-                error "$path: id does not rise with Vgs at Vds $drain V, Vsb $body V"
+                error "$path: id does not rise with $gateName at $drainName $drain V, $bodyName $body V"
             }
         }
     }
@@ -195,6 +209,12 @@ proc lansize::tables::Position {axis value name unit} {
     }
     set first [lindex $axis 0]
     set last [lindex $axis end]
+    if {[llength $axis] == 1} {
+        if {abs($value - $first) > $edge} {
+            error "$name $value $unit is off the table's only $name, [format %g $first] $unit"
+        }
+        return {0 0.0}
+    }
     if {$value < $first - $edge || $value > $last + $edge} {
         error "$name $value $unit is outside the table's [format %g $first] to [format %g $last] $unit"
     }
@@ -208,15 +228,15 @@ proc lansize::tables::Position {axis value name unit} {
     return [list $index [expr {min(1.0, max(0.0, $fraction))}]]
 }
 
-# linear interpolation on a flat grid of rows along the first axis
-proc lansize::tables::Blend {values sizes positions} {
-    set total 0.0
+# weight and offset of each row that a point draws on, over every axis but the first of a flat grid
+proc lansize::tables::Rows {sizes positions} {
+    set rows {}
     set corners [expr {1 << [llength $positions]}]
     for {set corner 0} {$corner < $corners} {incr corner} {
         set weight 1.0
         set offset 0
-        set stride 1
-        foreach size $sizes position $positions bit [lsearch -all $sizes *] {
+        set stride [lindex $sizes 0]
+        foreach size [lrange $sizes 1 end] position $positions bit [lsearch -all $positions *] {
             lassign $position index fraction
             if {($corner >> $bit) & 1} {
                 set weight [expr {$weight * $fraction}]
@@ -229,16 +249,43 @@ proc lansize::tables::Blend {values sizes positions} {
             set stride [expr {$stride * $size}]
         }
         if {$weight != 0} {
-            set total [expr {$total + $weight * [lindex $values $offset]}]
+            lappend rows $weight $offset
         }
+    }
+    return $rows
+}
+
+# A logarithmic row falls back to linear in a cell where either neighbour is not positive.
+proc lansize::tables::Along {low high fraction logarithmic} {
+    if {$fraction == 0} {
+        return $low
+    }
+    if {$fraction == 1} {
+        return $high
+    }
+    if {$logarithmic && $low > 0 && $high > 0} {
+        return [expr {$low * exp($fraction * log($high / $low))}]
+    }
+    expr {$low + $fraction * ($high - $low)}
+}
+
+# interpolation on a flat grid of rows along the first axis, linear in every other axis
+proc lansize::tables::Blend {values sizes positions {logarithmic 0}} {
+    lassign [lindex $positions 0] first fraction
+    set total 0.0
+    foreach {weight offset} [Rows $sizes [lrange $positions 1 end]] {
+        set index [expr {$offset + $first}]
+        set value [Along [lindex $values $index] [lindex $values $index+1] $fraction $logarithmic]
+        set total [expr {$total + $weight * $value}]
     }
     return $total
 }
 
 proc lansize::tables::Positions {table gate drain body} {
-    list [Position [dict get $table vgs] $gate Vgs V] \
-        [Position [dict get $table vds] $drain Vds V] \
-        [Position [dict get $table vsb] $body Vsb V]
+    lassign [dict get $table names] gateName drainName bodyName
+    list [Position [dict get $table vgs] $gate $gateName V] \
+        [Position [dict get $table vds] $drain $drainName V] \
+        [Position [dict get $table vsb] $body $bodyName V]
 }
 
 proc lansize::tables::Sizes {table} {
@@ -250,25 +297,26 @@ proc lansize::tables::Sizes {table} {
 # current lies below that finger's range.
 proc lansize::tables::at {table gate drain body} {
     variable fields
+    variable logarithmic
     set positions [Positions $table $gate $drain $body]
     set sizes [Sizes $table]
     set result [dict create]
     foreach {field unit} $fields {
-        dict set result $field [Blend [dict get $table $field] $sizes $positions]
+        dict set result $field [Blend [dict get $table $field] $sizes $positions [expr {$field in $logarithmic}]]
     }
     dict set result ft [expr {[dict get $result gm] / (2 * acos(-1) * [dict get $result cgg])}]
     dict set result gamma [Blend [dict get $table gamma] $sizes $positions]
 
     set base [lindex [dict get $table vsb] 0]
     set current [dict get $result id]
-    set lowest [Blend [dict get $table id] $sizes \
-        [list {0 0.0} [lindex $positions 1] [Position [dict get $table vsb] $base Vsb V]]]
+    set lowest [Blend [dict get $table id] $sizes [list {0 0.0} [lindex $positions 1] {0 0.0}]]
     if {$current <= $lowest} {
         set matched [lindex [dict get $table vgs] 0]
     } else {
         set matched [vgs $table $current $drain $base]
     }
-    set plane [list [Position [dict get $table vgs] $matched Vgs V] [lindex $positions 1]]
+    set plane [list [Position [dict get $table vgs] $matched [lindex [dict get $table names] 0] V] \
+        [lindex $positions 1]]
     set flicker [dict create]
     dict for {frequency values} [dict get $table flicker] {
         dict set flicker $frequency [Blend $values [lrange $sizes 0 1] $plane]
@@ -282,6 +330,7 @@ proc lansize::tables::vgs {table current drain body} {
     if {![string is double -strict $current]} {
         error "drain current '$current' is not a number"
     }
+    lassign [dict get $table names] gateName drainName bodyName
     set axis [dict get $table vgs]
     set sizes [Sizes $table]
     set plane [lrange [Positions $table [lindex $axis 0] $drain $body] 1 2]
@@ -295,7 +344,7 @@ proc lansize::tables::vgs {table current drain body} {
     set first [dict get $currents $low]
     set last [dict get $currents $high]
     if {$current < $first || $current > $last} {
-        error "drain current $current A is outside the table's $first to $last A at Vds $drain V, Vsb $body V"
+        error "drain current $current A is outside the table's $first to $last A at $drainName $drain V, $bodyName $body V"
     }
 
     # every row rises with Vgs, so their blend does too
@@ -308,10 +357,98 @@ proc lansize::tables::vgs {table current drain body} {
             set high $middle
         }
     }
-    set from [dict get $currents $low]
-    set fraction [expr {($current - $from) / ([dict get $currents $high] - $from)}]
     set gate [lindex $axis $low]
-    expr {$gate + $fraction * ([lindex $axis $high] - $gate)}
+    if {$current == [dict get $currents $low]} {
+        return $gate
+    }
+    if {$current == [dict get $currents $high]} {
+        return [lindex $axis $high]
+    }
+
+    # The current across the cell is a weighted sum of rising exponentials and lines, so it is
+    # convex, and Newton steps from the upper end close on the root from above without overshoot.
+    set ends {}
+    foreach {weight offset} [Rows $sizes $plane] {
+        lappend ends $weight [lindex $values $offset+$low] [lindex $values $offset+$high]
+    }
+    set fraction 1.0
+    for {set step 0} {$step < 100} {incr step} {
+        set sum 0.0
+        set slope 0.0
+        foreach {weight from to} $ends {
+            if {$from > 0 && $to > 0} {
+                set ratio [expr {log($to / $from)}]
+                set value [expr {$from * exp($fraction * $ratio)}]
+                set sum [expr {$sum + $weight * $value}]
+                set slope [expr {$slope + $weight * $value * $ratio}]
+            } else {
+                set sum [expr {$sum + $weight * ($from + $fraction * ($to - $from))}]
+                set slope [expr {$slope + $weight * ($to - $from)}]
+            }
+        }
+        set next [expr {min(1.0, max(0.0, $fraction - ($sum - $current) / $slope))}]
+        if {abs($next - $fraction) < 1e-13} {
+            return [expr {$gate + $next * ([lindex $axis $high] - $gate)}]
+        }
+        set fraction $next
+    }
+    error "no $gateName found for $current A at $drainName $drain V, $bodyName $body V within 100 steps"
+}
+
+# enable switch
+
+proc lansize::tables::Switch {model width length corner folder} {
+    variable cache
+    set folder [Folder $folder]
+    foreach {name value} [list W $width L $length] {
+        if {![string is double -strict $value]} {
+            error "$name '$value' is not a number"
+        }
+    }
+    if {![file isdirectory [file join $folder $corner]]} {
+        error "no tables at corner $corner"
+    }
+    set path [file join $folder $corner [format ron_%s_w%g_l%g.tcl $model $width $length]]
+    if {![file exists $path]} {
+        error "no on-resistance table of $model W=$width L=$length at corner $corner"
+    }
+    set key [file normalize $path]
+    if {[dict exists $cache $key]} {
+        return [dict get $cache $key]
+    }
+
+    set data [Read $path]
+    foreach {field expected} [list model $model width $width length $length corner $corner] {
+        set found [Field $path $data $field]
+        if {$found ne $expected && ![Same $found $expected]} {
+            error "$path: $field is $found, not $expected"
+        }
+    }
+    if {[Field $path $data units] ne {ron ohm}} {
+        error "$path: units are {[dict get $data units]}, not {ron ohm}"
+    }
+    set table [dict create path $path vds [Number $path vds [Field $path $data vds]]]
+    foreach axis {vgs vsb} {
+        dict set table $axis [Axis $path $axis [Field $path $data $axis]]
+    }
+    set values [Grid $path ron [Field $path $data ron] [llength [dict get $table vsb]] \
+        [llength [dict get $table vgs]]]
+    foreach value $values {
+        if {$value <= 0} {
+            error "$path: ron holds $value, which is not positive"
+        }
+    }
+    dict set table ron $values
+
+    dict set cache $key $table
+    return $table
+}
+
+proc lansize::tables::ron {model width length corner gate body {folder ""}} {
+    set table [Switch $model $width $length $corner $folder]
+    set positions [list [Position [dict get $table vgs] $gate Vgs V] [Position [dict get $table vsb] $body Vsb V]]
+    set sizes [list [llength [dict get $table vgs]] [llength [dict get $table vsb]]]
+    Blend [dict get $table ron] $sizes $positions
 }
 
 # passives

@@ -4,6 +4,7 @@ dict create \
     width 5 \
     length 0.15 \
     corner tt \
+    polarity nmos \
     vgs {0.2 0.4 0.6} \
     vds {0.3 0.6} \
     vsb {0 0.35} \
