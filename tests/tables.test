@@ -20,6 +20,21 @@ proc written {path field row column} {
     lindex [dict get [lansize::spec::evaluate $path] $field] $row $column
 }
 
+# a copy of one table of tt with some of its text replaced, in a folder of its own
+proc altered {from file map} {
+    set text [readFile [file join $from tt $file]]
+    set changed [string map $map $text]
+    if {$changed eq $text} {
+        error "$file holds none of {[dict keys $map]}"
+    }
+    set folder [tcltest::makeDirectory altered[incr ::alterations]-[pid]]
+    file mkdir [file join $folder tt]
+    set channel [open [file join $folder tt $file] w]
+    puts -nonewline $channel $changed
+    close $channel
+    return $folder
+}
+
 # a case deck on the kit's tt section, run in a folder of its own
 proc runCase {name {raw ""}} {
     set marker "* the kit's tt section is put here by the test"
@@ -155,11 +170,15 @@ test tables-1.4 {a flicker part inside a cell at Vsb 0 lies between its neighbou
     }
 } -result {}
 
-test tables-1.5 {the centre of a cell of the small case is the mean of its corners} -body {
+# id and gm take the geometric mean along Vgs, cgg the arithmetic
+test tables-1.5 {the centre of a cell of the small case} -body {
     set found [at [device nfet_01v8 5 0.15 tt $small] 0.3 0.45 0.175]
-    list [near [dict get $found id] 4.18125e-6 1e-12] [near [dict get $found gm] 81e-6 1e-12] \
-        [near [dict get $found ft] [expr {81e-6 / (2 * acos(-1) * 4.425e-15)}] 1e-12]
-} -result {1 1 1}
+    set id [expr {(sqrt(0.1 * 10) + sqrt(0.2 * 12) + sqrt(0.05 * 5) + sqrt(0.1 * 6)) / 4 * 1e-6}]
+    set gm [expr {(sqrt(2 * 200) + sqrt(3 * 220) + sqrt(1 * 100) + sqrt(2 * 120)) / 4 * 1e-6}]
+    list [near [dict get $found id] $id 1e-12] [near [dict get $found gm] $gm 1e-12] \
+        [near [dict get $found cgg] 4.425e-15 1e-12] \
+        [near [dict get $found ft] [expr {$gm / (2 * acos(-1) * 4.425e-15)}] 1e-12]
+} -result {1 1 1 1}
 
 test tables-1.6 {fT is gm over 2 pi cgg} -body {
     set found [at $nfet 0.82 0.5 0.66]
@@ -170,9 +189,47 @@ test tables-1.7 {every field of the lookup} -body {
     lsort [dict keys [at $nfet 0.82 0.5 0.66]]
 } -result {cdb cdd cgd cgg cgs flicker ft gamma gds gm gmbs id}
 
+test tables-1.8 {a grid point at Vsb 1.05 V returns the written values} -body {
+    set found [at $nfet 0.85 0.6 1.05]
+    set scales {id 1e-6 gm 1e-6 gds 1e-6 gmbs 1e-6 cgg 1e-15 cdb 1e-15 gamma 1}
+    # row 16 is Vsb 1.05 V and Vds 0.6 V
+    lmap {field scale} $scales {
+        if {[near [dict get $found $field] [expr {[written $path $field 16 13] * $scale}] 1e-12]} continue
+        set field
+    }
+} -result {}
+
+test tables-1.9 {halfway along Vgs in one row, id is the geometric mean} -body {
+    set found [at [device nfet_01v8 5 0.15 tt $small] 0.3 0.3 0]
+    list [near [dict get $found id] 1e-6 1e-12] [near [dict get $found gds] 1e-6 1e-12] \
+        [near [dict get $found cgs] 2.15e-15 1e-12]
+} -result {1 1 1}
+
+test tables-1.10 {a cell with a value that is not positive is interpolated linearly} -body {
+    set folder [altered $small nfet_01v8_w5_l0.15.tcl {{0.5 40 200} {-0.5 40 200}}]
+    set table [device nfet_01v8 5 0.15 tt $folder]
+    list [near [dict get [at $table 0.3 0.3 0] gmbs] 19.75e-6 1e-12] \
+        [near [dict get [at $table 0.3 0.6 0] gmbs] [expr {sqrt(0.6 * 44) * 1e-6}] 1e-12] \
+        [near [dict get [at $table 0.5 0.3 0] gmbs] [expr {sqrt(40 * 200) * 1e-6}] 1e-12]
+} -result {1 1 1}
+
+test tables-1.11 {a point between grid values lies between its neighbours in every row} -body {
+    set found [at $nfet 0.3125 0.45 0.875]
+    set corners [lmap {gate drain body} {
+        0.30 0.3 0.7 0.30 0.3 1.05 0.30 0.6 0.7 0.30 0.6 1.05
+        0.35 0.3 0.7 0.35 0.3 1.05 0.35 0.6 0.7 0.35 0.6 1.05
+    } {at $nfet $gate $drain $body}]
+    lmap field $perFinger {
+        set values [lmap corner $corners {dict get $corner $field}]
+        set value [dict get $found $field]
+        if {$value >= [tcl::mathfunc::min {*}$values] && $value <= [tcl::mathfunc::max {*}$values]} continue
+        set field
+    }
+} -result {}
+
 # grid edges
 set number 0
-foreach {name edge direction} {Vgs 0.2 -1 Vgs 1.3 1 Vds 0.3 -1 Vds 1.5 1 Vsb 0 -1 Vsb 0.7 1} {
+foreach {name edge direction} {Vgs 0.2 -1 Vgs 1.3 1 Vds 0.3 -1 Vds 1.5 1 Vsb 0 -1 Vsb 1.05 1} {
     set bias {0.8 0.6 0.35}
     set index [lsearch {Vgs Vds Vsb} $name]
     set inside [lreplace $bias $index $index $edge]
@@ -234,6 +291,26 @@ test tables-3.5 {at then vgs returns the Vgs} -body {
     near [vgs $nfet [dict get [at $nfet 0.82 0.5 0.66] id] 0.5 0.66] 0.82 1e-9
 } -result 1
 
+test tables-3.6 {vgs then at returns the current, below threshold and at Vsb 1.05 V} -body {
+    list {*}[lmap current {1e-11 1e-9 3e-8} {
+        near [dict get [at $nfet [vgs $nfet $current 0.5 0.66] 0.5 0.66] id] $current 1e-9
+    }] {*}[lmap current {1e-9 1e-6 2e-4} {
+        near [dict get [at $nfet [vgs $nfet $current 1.3 1.05] 1.3 1.05] id] $current 1e-9
+    }]
+} -result {1 1 1 1 1 1}
+
+test tables-3.7 {at then vgs returns the Vgs along a whole row} -body {
+    lmap gate {0.21 0.333 0.47 0.6125 0.79 0.99 1.2875} {
+        if {[near [vgs $nfet [dict get [at $nfet $gate 1.05 0.9] id] 1.05 0.9] $gate 1e-9]} continue
+        set gate
+    }
+} -result {}
+
+test tables-3.8 {vgs on the small case, where id is exponential along Vgs} -body {
+    # id goes from 0.1 to 10 uA between Vgs 0.2 and 0.4 V at Vds 0.3 V and Vsb 0
+    near [vgs [device nfet_01v8 5 0.15 tt $small] 1e-6 0.3 0] 0.3 1e-12
+} -result 1
+
 # passives and corners
 test tables-4.1 {resistors and MIM plates of the small case} -body {
     list [near [resistor res_high_po_2p85 3 tt $small] 485 1e-12] [near [capacitor 15 15 tt $small] 450e-15 1e-12]
@@ -272,16 +349,16 @@ test tables-4.5 {every table file says it is generated} -body {
         }
     }]
     list [llength $files] [lsearch -all -inline -not $marked {}]
-} -result {50 {}}
+} -result {64 {}}
 
-test tables-4.6 {the tables stay under 1.5 MB} -body {
+test tables-4.6 {the tables stay under 2.3 MB} -body {
     set bytes 0
     foreach file [glob -directory $tables * */*] {
         if {[file isfile $file]} {
             incr bytes [file size $file]
         }
     }
-    expr {$bytes < 1.5e6}
+    expr {$bytes < 2.3e6}
 } -result 1
 
 # tables that cannot be read
@@ -320,6 +397,22 @@ test tables-5.8 {a garbled number in a passive table} -body {
 test tables-5.9 {a missing field in a passive table} -body {
     capacitor 10 10 tt [file join $cases tables_nofield]
 } -returnCodes error -match glob -result {*tables_nofield/tt/passives.tcl: field sides is missing}
+
+test tables-5.10 {a Vsb axis longer than the rows} -body {
+    device nfet_01v8 5 0.15 tt [altered $tables nfet_01v8_w5_l0.15.tcl {{vsb {0 0.35 0.7 1.05}} {vsb {0 0.35 0.7 1.05 1.4}}}]
+} -returnCodes error -match glob -result {*/tt/nfet_01v8_w5_l0.15.tcl: field id holds 20 rows, not 25}
+
+test tables-5.11 {a Vsb axis that does not rise} -body {
+    device nfet_01v8 5 0.15 tt [altered $tables nfet_01v8_w5_l0.15.tcl {{vsb {0 0.35 0.7 1.05}} {vsb {0 0.35 1.05 0.7}}}]
+} -returnCodes error -match glob -result {*/tt/nfet_01v8_w5_l0.15.tcl: vsb does not rise (1.05 then 0.7)}
+
+test tables-5.12 {an id that falls along Vgs} -body {
+    device nfet_01v8 5 0.15 tt [altered $small nfet_01v8_w5_l0.15.tcl {{0.1 6 90} {0.1 6 5.5}}]
+} -returnCodes error -match glob -result {*/tt/nfet_01v8_w5_l0.15.tcl: id does not rise with Vgs at Vds 0.6 V, Vsb 0.35 V}
+
+test tables-5.13 {a device table without its polarity} -body {
+    device nfet_01v8 5 0.15 tt [altered $small nfet_01v8_w5_l0.15.tcl [list "    polarity nmos \\\n" ""]]
+} -returnCodes error -match glob -result {*/tt/nfet_01v8_w5_l0.15.tcl: field polarity is missing}
 
 # ngspice output that the generator must refuse
 set log "\nCircuit: lansize table\n\nDoing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
@@ -374,12 +467,12 @@ test tables-7.1 {a known resistor reads 4kT/R through the arrangement of the tab
     return $found
 } -result {{1 1 1 1} {0.0 0.0 0.0 0.0} 1 {1 1 1 1} {0.0 0.0 0.0 0.0} 1 {1 1 1 1} {0.0 0.0 0.0 0.0} 1}
 
-# the 50 mV Vgs grid puts the interpolated id 7 percent high at this bias near threshold, and the
-# 0.35 V Vsb grid another 2 percent, so id is held to 12 percent
+# Here the table puts id 0.9 percent high, the net of 1.7 percent low from the 50 mV Vgs steps and
+# 3.3 percent high from the 0.35 V Vsb steps, so id is held to 2 percent.
 test tables-7.2 {20 fingers between grid points, id and gm against a fresh op run} -body {
     set fresh [fingers20]
     set found [at $nfet 0.82 0.5 0.66]
-    list [near [expr {20 * [dict get $found id]}] [dict get $fresh id] 0.12] \
+    list [near [expr {20 * [dict get $found id]}] [dict get $fresh id] 0.02] \
         [near [expr {20 * [dict get $found gm]}] [dict get $fresh gm] 0.05]
 } -result {1 1}
 
@@ -391,16 +484,194 @@ test tables-7.4 {20 fingers at Vsb 0.66 V, the flicker part at 0.9 GHz from Vsb 
     near [dict get [at $nfet 0.82 0.5 0.66] flicker 900000000.0] [dict get [fingers20] flicker] 0.2
 } -result 1
 
-test tables-7.5 {a grid point against the slopes of a fresh op run} -body {
-    set values [figures [lindex [runCase tables_slopes_tt.sp] 0] \
+# id and the slopes of one finger at a grid point, from a fresh op run with 1 mV steps
+proc slopesAgainst {name gate drain body} {
+    global nfet
+    set values [figures [lindex [runCase $name] 0] \
         {id_a id_vg_low_a id_vg_high_a id_vd_low_a id_vd_high_a id_vb_low_a id_vb_high_a}]
-    set found [at $nfet 0.85 0.6 0.7]
+    set found [at $nfet $gate $drain $body]
     set slopes [dict create \
         gm [expr {([dict get $values id_vg_high_a] - [dict get $values id_vg_low_a]) / 0.002}] \
         gds [expr {([dict get $values id_vd_high_a] - [dict get $values id_vd_low_a]) / 0.002}] \
         gmbs [expr {([dict get $values id_vb_high_a] - [dict get $values id_vb_low_a]) / 0.002}]]
     list [near [dict get $found id] [dict get $values id_a] 1e-4] \
         {*}[lmap field {gm gds gmbs} {near [dict get $found $field] [dict get $slopes $field] 0.01}]
+}
+
+test tables-7.5 {a grid point against the slopes of a fresh op run} -body {
+    slopesAgainst tables_slopes_tt.sp 0.85 0.6 0.7
 } -result {1 1 1 1}
+
+test tables-7.6 {a grid point at Vsb 1.05 V against the slopes of a fresh op run} -body {
+    slopesAgainst tables_slopes_high_vsb_tt.sp 0.85 0.6 1.05
+} -result {1 1 1 1}
+
+# the pfet of the bias mirror, in magnitudes
+set pfet [device pfet_01v8_lvt 5 1 tt]
+set pfetPath [file join $tables tt pfet_01v8_lvt_w5_l1.tcl]
+
+test tables-8.1 {a pfet grid point returns the written magnitudes} -body {
+    set found [at $pfet 0.8 0.5 0]
+    set scales {id 1e-6 gm 1e-6 gds 1e-6 gmbs 1e-6 cgg 1e-15 cdd 1e-15 gamma 1}
+    # row 2 is Vsd 0.5 V, column 12 is Vsg 0.8 V
+    lmap {field scale} $scales {
+        if {[near [dict get $found $field] [expr {[written $pfetPath $field 2 12] * $scale}] 1e-12]} continue
+        set field
+    }
+} -result {}
+
+test tables-8.2 {every field of a pfet lookup, each conductance and capacitance positive} -body {
+    set found [at $pfet 0.77 0.77 0]
+    list [lsort [dict keys $found]] [lmap field $perFinger {expr {[dict get $found $field] > 0}}]
+} -result {{cdb cdd cgd cgg cgs flicker ft gamma gds gm gmbs id} {1 1 1 1 1 1 1 1 1}}
+
+set number 2
+foreach {name edge direction} {Vsg 0.2 -1 Vsg 1.4 1 Vsd 0.2 -1 Vsd 1.5 1} {
+    set bias {0.8 0.5 0}
+    set index [lsearch {Vsg Vsd} $name]
+    set inside [lreplace $bias $index $index $edge]
+    set outside [lreplace $bias $index $index [expr {$edge + $direction * 1e-6}]]
+
+    test tables-8.[incr number] "pfet $name on the edge at $edge V" -body {
+        dict size [at $pfet {*}$inside]
+    } -result 12
+
+    test tables-8.[incr number] "pfet $name just past the edge at $edge V" -body {
+        at $pfet {*}$outside
+    } -returnCodes error -match glob -result "$name * V is outside the table's * V"
+}
+
+test tables-8.[incr number] {a pfet with its bulk off the source} -body {
+    at $pfet 0.8 0.5 0.001
+} -returnCodes error -result {Vbs 0.001 V is off the table's only Vbs, 0 V}
+
+test tables-8.[incr number] {a current above the pfet's range} -body {
+    vgs $pfet 0.001 0.5 0
+} -returnCodes error -match glob -result {drain current 0.001 A is outside the table's * A at Vsd 0.5 V, Vbs 0 V}
+
+test tables-8.[incr number] {vsg then at returns the pfet current} -body {
+    lmap current {1e-8 1e-7 3e-6 2e-5} {
+        near [dict get [at $pfet [vgs $pfet $current 0.55 0] 0.55 0] id] $current 1e-9
+    }
+} -result {1 1 1 1}
+
+test tables-8.[incr number] {at then vsg returns the Vsg of the pfet} -body {
+    list [near [vgs $pfet [dict get [at $pfet 0.77 0.77 0] id] 0.77 0] 0.77 1e-9] \
+        [near [vgs $pfet [dict get [at $pfet 0.77 0.3 0] id] 0.3 0] 0.77 1e-9]
+} -result {1 1}
+
+test tables-8.[incr number] {a pfet table written as an nfet} -body {
+    device pfet_01v8_lvt 5 1 tt [altered $tables pfet_01v8_lvt_w5_l1.tcl {{polarity pmos} {polarity nmos}}]
+} -returnCodes error -match glob -result {*/tt/pfet_01v8_lvt_w5_l1.tcl: polarity is nmos, not pmos}
+
+test tables-8.[incr number] {a pfet table without its Vbs} -body {
+    device pfet_01v8_lvt 5 1 tt [altered $tables pfet_01v8_lvt_w5_l1.tcl {{vsb {0}} {vsb {}}}]
+} -returnCodes error -match glob -result {*/tt/pfet_01v8_lvt_w5_l1.tcl: vsb holds 0 values, fewer than 1}
+
+test tables-8.[incr number] {a garbled Vsd in a pfet table} -body {
+    device pfet_01v8_lvt 5 1 tt [altered $tables pfet_01v8_lvt_w5_l1.tcl [list "0.9 1.2 1.5\}" "0.9 1.2 1,5\}"]]
+} -returnCodes error -match glob -result {*/tt/pfet_01v8_lvt_w5_l1.tcl: vds: '1,5' is not a number}
+
+# The table is within 0.6 percent in id and gm here, and 2.4 percent in gds at Vsd 0.77 V, where
+# gds is small.
+test tables-8.[incr number] {4 pfet fingers at Vsg 0.77 V against a fresh op run} -body {
+    set values [figures [lindex [runCase tables_pfet_tt.sp] 0] {
+        id_sat_a id_sat_sg_low_a id_sat_sg_high_a id_sat_sd_low_a id_sat_sd_high_a
+        id_low_a id_low_sd_low_a id_low_sd_high_a
+    }]
+    set saturated [at $pfet 0.77 0.77 0]
+    set low [at $pfet 0.77 0.3 0]
+    set slope {apply {{values high low} {
+        expr {([dict get $values $high] - [dict get $values $low]) / 0.002 / 4}
+    }}}
+    list [near [dict get $saturated id] [expr {[dict get $values id_sat_a] / 4}] 0.01] \
+        [near [dict get $saturated gm] [{*}$slope $values id_sat_sg_high_a id_sat_sg_low_a] 0.01] \
+        [near [dict get $saturated gds] [{*}$slope $values id_sat_sd_high_a id_sat_sd_low_a] 0.04] \
+        [near [dict get $low id] [expr {[dict get $values id_low_a] / 4}] 0.01] \
+        [near [dict get $low gds] [{*}$slope $values id_low_sd_high_a id_low_sd_low_a] 0.02]
+} -result {1 1 1 1 1}
+
+# the enable switch in triode
+set ronPath [file join $tables tt ron_nfet_01v8_w5_l0.15.tcl]
+
+test tables-9.1 {grid points return the written on-resistance} -body {
+    # row 2 is Vsb 0.7 V, column 3 is Vgs 1.1 V
+    list [near [ron nfet_01v8 5 0.15 tt 1.8 0] [written $ronPath ron 0 10] 1e-12] \
+        [near [ron nfet_01v8 5 0.15 tt 1.1 0.7] [written $ronPath ron 2 3] 1e-12]
+} -result {1 1}
+
+test tables-9.2 {the centre of a cell is the mean of its corners} -body {
+    set corners [lmap {gate body} {1.1 0.35 1.2 0.35 1.1 0.7 1.2 0.7} {ron nfet_01v8 5 0.15 tt $gate $body}]
+    near [ron nfet_01v8 5 0.15 tt 1.15 0.525] [expr {[tcl::mathop::+ {*}$corners] / 4}] 1e-12
+} -result 1
+
+set number 2
+foreach {name edge direction} {Vgs 0.8 -1 Vgs 1.8 1 Vsb 0 -1 Vsb 1.05 1} {
+    set bias {1.2 0.35}
+    set index [lsearch {Vgs Vsb} $name]
+    set inside [lreplace $bias $index $index $edge]
+    set outside [lreplace $bias $index $index [expr {$edge + $direction * 1e-6}]]
+
+    test tables-9.[incr number] "switch $name on the edge at $edge V" -body {
+        expr {[ron nfet_01v8 5 0.15 tt {*}$inside] > 0}
+    } -result 1
+
+    test tables-9.[incr number] "switch $name just past the edge at $edge V" -body {
+        ron nfet_01v8 5 0.15 tt {*}$outside
+    } -returnCodes error -match glob -result "$name * V is outside the table's * V"
+}
+
+test tables-9.[incr number] {a switch with no on-resistance table} -body {
+    ron nfet_01v8 5 0.25 tt 1.8 0
+} -returnCodes error -result {no on-resistance table of nfet_01v8 W=5 L=0.25 at corner tt}
+
+test tables-9.[incr number] {a switch at a corner with no tables} -body {
+    ron nfet_01v8 5 0.15 sf 1.8 0
+} -returnCodes error -result {no tables at corner sf}
+
+test tables-9.[incr number] {a switch whose Vgs is not a number} -body {
+    ron nfet_01v8 5 0.15 tt 1.8V 0
+} -returnCodes error -result {Vgs '1.8V' is not a number}
+
+test tables-9.[incr number] {a garbled Vgs in an on-resistance table} -body {
+    ron nfet_01v8 5 0.15 tt 1.8 0 [altered $tables ron_nfet_01v8_w5_l0.15.tcl [list "vgs \{0.8 0.9" "vgs \{0.8 O.9"]]
+} -returnCodes error -match glob -result {*/tt/ron_nfet_01v8_w5_l0.15.tcl: vgs: 'O.9' is not a number}
+
+test tables-9.[incr number] {an on-resistance table without its Vds} -body {
+    ron nfet_01v8 5 0.15 tt 1.8 0 [altered $tables ron_nfet_01v8_w5_l0.15.tcl [list "    vds 0.02 \\\n" ""]]
+} -returnCodes error -match glob -result {*/tt/ron_nfet_01v8_w5_l0.15.tcl: field vds is missing}
+
+test tables-9.[incr number] {an on-resistance table with a row too short} -body {
+    set first [written $ronPath ron 0 0]
+    ron nfet_01v8 5 0.15 tt 1.8 0 [altered $tables ron_nfet_01v8_w5_l0.15.tcl [list "\{$first " "\{"]]
+} -returnCodes error -match glob -result {*/tt/ron_nfet_01v8_w5_l0.15.tcl: field ron row 1 holds 10 values, not 11}
+
+test tables-9.[incr number] {an on-resistance that is not positive} -body {
+    set first [written $ronPath ron 0 0]
+    ron nfet_01v8 5 0.15 tt 1.8 0 [altered $tables ron_nfet_01v8_w5_l0.15.tcl [list "\{$first " "\{-$first "]]
+} -returnCodes error -match glob -result {*/tt/ron_nfet_01v8_w5_l0.15.tcl: ron holds -*, which is not positive}
+
+test tables-9.[incr number] {known resistors read back through the arrangement of the switch table} -body {
+    set points {{1.8 0} {1.0 0.35} {0.8 1.05}}
+    set ohms {100 1000 10000}
+    set instances [lmap r $ohms index {0 1 2} {string cat "Xm_$index d_$index g_$index s_$index b_$index known r=" $r}]
+    set cells ".subckt known d g s b r=1k\nr1 d s {r}\n.ends known\n"
+    set results [runJob [generate::switchJob tables_known_switch_tt [cornerOf tt] $points $instances $cells]]
+    lmap result $results r $ohms {near $result $r 1e-9}
+} -result {1 1 1}
+
+test tables-9.[incr number] {a fresh switch job of the generator reads back as the table} -body {
+    set points {{1.8 0} {1.1 0.7} {0.8 1.05}}
+    set instances [lmap point $points index {0 1 2} {generate::instance nfet_01v8 5 0.15 $index}]
+    set results [runJob [generate::switchJob tables_switch_tt [cornerOf tt] $points $instances]]
+    lmap result $results point $points {near [ron nfet_01v8 5 0.15 tt {*}$point] $result 1e-4}
+} -result {1 1 1}
+
+# Between grid points the linear table puts ron 2.3 percent high at Vgs 1.14 V and Vsb 0.66 V.
+test tables-9.[incr number] {switches of 8 and 4 fingers against a fresh op run} -body {
+    set values [figures [lindex [runCase tables_switch_tt.sp] 0] {ron_8_ohm ron_4_ohm}]
+    list [near [expr {[ron nfet_01v8 5 0.15 tt 1.8 0] / 8}] [dict get $values ron_8_ohm] 1e-3] \
+        [near [expr {[ron nfet_01v8 5 0.15 tt 1.14 0.66] / 4}] [dict get $values ron_4_ohm] 0.04]
+} -result {1 1}
 
 cleanupTests
