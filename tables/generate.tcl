@@ -1012,8 +1012,8 @@ proc generate::main {arguments} {
     if {[llength $arguments] % 2} {
         error "usage: tclsh tables/generate.tcl ?-jobs N?"
     }
-    if {$workers < 1 || $workers > 6} {
-        error "-jobs must be 1 to 6, not $workers"
+    if {$workers < 1 || $workers > 4} {
+        error "-jobs must be 1 to 4, not $workers"
     }
 
     set started [clock milliseconds]
