@@ -26,7 +26,7 @@ The first cell is `lna`. A common-gate device sets the input match, and a common
 | signoff/lna.toml | signoff configuration of the cell |
 | signoff/lna.crossings.toml | corners at the crossings of the specification's ranges, run by `make crossings` |
 | signoff/pending | items that are not met yet, one a line |
-| tables/ | kit tables of the transistors, resistors and MIM plates at each corner, written by `make tables` |
+| tables/ | kit tables of the transistors, the enable switch, resistors and MIM plates at each corner, written by `make tables` |
 | lib/lansize/ | Tcl packages (spec reader, cascade arithmetic, bench figures, kit tables) |
 | tests/ | the test runner and its test files |
 | doc/ | the design as built, its signed-off figures and the design review |
@@ -44,7 +44,7 @@ The commands are run from the root of the repository.
 | `make` | builds the layout and characterises the default design through signoff |
 | `make test` | builds every layout and netlist from source, runs the tests, then `signoff run signoff/lna.toml`, and prints signoff/pending |
 | `make crossings` | runs the op, ac and noise benches on the extracted cell at the corners of signoff/lna.crossings.toml, outside CI, and writes build/crossings/report.txt |
-| `make tables` | runs `tclsh tables/generate.tcl`, which takes the kit tables by ngspice at the corners of signoff/lna.limits.toml, outside CI, and writes tables/ (`-jobs N` sets the parallel runs, 4 by default and at most 6) |
+| `make tables` | runs `tclsh tables/generate.tcl`, which takes the kit tables by ngspice at the corners of signoff/lna.limits.toml, outside CI, and writes tables/ (`-jobs N` sets the parallel runs, 1 to 4 and 4 by default) |
 | `bin/lansize check SPEC ?-limits LIMITS?` | reads a spec dict, prints its keys, and with `-limits` compares it with a limits file such as signoff/lna.limits.toml |
 | `bin/lansize cascade STAGES ?-bandwidth HZ? ?-snr DB?` | prints the budget of a chain of stages (doc/cascade.rst) |
 
@@ -108,20 +108,27 @@ The package `lansize::tables` reads the tables in tables/, which hold the device
 
 | Kind | Sizes | Grid |
 | --- | --- | --- |
-| nfet_01v8 | W 5 um with L 0.15 and 0.25 um, W 2.5 um with L 0.15 um | Vgs 0.20 to 1.30 V in 50 mV steps, Vds 0.3, 0.6, 0.9, 1.2 and 1.5 V, Vsb 0, 0.35 and 0.7 V |
+| nfet_01v8 | W 5 um with L 0.15 and 0.25 um, W 2.5 um with L 0.15 um | Vgs 0.20 to 1.30 V in 50 mV steps, Vds 0.3, 0.6, 0.9, 1.2 and 1.5 V, Vsb 0, 0.35, 0.7 and 1.05 V |
 | nfet_01v8_lvt | W 2.5 um with L 0.15 and 0.25 um, W 2 um with L 0.15 um | as nfet_01v8 |
+| pfet_01v8_lvt | W 5 um with L 1 um | Vsg 0.20 to 1.40 V in 50 mV steps, Vsd 0.2, 0.3, 0.5, 0.7, 0.9, 1.2 and 1.5 V, Vbs 0 |
+| nfet_01v8 enable switch | W 5 um with L 0.15 um | Vgs 0.8 to 1.8 V in 0.1 V steps, Vsb 0, 0.35, 0.7 and 1.05 V, at Vds 20 mV |
 | res_high_po | widths 0p35, 0p69, 1p41, 2p85 and 5p73 | L 0.5, 1, 2, 4, 8 and 16 um, at 0.1 V |
 | cap_mim_m3_1 | square plates | side 10, 16, 20 and 30 um, at 0.3 GHz |
 
 The drain current is taken from the operating point. gm, gds and gmbs are the real parts of the Y matrix at 1 MHz, and cgg, cgd, cgs, cdd and cdb its imaginary parts at 1 GHz, so overlap and junction capacitances are included. The drain noise current is taken with every terminal held by an ideal source. gamma is the noise of every part other than 1overf at 0.9 GHz over 4kT gm, at the corner's temperature. The flicker part is the 1overf noise over that sum at 0.3, 0.5, 0.9 and 1.0 GHz. It is tabled at Vsb 0 only, and at another Vsb it is taken from the finger at Vsb 0 with the same Vds and drain current (from the lowest Vgs when the current lies below that range).
+
+The pfet table has the same fields as the nfet tables. Its bias is given as magnitudes, with Vsg on the vgs axis, Vsd on vds and Vbs on vsb, and id, gm, gds and gmbs are positive. A device table records its polarity (nmos or pmos), which must agree with the model. The enable switch table holds ron, which is Vds over the drain current of one finger at Vds 20 mV.
 
 | Command | Result |
 | --- | --- |
 | `device MODEL W L CORNER ?DIR?` | the table of one kind at one corner, read once (MODEL such as nfet_01v8, W and L in um) |
 | `at TABLE VGS VDS VSB` | dict of id, gm, gds, gmbs, cgg, cgd, cgs, cdd, cdb, ft, gamma and flicker of one finger, in A, S, F and Hz, where flicker is a dict of frequency and part |
 | `vgs TABLE ID VDS VSB` | the Vgs at which one finger carries ID |
+| `ron MODEL W L CORNER VGS VSB ?DIR?` | on-resistance of one finger of the enable switch, ohm |
 | `resistor MODEL L CORNER ?DIR?` | ohms, MODEL such as res_high_po_2p85 |
 | `capacitor W L CORNER ?DIR?` | farads of a square plate |
 | `corner NAME ?DIR?` | process, temp, res and cap of a corner |
 
-Values are interpolated linearly on the grid (fT is gm over 2 pi cgg at the interpolated point), and the capacitance of a plate is interpolated per area in its side length. A bias, length or side outside the grid, a current outside the range of id, a kind or corner that has no table, and a table with a missing field or a garbled number raise an error. Near threshold the 50 mV Vgs steps put the interpolated id 7 percent high (nfet_01v8 W 5 um, L 0.15 um at tt, Vgs 0.82 V, Vds 0.6 V and Vsb 0.7 V).
+For the pfet, `at` and `vgs` take Vsg, Vsd and Vbs (which must be 0). id, gm, gds and gmbs are interpolated in their logarithm along Vgs, and linearly between two grid values of which either is not positive. Every other value, and every value along Vds and Vsb, is interpolated linearly (fT is gm over 2 pi cgg at the interpolated point). `vgs` inverts the interpolated id, so that `at` at the Vgs it returns gives back the current. ron is interpolated linearly, and the capacitance of a plate per area in its side length. A bias, length or side outside the grid, a current outside the range of id, a kind or corner that has no table, and a table with a missing field or a garbled number raise an error.
+
+Between grid points, id of 20 fingers of nfet_01v8 W 5 um, L 0.15 um at tt is within 1 percent of ngspice at Vgs 0.82 V, Vds 0.5 V and Vsb 0.66 V. On its own, the 50 mV Vgs step puts id 1.7 percent low at Vgs 0.82 V (Vds 0.6 V, Vsb 0.7 V), and the 0.35 V Vsb step puts it 3.3 percent high at Vsb 0.66 V (Vgs 0.8 V, Vds 0.5 V).
