@@ -513,9 +513,9 @@ set pfetPath [file join $tables tt pfet_01v8_lvt_w5_l1.tcl]
 test tables-8.1 {a pfet grid point returns the written magnitudes} -body {
     set found [at $pfet 0.8 0.5 0]
     set scales {id 1e-6 gm 1e-6 gds 1e-6 gmbs 1e-6 cgg 1e-15 cdd 1e-15 gamma 1}
-    # row 2 is Vsd 0.5 V, column 12 is Vsg 0.8 V
+    # row 4 is Vsd 0.5 V, column 12 is Vsg 0.8 V
     lmap {field scale} $scales {
-        if {[near [dict get $found $field] [expr {[written $pfetPath $field 2 12] * $scale}] 1e-12]} continue
+        if {[near [dict get $found $field] [expr {[written $pfetPath $field 4 12] * $scale}] 1e-12]} continue
         set field
     }
 } -result {}
@@ -526,7 +526,7 @@ test tables-8.2 {every field of a pfet lookup, each conductance and capacitance 
 } -result {{cdb cdd cgd cgg cgs flicker ft gamma gds gm gmbs id} {1 1 1 1 1 1 1 1 1}}
 
 set number 2
-foreach {name edge direction} {Vsg 0.2 -1 Vsg 1.4 1 Vsd 0.2 -1 Vsd 1.5 1} {
+foreach {name edge direction} {Vsg 0.2 -1 Vsg 1.4 1 Vsd 0.05 -1 Vsd 1.5 1} {
     set bias {0.8 0.5 0}
     set index [lsearch {Vsg Vsd} $name]
     set inside [lreplace $bias $index $index $edge]
