@@ -5,9 +5,13 @@ endif
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 BUILD := build
 
-.PHONY: all layout tests signoff test crossings tables clean
+.PHONY: all size layout tests signoff test crossings tables clean
 
-all: layout signoff
+all: size layout signoff
+
+# cells/lna.spice is written by the sizing engine from the default spec
+size:
+	bin/lansize size specs/lna.tcl
 
 layout: $(BUILD)/layout/lna.gds
 
@@ -22,7 +26,8 @@ tests:
 signoff: layout
 	signoff run signoff/lna.toml
 
-test: tests layout signoff
+# the engine's tests compare its area estimate with the drawn cell, so the layout comes first
+test: layout tests signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -93,7 +93,7 @@ test lansize-2.5 {a stage file that never ends} -body {
 
 # usage
 test lansize-3.1 {usage errors} -body {
-    lmap line {{} check {size specs/lna.tcl} {check specs/lna.tcl -limits}
+    lmap line {{} check {size specs/lna.tcl -netlist} {check specs/lna.tcl -limits}
             {check specs/lna.tcl -samples 3} {cascade specs/tag_receiver.tcl -snr}} {
         lindex [lansize {*}$line] 0
     }

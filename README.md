@@ -20,14 +20,14 @@ The first cell is `lna`. A common-gate device sets the input match, and a common
 | bin/lansize | the command line |
 | specs/lna.tcl | the default spec of the lna cell |
 | specs/tag_receiver.tcl | stages of a sub-GHz tag receiver around the lna cell |
-| cells/lna.spice | schematic netlist of the cell |
+| cells/lna.spice | schematic netlist of the cell, written by `bin/lansize size specs/lna.tcl` |
 | layout/lna.tcl | Magic script that draws the layout |
 | benches/ | ngspice testbenches (operating point, gain and match, noise figure, input with the supply off) |
 | signoff/lna.toml | signoff configuration of the cell |
 | signoff/lna.crossings.toml | corners at the crossings of the specification's ranges, run by `make crossings` |
 | signoff/pending | items that are not met yet, one a line |
 | tables/ | kit tables of the transistors, the enable switch, resistors and MIM plates at each corner, written by `make tables` |
-| lib/lansize/ | Tcl packages (spec reader, cascade arithmetic, bench figures, kit tables) |
+| lib/lansize/ | Tcl packages (spec reader, cascade arithmetic, bench figures, kit tables, small-signal network, sizing engine) |
 | tests/ | the test runner and its test files |
 | doc/ | the design as built, its signed-off figures and the design review |
 
@@ -47,8 +47,10 @@ The commands are run from the root of the repository.
 | `make tables` | runs `tclsh tables/generate.tcl`, which takes the kit tables by ngspice at the corners of signoff/lna.limits.toml, outside CI, and writes tables/ (`-jobs N` sets the parallel runs, 1 to 4 and 4 by default) |
 | `bin/lansize check SPEC ?-limits LIMITS?` | reads a spec dict, prints its keys, and with `-limits` compares it with a limits file such as signoff/lna.limits.toml |
 | `bin/lansize cascade STAGES ?-bandwidth HZ? ?-snr DB?` | prints the budget of a chain of stages (doc/cascade.rst) |
+| `bin/lansize size SPEC ?-netlist PATH?` | sizes the lna cell for a spec, prints the predicted figures at each corner, and writes the netlist, cells/lna.spice unless `-netlist` names another file (doc/engine.rst) |
+| `make size` | runs `bin/lansize size specs/lna.tcl` |
 
-`bin/lansize` exits with status 1 and a message that names the key or stage when its input is wrong, and with status 2 on a usage error.
+`bin/lansize` exits with status 1 and a message that names the key or stage when its input is wrong, and with status 2 on a usage error. `size` also exits with status 1, and writes no netlist, when the spec cannot be met. The message then names the row of the specification that fails and the best figure reached.
 
 On a fresh machine, `bash .ci/run` installs the packages that are missing and then runs `make test`. It is also the CI script.
 
@@ -110,7 +112,7 @@ The package `lansize::tables` reads the tables in tables/, which hold the device
 | --- | --- | --- |
 | nfet_01v8 | W 5 um with L 0.15 and 0.25 um, W 2.5 um with L 0.15 um | Vgs 0.20 to 1.30 V in 50 mV steps, Vds 0.3, 0.6, 0.9, 1.2 and 1.5 V, Vsb 0, 0.35, 0.7 and 1.05 V |
 | nfet_01v8_lvt | W 2.5 um with L 0.15 and 0.25 um, W 2 um with L 0.15 um | as nfet_01v8 |
-| pfet_01v8_lvt | W 5 um with L 1 um | Vsg 0.20 to 1.40 V in 50 mV steps, Vsd 0.2, 0.3, 0.5, 0.7, 0.9, 1.2 and 1.5 V, Vbs 0 |
+| pfet_01v8_lvt | W 5 um with L 1 um | Vsg 0.20 to 1.40 V in 50 mV steps, Vsd 0.05, 0.1, 0.2, 0.3, 0.5, 0.7, 0.9, 1.2 and 1.5 V, Vbs 0 |
 | nfet_01v8 enable switch | W 5 um with L 0.15 um | Vgs 0.8 to 1.8 V in 0.1 V steps, Vsb 0, 0.35, 0.7 and 1.05 V, at Vds 20 mV |
 | res_high_po | widths 0p35, 0p69, 1p41, 2p85 and 5p73 | L 0.5, 1, 2, 4, 8 and 16 um, at 0.1 V |
 | cap_mim_m3_1 | square plates | side 10, 16, 20 and 30 um, at 0.3 GHz |
