@@ -74,6 +74,33 @@ proc checkRun {output} {
     }
 }
 
+# exit status and output, both streams, of one bin/lansize command line
+proc lansize {args} {
+    set command [list [info nameofexecutable] [file join $::root bin lansize] {*}$args]
+    set status 0
+    if {[catch {exec {*}$command 2>@1} output options]} {
+        if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+            error "bin/lansize did not run: $output"
+        }
+        set status [lindex [dict get $options -errorcode] end]
+        regsub {\nchild process exited abnormally$} $output "" output
+    }
+    list $status $output
+}
+
+# the default spec with changes, each a pair of texts, written where tcltest keeps its files
+proc variant {name args} {
+    set text [readFile [file join $::root specs lna.tcl]]
+    foreach {from to} $args {
+        set changed [string map [list $from $to] $text]
+        if {$changed eq $text} {
+            error "specs/lna.tcl holds no '$from'"
+        }
+        set text $changed
+    }
+    makeFile $text $name
+}
+
 # bounds on a figure
 proc below {value limit} {
     expr {$value < $limit}

@@ -1,40 +1,12 @@
 package require tcltest 2.5
 namespace import tcltest::*
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-set cases [file join $root tests cases]
-file mkdir [file join $root build tests]
-tcltest::configure -tmpdir [file join $root build tests] {*}$argv
-
-# exit status, standard output and standard error of one command line
-proc lansize {args} {
-    set command [list [info nameofexecutable] [file join $::root bin lansize] {*}$args]
-    set status 0
-    if {[catch {exec {*}$command 2>@1} output options]} {
-        set status [lindex [dict get $options -errorcode] end]
-        if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
-            error "bin/lansize did not run: $output"
-        }
-        regsub {\nchild process exited abnormally$} $output "" output
-    }
-    list $status $output
-}
+source [file join [file dirname [file normalize [info script]]] decks.tcl]
 
 proc case {name} {
     file join $::cases $name
 }
 
-# the default spec with one change, written where tcltest keeps its files
-proc variant {name from to} {
-    set channel [open [file join $::root specs lna.tcl]]
-    set text [read $channel]
-    close $channel
-    set changed [string map [list $from $to] $text]
-    if {$changed eq $text} {
-        error "specs/lna.tcl holds no '$from'"
-    }
-    tcltest::makeFile $changed $name
-}
 
 # check
 test lansize-1.1 {the default spec reads clean} -body {

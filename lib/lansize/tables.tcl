@@ -107,6 +107,30 @@ proc lansize::tables::Same {a b} {
 }
 
 # a device table, read once
+# file of one kind at one corner
+proc lansize::tables::Located {folder corner name what} {
+    if {![file isdirectory [file join $folder $corner]]} {
+        error "no tables at corner $corner"
+    }
+    set path [file join $folder $corner $name]
+    if {![file exists $path]} {
+        error "no $what at corner $corner"
+    }
+    return $path
+}
+
+# contents of a table whose header names the kind and corner asked for
+proc lansize::tables::Identified {path model width length corner} {
+    set data [Read $path]
+    foreach {field expected} [list model $model width $width length $length corner $corner] {
+        set found [Field $path $data $field]
+        if {$found ne $expected && ![Same $found $expected]} {
+            error "$path: $field is $found, not $expected"
+        }
+    }
+    return $data
+}
+
 proc lansize::tables::device {model width length corner {folder ""}} {
     variable cache
     variable fields
@@ -119,25 +143,12 @@ proc lansize::tables::device {model width length corner {folder ""}} {
         }
     }
     set kind "$model W=$width L=$length"
-    if {![file isdirectory [file join $folder $corner]]} {
-        error "no tables at corner $corner"
-    }
-    set path [file join $folder $corner [format %s_w%g_l%g.tcl $model $width $length]]
-    if {![file exists $path]} {
-        error "no table of $kind at corner $corner"
-    }
+    set path [Located $folder $corner [format %s_w%g_l%g.tcl $model $width $length] "table of $kind"]
     set key [file normalize $path]
     if {[dict exists $cache $key]} {
         return [dict get $cache $key]
     }
-
-    set data [Read $path]
-    foreach {field expected} [list model $model width $width length $length corner $corner] {
-        set found [Field $path $data $field]
-        if {$found ne $expected && ![Same $found $expected]} {
-            error "$path: $field is $found, not $expected"
-        }
-    }
+    set data [Identified $path $model $width $length $corner]
     set polarity [Field $path $data polarity]
     set expected [expr {[string match pfet_* $model] ? "pmos" : "nmos"}]
     if {$polarity ne $expected} {
@@ -405,25 +416,13 @@ proc lansize::tables::Switch {model width length corner folder} {
             error "$name '$value' is not a number"
         }
     }
-    if {![file isdirectory [file join $folder $corner]]} {
-        error "no tables at corner $corner"
-    }
-    set path [file join $folder $corner [format ron_%s_w%g_l%g.tcl $model $width $length]]
-    if {![file exists $path]} {
-        error "no on-resistance table of $model W=$width L=$length at corner $corner"
-    }
+    set path [Located $folder $corner [format ron_%s_w%g_l%g.tcl $model $width $length] \
+        "on-resistance table of $model W=$width L=$length"]
     set key [file normalize $path]
     if {[dict exists $cache $key]} {
         return [dict get $cache $key]
     }
-
-    set data [Read $path]
-    foreach {field expected} [list model $model width $width length $length corner $corner] {
-        set found [Field $path $data $field]
-        if {$found ne $expected && ![Same $found $expected]} {
-            error "$path: $field is $found, not $expected"
-        }
-    }
+    set data [Identified $path $model $width $length $corner]
     if {[Field $path $data units] ne {ron ohm}} {
         error "$path: units are {[dict get $data units]}, not {ron ohm}"
     }
