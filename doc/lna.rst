@@ -16,7 +16,15 @@ step, and no bias port is left.
 The schematic is cells/lna.spice. Every device is a kit device: nfet_01v8,
 nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt, res_high_po and cap_mim_m3_1.
 Resistor lengths are those of the kit's generator classes, whose values
-include the contact heads.
+include the contact heads. The sizes are written by the sizing engine from
+specs/lna.tcl (doc/engine.rst), and the table below gives them as of commit
+294cc57.
+
+The bias currents, hand checks and figures in the later sections of this page
+were taken on the first cell, commit c209f03, whose sizes differed in M2 (176
+fingers), M2C (60 fingers), R1 (L 7 um), Rb (L 5 um), MSB (8 fingers), RF
+(L 4 um), RL (L 1.6 um) and RR (L 12.5 um). The figures of the resized cell
+are in doc/engine.rst, under Results.
 
 .. list-table::
    :header-rows: 1
@@ -34,23 +42,23 @@ include the contact heads.
      - drain X, gate VB1, source S
      - common-gate matching device
    * - R1
-     - res_high_po_2p85, L 7 um
+     - res_high_po_2p85, L 6.9 um
      - VDD to X
      - common-gate load
    * - Rb, MSB
-     - res_high_po_2p85, L 5 um, and nfet_01v8, 8 fingers of 5 um
+     - res_high_po_2p85, L 5.1 um, and nfet_01v8, 9 fingers of 5 um
      - S to SB, SB to VSS with gate EN
      - DC path of M1, opened by EN low
    * - M2
-     - nfet_01v8_lvt, 176 fingers of 2.5 um, L 0.15 um
+     - nfet_01v8_lvt, 168 fingers of 2.5 um, L 0.15 um
      - drain D2, gate S
      - common-source path
    * - M2C
-     - nfet_01v8, 60 fingers of 5 um, L 0.15 um
+     - nfet_01v8, 57 fingers of 5 um, L 0.15 um
      - drain OUT, gate VB1, source D2
      - cascode of M2
    * - RF, MSF
-     - res_high_po_0p69, L 4 um, and nfet_01v8, 4 fingers of 5 um
+     - res_high_po_0p69, L 4.4 um, and nfet_01v8, 4 fingers of 5 um
      - OUT to F, F to S with gate EN
      - feedback, opened by EN low
    * - Cc3, Rg3
@@ -62,7 +70,7 @@ include the contact heads.
      - drain OUT, gate G3
      - cancelling transconductor
    * - RL
-     - res_high_po_5p73, L 1.6 um
+     - res_high_po_5p73, L 1.7 um
      - VDD to OUT
      - output load
 

@@ -29,7 +29,7 @@ The first cell is `lna`. A common-gate device sets the input match, and a common
 | tables/ | kit tables of the transistors, the enable switch, resistors and MIM plates at each corner, written by `make tables` |
 | lib/lansize/ | Tcl packages (spec reader, cascade arithmetic, bench figures, kit tables, small-signal network, sizing engine) |
 | tests/ | the test runner and its test files |
-| doc/ | the design as built, its signed-off figures and the design review |
+| doc/ | the design as built, its signed-off figures, the design review, the cascade arithmetic and the sizing engine |
 
 ## Requirements
 
