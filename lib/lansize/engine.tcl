@@ -26,7 +26,6 @@ namespace eval lansize::engine {
         share_m1         0.37
         share_rf         0.29
         iref             52e-6
-        mirror_unit      4
         replica_m1       2
         replica_m2       2
         replica_m3       1
