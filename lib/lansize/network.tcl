@@ -6,35 +6,16 @@ namespace eval lansize::network {
     variable boltzmann 1.380649e-23
 }
 
+package require lansize::complex 0.1
+
 # complex arithmetic on {re im} pairs
-
-proc lansize::network::Add {a b} {
-    list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]
+foreach {name target} {Add add Sub sub Mul mul Abs2 abs2} {
+    interp alias {} lansize::network::$name {} lansize::complex::$target
 }
-
-proc lansize::network::Sub {a b} {
-    list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]
-}
-
-proc lansize::network::Mul {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
-}
+unset name target
 
 proc lansize::network::Div {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set d [expr {$br * $br + $bi * $bi}]
-    if {$d == 0.0} {
-        error "division by zero in the network solution"
-    }
-    list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]
-}
-
-proc lansize::network::Abs2 {a} {
-    lassign $a re im
-    expr {$re * $re + $im * $im}
+    lansize::complex::div $a $b "the network solution"
 }
 
 # a network holds named nodes (ground is 0) and a list of elements
