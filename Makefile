@@ -38,7 +38,7 @@ clean:
 crossings: layout
 	mkdir -p $(BUILD)/crossings
 	cat signoff/lna.toml signoff/lna.crossings.toml > $(BUILD)/crossings/lna.toml
-	for bench in op ac noise; do signoff sim $(BUILD)/crossings/lna.toml $$bench --samples 0; done | tee $(BUILD)/crossings/report.txt
+	for bench in op ac noise sp; do signoff sim $(BUILD)/crossings/lna.toml $$bench --samples 0; done | tee $(BUILD)/crossings/report.txt
 
 # kit tables of the transistors and passives, outside CI
 tables:

@@ -31,28 +31,28 @@ let vout_v = v(OUT)
 print vout_v
 let vout_shift_mv = 1000*abs(op2.vout_v - op1.vout_op_v)
 print vout_shift_mv
+* a port that loads the output would judge a dead amplifier, so the analysis is left out and the stability step fails
 if vout_shift_mv > 10
-  echo "error: port 2 moves V(OUT) by more than 10 mV from the op bench, so the sp analysis is not run"
-  quit 1
+  echo "port 2 moves V(OUT) by more than 10 mV from the op bench's fixture, so the sp analysis is not run"
+else
+  * the noise bench's sparse solver, because ngspice's sp noise under KLU reads wrong
+  option sparse
+  set numdgt = 12
+
+  * ten points a decade end at 19.95 GHz, so the noise frequency and 20 GHz are solved on their own
+  sp dec 10 1e6 20e9 1
+  let Rbase = 50
+  wrs2p sweep.s2p
+  wrdata sweep_cy.txt Cy_1_1 Cy_1_2 Cy_2_1 Cy_2_2
+  sp lin 1 0.9e9 0.9e9 1
+  let Rbase = 50
+  wrs2p band.s2p
+  wrdata band_cy.txt Cy_1_1 Cy_1_2 Cy_2_1 Cy_2_2
+  sp lin 1 20e9 20e9 1
+  let Rbase = 50
+  wrs2p top.s2p
+  wrdata top_cy.txt Cy_1_1 Cy_1_2 Cy_2_1 Cy_2_2
 end
-
-* the noise bench's sparse solver, because ngspice's sp noise under KLU reads wrong
-option sparse
-set numdgt = 12
-
-* ten points a decade end at 19.95 GHz, so the noise frequency and 20 GHz are solved on their own
-sp dec 10 1e6 20e9 1
-let Rbase = 50
-wrs2p sweep.s2p
-wrdata sweep_cy.txt Cy_1_1 Cy_1_2 Cy_2_1 Cy_2_2
-sp lin 1 0.9e9 0.9e9 1
-let Rbase = 50
-wrs2p band.s2p
-wrdata band_cy.txt Cy_1_1 Cy_1_2 Cy_2_1 Cy_2_2
-sp lin 1 20e9 20e9 1
-let Rbase = 50
-wrs2p top.s2p
-wrdata top_cy.txt Cy_1_1 Cy_1_2 Cy_2_1 Cy_2_2
 .endc
 
 .end

@@ -113,3 +113,49 @@ proc above {value limit} {
 tcltest::customMatch within {apply {{expected actual} {within $actual {*}$expected}}}
 tcltest::customMatch below {apply {{limit actual} {below $actual $limit}}}
 tcltest::customMatch above {apply {{limit actual} {above $actual $limit}}}
+
+# a whole bench with cards added and text patches applied, each a pair that must match; the run's folder is kept for the caller
+proc runBench {bench folderName cards args} {
+    set deck [readFile [file join $::root benches $bench.sp]]
+    foreach {from to} $args {
+        set changed [string map [list $from $to] $deck]
+        if {$changed eq $deck} {
+            error "benches/$bench.sp holds no '$from'"
+        }
+        set deck $changed
+    }
+    set deck [string map [list "\n.end\n" "\n$cards\n.end\n"] $deck]
+    set folder [tcltest::makeDirectory $folderName-[pid]]
+    set channel [open [file join $folder $bench.sp] w]
+    puts -nonewline $channel $deck
+    close $channel
+    set here [pwd]
+    cd $folder
+    try {
+        set output [exec ngspice -b $bench.sp 2>@1]
+    } finally {
+        cd $here
+    }
+    checkRun $output
+    list $output $folder
+}
+
+# a case deck run as it stands, in a folder of its own that the caller removes
+proc runBenchCase {name} {
+    set folder [tcltest::makeDirectory [file rootname $name]-[pid]]
+    file copy [file join $::cases $name] $folder
+    set here [pwd]
+    cd $folder
+    try {
+        set output [exec ngspice -b $name 2>@1]
+    } finally {
+        cd $here
+    }
+    checkRun $output
+    list $output $folder
+}
+
+# the kit's models at one section, with the cell's netlist, for a whole bench
+proc cellCards {section temperature} {
+    return ".lib \"[modelLibrary]\" $section\n.param vdd=1.8\n.temp $temperature\n\n[readFile [file join $::root cells lna.spice]]\n"
+}

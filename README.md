@@ -22,18 +22,19 @@ The first cell is `lna`. A common-gate device sets the input match, and a common
 | specs/tag_receiver.tcl | stages of a sub-GHz tag receiver around the lna cell |
 | cells/lna.spice | schematic netlist of the cell, written by `bin/lansize size specs/lna.tcl` |
 | layout/lna.tcl | Magic script that draws the layout |
-| benches/ | ngspice testbenches (operating point, gain and match, noise figure, input with the supply off) |
+| benches/ | ngspice testbenches (operating point, gain and match, noise figure, input with the supply off, two-port parameters with noise) |
 | signoff/lna.toml | signoff configuration of the cell |
 | signoff/lna.crossings.toml | corners at the crossings of the specification's ranges, run by `make crossings` |
 | signoff/pending | items that are not met yet, one a line |
 | tables/ | kit tables of the transistors, the enable switch, resistors and MIM plates at each corner, written by `make tables` |
-| lib/lansize/ | Tcl packages (spec reader, cascade arithmetic, bench figures, kit tables, small-signal network, sizing engine) |
-| tests/ | the test runner and its test files |
+| lib/lansize/ | Tcl packages (spec reader, cascade arithmetic, bench figures, kit tables, complex arithmetic, small-signal network, sizing engine, stability) |
+| tests/ | the test runner, its test files and the scikit-rf recomputation of the stability figures (tests/skrf_stability.py) |
+| tests/faults/ | planted faults, each a patch that signoff applies to a copy of the project |
 | doc/ | the design as built, its signed-off figures, the design review, the cascade arithmetic and the sizing engine |
 
 ## Requirements
 
-The PDK must be installed as `$PDK_ROOT/sky130A`. The tools are Magic, netgen, ngspice, GNU make and tclsh 8.6 with tcltest. The `signoff` command must be on the PATH, because every result of the project is judged by it.
+The PDK must be installed as `$PDK_ROOT/sky130A`. The tools are Magic, netgen, ngspice, GNU make, tclsh 8.6 with tcltest, and python3 with scikit-rf for the tests. The `signoff` command must be on the PATH, because every result of the project is judged by it.
 
 ## Usage
 
@@ -43,12 +44,13 @@ The commands are run from the root of the repository.
 | --- | --- |
 | `make` | builds the layout and characterises the default design through signoff |
 | `make test` | builds every layout and netlist from source, runs the tests, then `signoff run signoff/lna.toml`, and prints signoff/pending |
-| `make crossings` | runs the op, ac and noise benches on the extracted cell at the corners of signoff/lna.crossings.toml, outside CI, and writes build/crossings/report.txt |
+| `make crossings` | runs the op, ac, noise and sp benches on the extracted cell at the corners of signoff/lna.crossings.toml, outside CI, and writes build/crossings/report.txt |
 | `make tables` | runs `tclsh tables/generate.tcl`, which takes the kit tables by ngspice at the corners of signoff/lna.limits.toml, outside CI, and writes tables/ (`-jobs N` sets the parallel runs, 1 to 4 and 4 by default) |
 | `bin/lansize check SPEC ?-limits LIMITS?` | reads a spec dict, prints its keys, and with `-limits` compares it with a limits file such as signoff/lna.limits.toml |
 | `bin/lansize cascade STAGES ?-bandwidth HZ? ?-snr DB?` | prints the budget of a chain of stages (doc/cascade.rst) |
 | `bin/lansize size SPEC ?-netlist PATH?` | sizes the lna cell for a spec, prints the predicted figures at each corner, and writes the netlist, cells/lna.spice unless `-netlist` names another file (doc/engine.rst) |
 | `make size` | runs `bin/lansize size specs/lna.tcl` |
+| `bin/lansize stability RUN` | joins the sp bench's output in the folder RUN into RUN/lna.s2p, writes RUN/stability.txt and prints the stability figures (doc/stability.rst) |
 
 `bin/lansize` exits with status 1 and a message that names the key or stage when its input is wrong, and with status 2 on a usage error. `size` also exits with status 1, and writes no netlist, when the spec cannot be met. The message then names the row of the specification that fails and the best figure reached.
 
@@ -134,3 +136,21 @@ The pfet table has the same fields as the nfet tables. Its bias is given as magn
 For the pfet, `at` and `vgs` take Vsg, Vsd and Vbs (which must be 0). id, gm, gds and gmbs are interpolated in their logarithm along Vgs, and linearly between two grid values of which either is not positive. Every other value, and every value along Vds and Vsb, is interpolated linearly (fT is gm over 2 pi cgg at the interpolated point). `vgs` inverts the interpolated id, so that `at` at the Vgs it returns gives back the current. ron is interpolated linearly, and the capacitance of a plate per area in its side length. A bias, length or side outside the grid, a current outside the range of id, a kind or corner that has no table, and a table with a missing field or a garbled number raise an error.
 
 Between grid points, id of 20 fingers of nfet_01v8 W 5 um, L 0.15 um at tt is within 1 percent of ngspice at Vgs 0.82 V, Vds 0.5 V and Vsb 0.66 V. On its own, the 50 mV Vgs step puts id 1.7 percent low at Vgs 0.82 V (Vds 0.6 V, Vsb 0.7 V), and the 0.35 V Vsb step puts it 3.3 percent high at Vsb 0.66 V (Vgs 0.8 V, Vds 0.5 V).
+
+## Stability
+
+The package `lansize::stability` reads the output of the sp bench, joins it into one Touchstone file and computes the stability and noise figures at each frequency. The noise parameters are referred to 290 K.
+
+| Command | Result |
+| --- | --- |
+| `readWrs2p PATH` | one dict a frequency (frequency, s) from a file that ngspice's `wrs2p` writes, s being S11, S21, S12 and S22 as {re im} pairs |
+| `readCy PATH` | one dict a frequency (frequency, cy) from the `wrdata` file of Cy_1_1, Cy_1_2, Cy_2_1 and Cy_2_2 in A^2/Hz |
+| `noiseParameters S CY Z0` | dict of fmin (a ratio), rn (ohm) and yopt ({G B} in S) |
+| `joinRuns {S2P CY ...}` | the records of several runs in rising frequency, each with its noise parameters |
+| `writeTouchstone PATH RECORDS COMMENTS` | a Touchstone 1.1 two-port, S in real and imaginary parts against 50 ohm, with its noise block |
+| `readTouchstone PATH` | the records of a Touchstone two-port whose noise block covers every frequency of its S block |
+| `analyse RECORDS` | one dict a frequency of k, delta, mu, mu_prime, ga_db, nf_db and nm_db, from a 50 ohm source |
+| `least ROWS KEY` | the row of least KEY, the first of equal ones |
+| `figures ROWS HZ` | mu_min, its frequency, k_at_mu_min, delta_at_mu_min, mu_prime_min, and noise_measure_db, nf_50ohm_db and ga_db at HZ |
+
+A missing or empty file, a line with a field that is not a number or with too few fields, an option line other than S-parameters against 50 ohm, a frequency that does not rise, a noise block that is missing or shorter than the S block, and noise at another frequency than the S-parameters each raise an error that names the file and line. So do a unilateral two-port, for which K is not defined, and a noise measure asked for where the available gain is below 1.
