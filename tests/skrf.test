@@ -122,8 +122,9 @@ test skrf-1.2 {a two-port with hand values} -body {
         error $output
     }
 
-    # 150 ohm optimum source and Rn 25 ohm: F = 2 + 25 / 112.5 from 50 ohm, M = (F - 1) / 0.99
-    set expected {k 5.05 delta 0.1 mu 10.0 mu_prime 10.0 ga_db 20.0 nf_db 3.4678749 nm_db 3.4919356}
+    # Delta = -0.3, mu = 0.75 / (0.25 + 0.1), mu prime = 0.84 / (0.38 + 0.1), Ga = 100 / 0.84
+    # 150 ohm optimum source and Rn 25 ohm: F = 2 + 25 / 112.5 from 50 ohm
+    set expected {k 3.4 delta 0.3 mu 2.1428571 mu_prime 1.75 ga_db 20.7572071 nf_db 3.4678749 nm_db 3.4880622}
     set found {}
     foreach row [table $output skrf_hand.s2p] {
         dict for {name value} $expected {

@@ -48,7 +48,7 @@ def main(arguments):
     path = arguments[0]
     network = read(path)
 
-    # Network.nf and rn divide by k T0, so its noise figures are referred to T0
+    # skrf gets NFmin and Rn back from the file whatever its T0 is, but its noise figures are defined at T0
     if skrf.network.T0 != kelvin:
         fail(f"scikit-rf refers its noise figures to {skrf.network.T0:g} K, not {kelvin:g} K as the file does")
 
