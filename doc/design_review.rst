@@ -141,11 +141,18 @@ holds it.
        V(OUT) fell from 0.79 to 0.25 V and S21 at 1 GHz was -6.7 dB, so mu and
        noise measure were judged on a dead amplifier.
      - high
-     - None yet, because there is no sp bench. The op bench already prints
-       vout_v, the level with which the sp bench's V(OUT) is to be compared
-       once its port 2 is blocked for DC.
-     - Open, as lna:spec:mu, lna:spec:mu_mc and
-       lansize:stability:k_delta_mu.
+     - Port 2 of the sp bench is coupled to OUT through a 1 mF bench
+       capacitor. The bench solves the operating point twice, first with
+       port 2 lifted off by a 1 Tohm resistor (the op bench's fixture) and
+       then as the sp analysis sees it, and prints the shift of V(OUT) as
+       vout_shift_mv. Above 10 mV the bench leaves the sp analysis out, so
+       the stability step finds no Touchstone output and every sp row fails.
+     - Row sp_port_bias (sp bench, vout_shift_mv at most 10 mV) at every
+       corner, and the planted fault sp_port2_dc, which couples port 2 for DC
+       and must fail that row. Tests sp-1.2 and sp-1.3 put a DC path of 9.5
+       and 10.5 mV on a stand-in cell, and sp-2.1 holds the reference to the
+       op bench's vout_v at tt. Rows mu and mu_mc are met after extraction
+       (*Stability and two-port noise*, Results).
    * - 9
      - Two planted faults cannot fail the rows named for them without a
        weaker design. RF halved lowered the gain by about 1 dB only, and M1 at
@@ -172,8 +179,18 @@ holds it.
        K near 1 MHz is about 3,900 and differs by 5e-4 relative between the
        7-digit file and the tool.
      - medium
-     - None yet. There is no sp bench, Touchstone file or scikit-rf check.
-     - Open, as lansize:stability:k_delta_mu and lansize:stability:skrf.
+     - The stability step reads the sp bench's wrs2p and noise files strictly.
+       A missing, empty or short file, a garbled field, a noise block that
+       does not cover the S block and a sweep of other than 46 frequencies
+       from 1 MHz to 20 GHz each stop it with an error, which fails the sp
+       rows. tests/skrf_stability.py recomputes the figures from the joined
+       Touchstone file with scikit-rf, and K is compared with a relative
+       tolerance.
+     - Tests stability-4.1 to 4.12 and sp-3.2 to 3.4 (bad files), skrf-2.1 to
+       2.8 (agreement with scikit-rf) and skrf-3.1 to 3.4 (bad files in the
+       Python script). K of this cell at 1 MHz is 6.6 to 9.1 after
+       extraction, not thousands, so the relative tolerance is not tried at
+       large K.
    * - 12
      - The Monte Carlo seed of the spec dict never reached the mismatch run of
        CI, because signoff chooses its own seeds for samples = 40.

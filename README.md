@@ -50,7 +50,7 @@ The commands are run from the root of the repository.
 | `bin/lansize cascade STAGES ?-bandwidth HZ? ?-snr DB?` | prints the budget of a chain of stages (doc/cascade.rst) |
 | `bin/lansize size SPEC ?-netlist PATH?` | sizes the lna cell for a spec, prints the predicted figures at each corner, and writes the netlist, cells/lna.spice unless `-netlist` names another file (doc/engine.rst) |
 | `make size` | runs `bin/lansize size specs/lna.tcl` |
-| `bin/lansize stability RUN` | joins the sp bench's output in the folder RUN into RUN/lna.s2p, writes RUN/stability.txt and prints the stability figures (doc/stability.rst) |
+| `bin/lansize stability RUN` | joins the sp bench's output in the folder RUN into RUN/lna.s2p, writes RUN/stability.txt and prints the stability figures (*Stability and two-port noise*) |
 | `tclsh doc/plot.tcl FOLDER OUTPUT.svg ?-key mu?` | draws mu (or `k`, `mu_prime`) against frequency at the nine corners and the mismatch samples from the sp bench's stability.txt files in FOLDER, and marks the least value; doc/stability_mu.svg is drawn from build/signoff/lna/spec/sp |
 
 `bin/lansize` exits with status 1 and a message that names the key or stage when its input is wrong, and with status 2 on a usage error. `size` also exits with status 1, and writes no netlist, when the spec cannot be met. The message then names the row of the specification that fails and the best figure reached.
