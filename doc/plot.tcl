@@ -4,6 +4,7 @@ package require Tcl 8.6
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require lansize::reading 0.1
+package require lansize::stability 0.1
 
 set corners {tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot ss_hot_passives_low ff_cold_passives_high}
 set colours {#1f77b4 #ff7f0e #2ca02c #d62728 #9467bd #8c564b #e377c2 #bcbd22 #17becf}
@@ -22,15 +23,7 @@ proc usage {} {
 
 # rows of one stability.txt, each a dict of the header's columns
 proc readTable {path} {
-    if {![file isfile $path]} {
-        error "$path is missing"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    if {[string trim $text] eq ""} {
-        error "$path is empty"
-    }
+    set text [lansize::stability::fileText $path]
 
     set lines [split [string trimright $text \n] \n]
     set found [regexp -all -inline {\S+} [lindex $lines 0]]

@@ -34,13 +34,21 @@ proc runDeck {name bench {cards ""}} {
     set channel [open [file join $folder $name] w]
     puts -nonewline $channel $deck
     close $channel
+    try {
+        ngspiceIn $folder $name
+    } finally {
+        tcltest::removeDirectory [file tail $folder]
+    }
+}
+
+# ngspice on one deck in its folder, with its output checked
+proc ngspiceIn {folder name} {
     set here [pwd]
     cd $folder
     try {
         set output [exec ngspice -b $name 2>@1]
     } finally {
         cd $here
-        tcltest::removeDirectory [file tail $folder]
     }
     checkRun $output
     return $output
@@ -129,30 +137,14 @@ proc runBench {bench folderName cards args} {
     set channel [open [file join $folder $bench.sp] w]
     puts -nonewline $channel $deck
     close $channel
-    set here [pwd]
-    cd $folder
-    try {
-        set output [exec ngspice -b $bench.sp 2>@1]
-    } finally {
-        cd $here
-    }
-    checkRun $output
-    list $output $folder
+    list [ngspiceIn $folder $bench.sp] $folder
 }
 
 # a case deck run as it stands, in a folder of its own that the caller removes
 proc runBenchCase {name} {
     set folder [tcltest::makeDirectory [file rootname $name]-[pid]]
     file copy [file join $::cases $name] $folder
-    set here [pwd]
-    cd $folder
-    try {
-        set output [exec ngspice -b $name 2>@1]
-    } finally {
-        cd $here
-    }
-    checkRun $output
-    list $output $folder
+    list [ngspiceIn $folder $name] $folder
 }
 
 # the kit's models at one section, with the cell's netlist, for a whole bench

@@ -3,7 +3,7 @@ package require lansize::complex 0.1
 package provide lansize::stability 0.1
 
 namespace eval lansize::stability {
-    namespace export readWrs2p readCy noiseParameters joinRuns writeTouchstone readTouchstone analyse least figures
+    namespace export fileText readWrs2p readCy noiseParameters joinRuns writeTouchstone readTouchstone analyse least figures
     namespace import ::lansize::complex::*
     variable boltzmann 1.380649e-23
     # noise parameters are referred to the standard source temperature, as the noise bench's figure is
@@ -11,7 +11,7 @@ namespace eval lansize::stability {
 }
 
 # text of a file that must exist and hold something
-proc lansize::stability::Text {path} {
+proc lansize::stability::fileText {path} {
     if {![file exists $path]} {
         error "$path is missing"
     }
@@ -60,7 +60,7 @@ proc lansize::stability::Pair {format first second} {
 proc lansize::stability::Lines {path} {
     set lines {}
     set index 0
-    foreach line [split [Text $path] \n] {
+    foreach line [split [fileText $path] \n] {
         incr index
         set data [string trim [lindex [split $line !] 0]]
         if {$data ne ""} {
@@ -70,9 +70,9 @@ proc lansize::stability::Lines {path} {
     return $lines
 }
 
-# the two-port file that ngspice's wrs2p writes, one record a frequency
-proc lansize::stability::readWrs2p {path} {
-    set records {}
+# data lines after the option line, each with its line number, frequency scale and format
+proc lansize::stability::DataLines {path} {
+    set data {}
     set options ""
     foreach {index line} [Lines $path] {
         if {[string index $line 0] eq "#"} {
@@ -85,17 +85,29 @@ proc lansize::stability::readWrs2p {path} {
         if {$options eq ""} {
             error "$path line $index comes before the option line"
         }
-        lassign $options scale format
-        set values [Numbers $path $index $line [regexp -all -inline {\S+} $line] 9]
-        set frequency [expr {[lindex $values 0] * $scale}]
-        set s {}
-        foreach {first second} [lrange $values 1 end] {
-            lappend s [Pair $format $first $second]
-        }
-        lappend records [dict create frequency $frequency s $s]
+        lappend data [list $index $line {*}$options]
     }
     if {$options eq ""} {
         error "$path has no option line"
+    }
+    return $data
+}
+
+# one frequency of S-parameters from the nine numbers of its line
+proc lansize::stability::SRecord {values scale format} {
+    set s {}
+    foreach {first second} [lrange $values 1 end] {
+        lappend s [Pair $format $first $second]
+    }
+    dict create frequency [expr {[lindex $values 0] * $scale}] s $s
+}
+
+# the two-port file that ngspice's wrs2p writes, one record a frequency
+proc lansize::stability::readWrs2p {path} {
+    set records {}
+    foreach item [DataLines $path] {
+        lassign $item index line scale format
+        lappend records [SRecord [Numbers $path $index $line [regexp -all -inline {\S+} $line] 9] $scale $format]
     }
     Increasing $path $records
     return $records
@@ -119,7 +131,7 @@ proc lansize::stability::Increasing {path records} {
 proc lansize::stability::readCy {path} {
     set rows {}
     set index 0
-    foreach line [split [Text $path] \n] {
+    foreach line [split [fileText $path] \n] {
         incr index
         if {[string trim $line] eq ""} continue
         set values [Numbers $path $index $line [regexp -all -inline {\S+} $line] 12]
@@ -261,40 +273,21 @@ proc lansize::stability::writeTouchstone {path records comments {z0 50.0}} {
 proc lansize::stability::readTouchstone {path} {
     set records {}
     set noise {}
-    set options ""
     set last -Inf
-    foreach {index line} [Lines $path] {
-        if {[string index $line 0] eq "#"} {
-            if {$options ne ""} {
-                error "$path line $index is a second option line"
-            }
-            set options [Options $path $index $line]
-            continue
-        }
-        if {$options eq ""} {
-            error "$path line $index comes before the option line"
-        }
-        lassign $options scale format
+    foreach item [DataLines $path] {
+        lassign $item index line scale format
         set fields [regexp -all -inline {\S+} $line]
         set frequency [expr {[lindex [Numbers $path $index $line [lrange $fields 0 0] 1] 0] * $scale}]
 
         # the noise block starts where the frequency falls back
         if {[llength $noise] == 0 && $frequency > $last} {
-            set values [Numbers $path $index $line $fields 9]
-            set s {}
-            foreach {first second} [lrange $values 1 end] {
-                lappend s [Pair $format $first $second]
-            }
-            lappend records [dict create frequency $frequency s $s]
+            lappend records [SRecord [Numbers $path $index $line $fields 9] $scale $format]
             set last $frequency
             continue
         }
         lassign [Numbers $path $index $line $fields 5] -> nfmin magnitude angle rn
         lappend noise [dict create frequency $frequency fmin [expr {10.0 ** ($nfmin / 10.0)}] \
             gamma [Pair ma $magnitude $angle] rn $rn]
-    }
-    if {$options eq ""} {
-        error "$path has no option line"
     }
     Increasing $path $records
     if {[llength $noise] != [llength $records]} {
