@@ -31,7 +31,7 @@ let vout_v = v(OUT)
 print vout_v
 let vout_shift_mv = 1000*abs(op2.vout_v - op1.vout_op_v)
 print vout_shift_mv
-* a port that loads the output would judge a dead amplifier, so the analysis is left out and the stability step fails
+* a port that loads the output would judge a dead amplifier, so the analysis is left out and no stability figure is printed
 if vout_shift_mv > 10
   echo "port 2 moves V(OUT) by more than 10 mV from the op bench's fixture, so the sp analysis is not run"
 else

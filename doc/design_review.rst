@@ -145,12 +145,14 @@ holds it.
        capacitor. The bench solves the operating point twice, first with
        port 2 lifted off by a 1 Tohm resistor (the op bench's fixture) and
        then as the sp analysis sees it, and prints the shift of V(OUT) as
-       vout_shift_mv. Above 10 mV the bench leaves the sp analysis out, so
-       the stability step finds no Touchstone output and every sp row fails.
+       vout_shift_mv. Above 10 mV the bench leaves the sp analysis out, and
+       the stability step prints no figure, so the shift fails its row and
+       mu, mu_mc and noise_measure have no value.
      - Row sp_port_bias (sp bench, vout_shift_mv at most 10 mV) at every
        corner, and the planted fault sp_port2_dc, which couples port 2 for DC
        and must fail that row. Tests sp-1.2 and sp-1.3 put a DC path of 9.5
-       and 10.5 mV on a stand-in cell, and sp-2.1 holds the reference to the
+       and 10.5 mV on a stand-in cell, sp-1.4 and sp-1.5 stop the stability
+       step on a missing log or shift, and sp-2.1 holds the reference to the
        op bench's vout_v at tt. Rows mu and mu_mc are met after extraction
        (*Stability and two-port noise*, Results).
    * - 9

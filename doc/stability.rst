@@ -38,8 +38,11 @@ The bench first solves the operating point with port 2 lifted off, which is
 the op bench's fixture, and then with port 2 attached. It prints both levels
 of OUT (vout_op_v and vout_v) and their difference as vout_shift_mv. Row
 sp_port_bias of the lna configuration holds that shift to 10 mV. Above
-10 mV the bench leaves the sp analysis out, so the stability step finds no
-output and every sp row fails. At tt on the schematic the reference level
+10 mV the bench leaves the sp analysis out. The stability step reads the
+shift from the bench's log and then prints no figure, so row sp_port_bias
+fails on the shift and the rows mu, mu_mc and noise_measure have no value.
+Any other missing output of the bench stops the stability step with an
+error. At tt on the schematic the reference level
 equals the op bench's vout_v within 0.1 mV (test sp-2.1).
 
 The analysis runs at ten points a decade from 1 MHz, which ends at 19.95 GHz,

@@ -137,7 +137,13 @@ proc runBench {bench folderName cards args} {
     set channel [open [file join $folder $bench.sp] w]
     puts -nonewline $channel $deck
     close $channel
-    list [ngspiceIn $folder $bench.sp] $folder
+    set output [ngspiceIn $folder $bench.sp]
+
+    # as signoff keeps it, for the bench's post step
+    set channel [open [file join $folder run.log] w]
+    puts $channel $output
+    close $channel
+    list $output $folder
 }
 
 # a case deck run as it stands, in a folder of its own that the caller removes

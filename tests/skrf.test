@@ -61,7 +61,7 @@ proc table {text what} {
 proc joined {} {
     if {![info exists ::joined]} {
         set folder [makeDirectory sp_lna_tt-[pid]]
-        foreach name {sweep.s2p sweep_cy.txt band.s2p band_cy.txt top.s2p top_cy.txt} {
+        foreach name {run.log sweep.s2p sweep_cy.txt band.s2p band_cy.txt top.s2p top_cy.txt} {
             file copy -force [file join $::cases sp_lna_tt $name] $folder
         }
         lassign [lansize stability $folder] status output

@@ -25,6 +25,17 @@ proc written {folder} {
     lmap name {sweep.s2p sweep_cy.txt band.s2p band_cy.txt top.s2p top_cy.txt} {file exists [file join $folder $name]}
 }
 
+# one run of the lna at tt, whose folder each test copies
+lassign [runBench sp lna_tt [cellCards tt 27]] lnaOutput lnaFolder
+
+proc lnaCopy {name} {
+    set folder [makeDirectory $name-[pid]]
+    foreach path [glob -directory $::lnaFolder *] {
+        file copy $path $folder
+    }
+    return $folder
+}
+
 # the port check
 
 test sp-1.1 {the bench as written leaves the stand-in's output where it is} -body {
@@ -42,25 +53,35 @@ test sp-1.2 {a DC path that moves the output by 9.5 mV still runs the analysis} 
     removeDirectory [file tail $folder]
 } -result {1 {1 1 1 1 1 1} 0}
 
-test sp-1.3 {a DC path that moves the output by 10.5 mV leaves the analysis out, and the stability step fails} -body {
+test sp-1.3 {a DC path that moves the output by 10.5 mV leaves the analysis out, and no stability figure is printed} -body {
     lassign [standInRun standin_11mv "CBLOCK OUT P2 1m" "RBLOCK OUT P2 84664"] output folder
     lassign [lansize stability $folder] status message
     list [within [dict get [figures $output vout_shift_mv] vout_shift_mv] 10.5 0.01] [written $folder] \
-        [string match "*analysis is not run*" $output] $status [string match "*sweep.s2p is missing" $message]
+        [string match "*analysis is not run*" $output] $status [string match "*left out*10.5 mV*" $message] \
+        [string match "*mu_min*" $message]
 } -cleanup {
     removeDirectory [file tail $folder]
-} -result {1 {0 0 0 0 0 0} 1 1 1}
+} -result {1 {0 0 0 0 0 0} 1 0 1 0}
 
-# the lna at tt against the op and noise benches, from one run whose folder each test copies
-lassign [runBench sp lna_tt [cellCards tt 27]] lnaOutput lnaFolder
+test sp-1.4 {a run without the bench's log stops the stability step} -body {
+    set folder [lnaCopy lna_nolog]
+    file delete [file join $folder run.log]
+    lansize stability $folder
+} -cleanup {
+    removeDirectory [file tail $folder]
+} -match glob -result {1 {*run.log is missing}}
 
-proc lnaCopy {name} {
-    set folder [makeDirectory $name-[pid]]
-    foreach path [glob -directory $::lnaFolder *] {
-        file copy $path $folder
-    }
-    return $folder
-}
+test sp-1.5 {a log without the shift stops the stability step} -body {
+    set folder [lnaCopy lna_noshift]
+    set channel [open [file join $folder run.log] w]
+    puts $channel "vout_v = 1.17"
+    close $channel
+    lansize stability $folder
+} -cleanup {
+    removeDirectory [file tail $folder]
+} -match glob -result {1 {*figure vout_shift_mv is missing}}
+
+# the lna at tt against the op and noise benches
 
 test sp-2.1 {the sp bench's reference is the op bench's output voltage} -body {
     set sp [figures $lnaOutput {vout_op_v vout_v vout_shift_mv}]
