@@ -202,6 +202,42 @@ steadily towards the top of the sweep (1.57 at 0.9 GHz, 1.40 at 10 GHz and
 The plot is drawn by `tclsh doc/plot.tcl build/signoff/lna/spec/sp
 doc/stability_mu.svg` from the stability tables of the same run.
 
+Crossings
+---------
+
+The sp bench was also run once, outside CI, at the three crossings of
+signoff/lna.crossings.toml, which miss other rows and are therefore not corners
+of the lna configuration (`signoff sim` on the extracted cell, at commit
+8a27b75). mu holds at each of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - mu_min
+     - Frequency
+     - K, abs(Delta)
+     - Noise measure (dB)
+   * - ss, -40 C, 1.62 V
+     - 1.319
+     - 20 GHz
+     - 6.50, 0.703
+     - 7.83
+   * - ff, 100 C, 1.62 V
+     - 1.351
+     - 20 GHz
+     - 5.79, 0.675
+     - 5.75
+   * - ff, -40 C, 1.98 V
+     - 1.333
+     - 6.31 GHz
+     - 1.89, 0.339
+     - 2.81
+
+At ff, -40 C and 1.98 V mu has a shallow minimum of 1.333 at 6.31 GHz, just
+under its 1.337 at 20 GHz. Every other run on this page has its least mu at
+20 GHz.
+
 Noise of the sp analysis
 ------------------------
 
