@@ -43,10 +43,16 @@ proc readTable {path} {
         if {[llength $fields] != 8} {
             error "$path line $index has [llength $fields] fields, not 7 or 8: $line"
         }
+
+        # a run without noise parameters, as a mismatch sample's, has - in both noise columns
+        set quiet [expr {[lrange $fields 6 7] eq {- -}}]
+        if {$quiet} {
+            set fields [lreplace $fields 6 7 "" ""]
+        }
         set row [dict create]
         foreach name $::header field $fields {
             set value [lansize::reading::number $field]
-            if {$value eq "" && !($name eq "nm_db" && $field eq "")} {
+            if {$value eq "" && !($name in {nf_db nm_db} && $field eq "" && ($quiet || $name eq "nm_db"))} {
                 error "$path line $index holds '$field' under $name, which is not a number: $line"
             }
             dict set row $name $value
@@ -55,7 +61,7 @@ proc readTable {path} {
         # the measure is written exactly where Ga is above 0 dB, which also shows up a field lost before it
         set gain [dict get $row ga_db]
         set measure [dict get $row nm_db]
-        if {$gain > 0 && $measure eq ""} {
+        if {!$quiet && $gain > 0 && $measure eq ""} {
             error "$path line $index leaves nm_db blank with ga_db at $gain dB, so a field is missing: $line"
         }
         if {$gain < 0 && $measure ne ""} {

@@ -54,6 +54,14 @@ extracted cell at tt and 0.9 GHz, KLU gave Cy_1_1 of 1.29e-20 A^2/Hz against
 1.45e-22 A^2/Hz from the sparse solver, with the same S21. The run takes
 about 45 s on the extracted cell and 2 s on the schematic, one thread.
 
+A mismatch sample is judged on mu alone (row mu_mc), so in a sample the bench
+solves the same 46 frequencies under KLU without noise, in about 15 s on the
+extracted cell. It tells the sample from the kit's mismatch switch
+(MC_MM_SWITCH, taken into the control block with .csparam) and prints
+noise_parameters as 0 or 1. The stability step reads that figure from the
+bench's log, and a sample's Touchstone file then has no noise block and its
+stability table reads - in both noise columns.
+
 Noise parameters
 ----------------
 

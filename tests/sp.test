@@ -5,6 +5,7 @@ source [file join [file dirname [file normalize [info script]]] decks.tcl]
 # OUT sits at 0.9 V behind 1 kohm, so a DC path of R to port 2's 50 ohm moves it by 0.9 V * 1 kohm / (R + 1.05 kohm)
 set standIn {
 .param vdd=1.8
+.param MC_MM_SWITCH=0
 .subckt lna IN OUT EN GS VDD VSS
 RIN IN VSS 50
 RTOP VDD OUT 2k
@@ -62,6 +63,27 @@ test sp-1.3 {a DC path that moves the output by 10.5 mV leaves the analysis out,
 } -cleanup {
     removeDirectory [file tail $folder]
 } -result {1 {0 0 0 0 0 0} 1 0 1 0}
+
+test sp-1.6 {a mismatch sample is solved without noise, and prints mu with K and |Delta| but no noise figure} -body {
+    lassign [standInRun standin_sample ".csparam mismatch_sample = {MC_MM_SWITCH}" ".csparam mismatch_sample = 1"] output folder
+    lassign [lansize stability $folder] status message
+    set printed [figures $message {mu_min k_at_mu_min delta_at_mu_min}]
+    list [dict get [figures $output noise_parameters] noise_parameters] [written $folder] $status \
+        [string match "*noise_measure_db*" $message] [expr {[dict get $printed mu_min] > 1.0}] \
+        [string match "*noise*" [readFile [file join $folder lna.s2p]]]
+} -cleanup {
+    removeDirectory [file tail $folder]
+} -result {0.0 {1 0 1 0 1 0} 0 0 1 0}
+
+test sp-1.7 {a log without the noise switch stops the stability step} -body {
+    set folder [lnaCopy lna_noswitch]
+    set channel [open [file join $folder run.log] w]
+    puts $channel "vout_shift_mv = 0.0"
+    close $channel
+    lansize stability $folder
+} -cleanup {
+    removeDirectory [file tail $folder]
+} -match glob -result {1 {*figure noise_parameters is missing}}
 
 test sp-1.4 {a run without the bench's log stops the stability step} -body {
     set folder [lnaCopy lna_nolog]

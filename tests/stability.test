@@ -165,6 +165,37 @@ test stability-3.7 {a unilateral two-port has no K} -body {
     lansize::stability::analyse {{frequency 1e9 s {{0 0} {2 0} {0 0} {0 0}} fmin 2 rn 25 yopt {0.02 0}}}
 } -returnCodes error -result {the two-port is unilateral at 1e+09 Hz, so K is not defined}
 
+# runs without noise, as a mismatch sample's
+
+test stability-5.1 {a file without noise reads when none is expected, and gives stability figures only} -body {
+    set text [readCase stability_hand.s2p]
+    set path [makeFile [string range $text 0 [string first "! noise" $text]-1] quiet.s2p]
+    set rows [lansize::stability::analyse [lansize::stability::readTouchstone $path 0]]
+    set row [row $rows 0.9]
+    set figures [lansize::stability::figures $rows ""]
+    list [near [dict get $row mu] 1.4285714286] [dict get $row nf_db] [dict get $row nm_db] \
+        [lsort [dict keys $figures]]
+} -result {1 {} {} {delta_at_mu_min f_mu_min_hz k_at_mu_min mu_min mu_prime_min}}
+
+test stability-5.2 {a noise block where none is expected fails} -body {
+    lansize::stability::readTouchstone [file join $::cases stability_hand.s2p] 0
+} -returnCodes error -match glob -result {*stability_hand.s2p has a noise block where none is expected}
+
+test stability-5.3 {a noise measure asked of a run without noise fails} -body {
+    set text [readCase stability_hand.s2p]
+    set path [makeFile [string range $text 0 [string first "! noise" $text]-1] quiet.s2p]
+    lansize::stability::figures [lansize::stability::analyse [lansize::stability::readTouchstone $path 0]] 0.9e9
+} -returnCodes error -result {no noise parameters at 9e+08 Hz for the noise measure}
+
+test stability-5.4 {runs joined with and without noise cannot be written as one file} -body {
+    set s2p [makeFile "# Hz S RI R 50\n1e6 0 0 0.5 0 0.5 0 0 0\n" one.s2p]
+    set other [makeFile "# Hz S RI R 50\n2e6 0 0 0.5 0 0.5 0 0 0\n" other.s2p]
+    set four [expr {4.0 * 1.380649e-23 * 290.0}]
+    set cy [makeFile " 2e6 [expr {$four / 30.0}] 0 2e6 [expr {-$four / 37.5}] 0 2e6 [expr {-$four / 37.5}] 0 2e6 [expr {$four / 30.0}] 0\n" other_cy.txt]
+    set records [lansize::stability::joinRuns [list $s2p "" $other $cy]]
+    lansize::stability::writeTouchstone [file join [temporaryDirectory] mixed.s2p] $records {}
+} -returnCodes error -match glob -result {*mixed.s2p would hold noise parameters at some frequencies only}
+
 # bad files
 
 test stability-4.1 {a missing Touchstone file fails} -body {

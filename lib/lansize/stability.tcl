@@ -207,11 +207,15 @@ proc lansize::stability::noiseParameters {s cy z0} {
     dict create fmin $fmin rn $rn yopt [list $gopt $bopt]
 }
 
-# one record a frequency from the sp runs, each a pair of wrs2p and Cy files, in rising frequency
+# one record a frequency from the sp runs, each a pair of wrs2p and Cy files, in rising frequency; an empty Cy path leaves the noise out
 proc lansize::stability::joinRuns {runs {z0 50.0}} {
     set records {}
     foreach {s2p cyPath} $runs {
         set sRows [readWrs2p $s2p]
+        if {$cyPath eq ""} {
+            lappend records {*}$sRows
+            continue
+        }
         set cyRows [readCy $cyPath]
         if {[llength $sRows] != [llength $cyRows]} {
             error "$s2p holds [llength $sRows] frequencies and $cyPath [llength $cyRows]"
@@ -256,7 +260,15 @@ proc lansize::stability::writeTouchstone {path records comments {z0 50.0}} {
         }
         lappend lines $line
     }
-    lappend lines "! noise: frequency, NFmin (dB), magnitude and angle (deg) of the optimum source reflection, Rn / [format %g $z0]"
+    set noisy [lmap record $records {dict exists $record fmin}]
+    if {1 in $noisy && 0 in $noisy} {
+        error "$path would hold noise parameters at some frequencies only"
+    }
+    if {0 in $noisy} {
+        set records {}
+    } else {
+        lappend lines "! noise: frequency, NFmin (dB), magnitude and angle (deg) of the optimum source reflection, Rn / [format %g $z0]"
+    }
     foreach record $records {
         set gamma [Gamma [dict get $record yopt] $z0]
         lappend lines [format "%.9e %.9e %.9e %.9e %.9e" [dict get $record frequency] \
@@ -269,8 +281,8 @@ proc lansize::stability::writeTouchstone {path records comments {z0 50.0}} {
     close $channel
 }
 
-# a two-port Touchstone file whose noise block covers every frequency of its S block
-proc lansize::stability::readTouchstone {path} {
+# a two-port Touchstone file whose noise block covers every frequency of its S block, or which has none when withNoise is 0
+proc lansize::stability::readTouchstone {path {withNoise 1}} {
     set records {}
     set noise {}
     set last -Inf
@@ -290,6 +302,12 @@ proc lansize::stability::readTouchstone {path} {
             gamma [Pair ma $magnitude $angle] rn $rn]
     }
     Increasing $path $records
+    if {!$withNoise} {
+        if {[llength $noise] > 0} {
+            error "$path has a noise block where none is expected"
+        }
+        return $records
+    }
     if {[llength $noise] != [llength $records]} {
         error "$path holds [llength $records] frequencies of S-parameters and [llength $noise] of noise"
     }
@@ -322,14 +340,16 @@ proc lansize::stability::analyse {records {z0 50.0}} {
 
         # available gain and noise factor from a source at the reference impedance
         set available [expr {[abs2 $s21] / (1.0 - [abs2 $s22])}]
-        set gs [expr {1.0 / $z0}]
-        set f [expr {[dict get $record fmin] + [dict get $record rn] / $gs \
-            * [abs2 [sub [list $gs 0.0] [dict get $record yopt]]]}]
         set row [dict create frequency [dict get $record frequency] k $k delta [mag $delta] \
-            mu $mu mu_prime $muPrime ga_db [expr {10.0 * log10($available)}] \
-            nf_db [expr {10.0 * log10($f)}] nm_db ""]
-        if {$available > 1.0} {
-            dict set row nm_db [expr {10.0 * log10(1.0 + ($f - 1.0) / (1.0 - 1.0 / $available))}]
+            mu $mu mu_prime $muPrime ga_db [expr {10.0 * log10($available)}] nf_db "" nm_db ""]
+        if {[dict exists $record fmin]} {
+            set gs [expr {1.0 / $z0}]
+            set f [expr {[dict get $record fmin] + [dict get $record rn] / $gs \
+                * [abs2 [sub [list $gs 0.0] [dict get $record yopt]]]}]
+            dict set row nf_db [expr {10.0 * log10($f)}]
+            if {$available > 1.0} {
+                dict set row nm_db [expr {10.0 * log10(1.0 + ($f - 1.0) / (1.0 - 1.0 / $available))}]
+            }
         }
         lappend rows $row
     }
@@ -350,12 +370,15 @@ proc lansize::stability::least {rows key} {
     return $best
 }
 
-# the figures that the sp bench prints, with the noise measure at one frequency of the sweep
+# the figures that the sp bench prints, with the noise measure at one frequency of the sweep unless noiseHz is empty
 proc lansize::stability::figures {rows noiseHz} {
     set worst [least $rows mu]
     set figures [dict create mu_min [dict get $worst mu] f_mu_min_hz [dict get $worst frequency] \
         k_at_mu_min [dict get $worst k] delta_at_mu_min [dict get $worst delta] \
         mu_prime_min [dict get [least $rows mu_prime] mu_prime]]
+    if {$noiseHz eq ""} {
+        return $figures
+    }
     set found {}
     foreach row $rows {
         if {abs([dict get $row frequency] - $noiseHz) <= 1e-6 * $noiseHz} {
@@ -364,6 +387,9 @@ proc lansize::stability::figures {rows noiseHz} {
     }
     if {$found eq ""} {
         error "no point at [format %g $noiseHz] Hz for the noise measure"
+    }
+    if {[dict get $found nf_db] eq ""} {
+        error "no noise parameters at [format %g $noiseHz] Hz for the noise measure"
     }
     if {[dict get $found nm_db] eq ""} {
         error "the available gain at [format %g $noiseHz] Hz is below 1, so the noise measure is not defined"

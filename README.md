@@ -147,11 +147,11 @@ The package `lansize::stability` reads the output of the sp bench, joins it into
 | `readWrs2p PATH` | one dict a frequency (frequency, s) from a file that ngspice's `wrs2p` writes, s being S11, S21, S12 and S22 as {re im} pairs |
 | `readCy PATH` | one dict a frequency (frequency, cy) from the `wrdata` file of Cy_1_1, Cy_1_2, Cy_2_1 and Cy_2_2 in A^2/Hz |
 | `noiseParameters S CY Z0` | dict of fmin (a ratio), rn (ohm) and yopt ({G B} in S) |
-| `joinRuns {S2P CY ...}` | the records of several runs in rising frequency, each with its noise parameters |
-| `writeTouchstone PATH RECORDS COMMENTS` | a Touchstone 1.1 two-port, S in real and imaginary parts against 50 ohm, with its noise block |
-| `readTouchstone PATH` | the records of a Touchstone two-port whose noise block covers every frequency of its S block |
-| `analyse RECORDS` | one dict a frequency of k, delta, mu, mu_prime, ga_db, nf_db and nm_db, from a 50 ohm source |
+| `joinRuns {S2P CY ...}` | the records of several runs in rising frequency, each with its noise parameters, or without them where CY is empty |
+| `writeTouchstone PATH RECORDS COMMENTS` | a Touchstone 1.1 two-port, S in real and imaginary parts against 50 ohm, with its noise block when every record has noise parameters |
+| `readTouchstone PATH ?NOISE?` | the records of a Touchstone two-port whose noise block covers every frequency of its S block, or, with NOISE 0, which has no noise block |
+| `analyse RECORDS` | one dict a frequency of k, delta, mu, mu_prime, ga_db, nf_db and nm_db, from a 50 ohm source (nf_db and nm_db empty without noise parameters) |
 | `least ROWS KEY` | the row of least KEY, the first of equal ones |
-| `figures ROWS HZ` | mu_min, its frequency, k_at_mu_min, delta_at_mu_min, mu_prime_min, and noise_measure_db, nf_50ohm_db and ga_db at HZ |
+| `figures ROWS HZ` | mu_min, its frequency, k_at_mu_min, delta_at_mu_min, mu_prime_min, and noise_measure_db, nf_50ohm_db and ga_db at HZ unless HZ is empty |
 
 A missing or empty file, a line with a field that is not a number or with too few fields, an option line other than S-parameters against 50 ohm, a frequency that does not rise, a noise block that is missing or shorter than the S block, and noise at another frequency than the S-parameters each raise an error that names the file and line. So do a unilateral two-port, for which K is not defined, and a noise measure asked for where the available gain is below 1.
