@@ -120,9 +120,12 @@ test on its own, is 1.88 at that frequency.
 Results
 -------
 
-The figures below are from the signoff run of commit a6aac83 on the extracted
-cell, with wiring resistance and capacitance. The noise bench's nf_db of the
-same run is given beside the noise figure from the noise parameters.
+The figures below are from the signoff run of commit 8e59ab8 on the extracted
+cell, with wiring resistance and capacitance (SIGNOFF OPEN, with the spec
+group open on s11 and s11_mc only). The noise bench's nf_db of the same run
+is given beside the noise figure from the noise parameters. The same figures
+came out of a run started at commit a6aac83, whose mismatch samples still solved
+their noise, to every digit given here.
 
 .. list-table::
    :header-rows: 1
@@ -200,7 +203,8 @@ same run is given beside the noise figure from the noise parameters.
 
 The least mu lies at 20 GHz at every corner and sample, and the least of all
 is 1.319 at ss_hot, a margin of 0.319 over the limit of 1. Over the 40
-mismatch samples at tt the least mu runs from 1.332 to 1.336. mu falls
+mismatch samples at tt the least mu runs from 1.332 to 1.336, at 20 GHz in
+every sample. mu falls
 steadily towards the top of the sweep (1.57 at 0.9 GHz, 1.40 at 10 GHz and
 1.33 at 20 GHz at tt), so the margin above 20 GHz is not shown by this bench.
 
