@@ -82,18 +82,22 @@ proc checkRun {output} {
     }
 }
 
-# exit status and output, both streams, of one bin/lansize command line
-proc lansize {args} {
-    set command [list [info nameofexecutable] [file join $::root bin lansize] {*}$args]
+# exit status and output, both streams, of a command that must start
+proc commandStatus {name command} {
     set status 0
     if {[catch {exec {*}$command 2>@1} output options]} {
         if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
-            error "bin/lansize did not run: $output"
+            error "$name did not run: $output"
         }
         set status [lindex [dict get $options -errorcode] end]
         regsub {\nchild process exited abnormally$} $output "" output
     }
     list $status $output
+}
+
+# of one bin/lansize command line
+proc lansize {args} {
+    commandStatus bin/lansize [list [info nameofexecutable] [file join $::root bin lansize] {*}$args]
 }
 
 # the default spec with changes, each a pair of texts, written where tcltest keeps its files

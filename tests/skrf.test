@@ -9,15 +9,7 @@ proc skrfStability {path} {
     if {$python eq ""} {
         error "python3 is not on PATH"
     }
-    set status 0
-    if {[catch {exec {*}$python [file join $::root tests skrf_stability.py] $path 2>@1} output options]} {
-        if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
-            error "tests/skrf_stability.py did not run: $output"
-        }
-        set status [lindex [dict get $options -errorcode] end]
-        regsub {\nchild process exited abnormally$} $output "" output
-    }
-    list $status $output
+    commandStatus tests/skrf_stability.py [list {*}$python [file join $::root tests skrf_stability.py] $path]
 }
 
 # rows of a table under its header, each a dict of numbers, with an empty noise measure where the gain is below 1
