@@ -49,6 +49,7 @@ namespace eval generate {
 
     variable resistors {res_high_po_0p35 res_high_po_0p69 res_high_po_1p41 res_high_po_2p85 res_high_po_5p73}
     variable lengths {0.5 1 2 4 8 16}
+    variable capacitors {cap_mim_m3_1 cap_mim_m3_2}
     variable sides {10 16 20 30}
 
     # frequencies, Hz
@@ -253,6 +254,7 @@ proc generate::deviceDeck {job corner points instances {cells ""} {polarity nmos
 proc generate::passiveDeck {job corner} {
     variable resistors
     variable lengths
+    variable capacitors
     variable sides
     variable capacitorHz
     set deck "lansize table $job, resistors at 0.1 V and MIM plates at [format %g [expr {$capacitorHz / 1e9}]] GHz\n\n"
@@ -268,11 +270,13 @@ proc generate::passiveDeck {job corner} {
         }
     }
     set index 0
-    foreach side $sides {
-        append deck "vc_$index t_$index 0 dc 0 ac 1\n"
-        append deck "XC_$index t_$index 0 sky130_fd_pr__cap_mim_m3_1 W=$side L=$side\n"
-        append deck ".save i(vc_$index)\n"
-        incr index
+    foreach model $capacitors {
+        foreach side $sides {
+            append deck "vc_$index t_$index 0 dc 0 ac 1\n"
+            append deck "XC_$index t_$index 0 sky130_fd_pr__$model W=$side L=$side\n"
+            append deck ".save i(vc_$index)\n"
+            incr index
+        }
     }
 
     append deck "\n.control\nset num_threads=1\nset filetype=ascii\n"
@@ -613,6 +617,7 @@ proc generate::readNoise {plot count} {
 proc generate::readPassives {op ac} {
     variable resistors
     variable lengths
+    variable capacitors
     variable sides
     variable capacitorHz
     set omega [expr {2 * acos(-1) * $capacitorHz}]
@@ -634,15 +639,17 @@ proc generate::readPassives {op ac} {
         }
     }
     set index 0
-    set capacitance {}
-    foreach side $sides {
-        lassign [scalar $ac i(vc_$index)] re im
-        set farad [expr {-$im / $omega}]
-        if {$farad <= 0} {
-            error "the $side um plate reads $farad F"
+    set capacitance [dict create]
+    foreach model $capacitors {
+        foreach side $sides {
+            lassign [scalar $ac i(vc_$index)] re im
+            set farad [expr {-$im / $omega}]
+            if {$farad <= 0} {
+                error "the $side um plate of $model reads $farad F"
+            }
+            dict lappend capacitance $model $farad
+            incr index
         }
-        lappend capacitance $farad
-        incr index
     }
     return [dict create resistance $resistance capacitance $capacitance]
 }
@@ -954,6 +961,7 @@ proc generate::switchTable {corner model width length values} {
 proc generate::passiveTable {corner passives} {
     variable resistors
     variable lengths
+    variable capacitors
     variable sides
     variable marker
     set text "$marker\n"
@@ -967,7 +975,12 @@ proc generate::passiveTable {corner passives} {
     }
     append text "    \} \\\n"
     append text "    sides {$sides} \\\n"
-    append text "    capacitors {[join [lmap value [dict get $passives capacitance] {number [expr {$value / 1e-15}]}]]} \\\n"
+    append text "    capacitors \{\n"
+    foreach model $capacitors {
+        set values [dict get $passives capacitance $model]
+        append text "        $model {[join [lmap value $values {number [expr {$value / 1e-15}]}]]}\n"
+    }
+    append text "    \} \\\n"
     append text "    units {resistors ohm capacitors fF}\n"
     return $text
 }
@@ -1002,15 +1015,20 @@ proc generate::main {arguments} {
     variable switchDevice
     variable folder
 
-    set workers 4
-    foreach {option value} $arguments {
-        if {$option ne "-jobs" || ![string is digit -strict $value]} {
-            error "usage: tclsh tables/generate.tcl ?-jobs N?"
-        }
-        set workers [scan $value %d]
-    }
+    set usage "usage: tclsh tables/generate.tcl ?-jobs N? ?-only passives?"
     if {[llength $arguments] % 2} {
-        error "usage: tclsh tables/generate.tcl ?-jobs N?"
+        error $usage
+    }
+    set workers 4
+    set only ""
+    foreach {option value} $arguments {
+        if {$option eq "-jobs" && [string is digit -strict $value]} {
+            set workers [scan $value %d]
+        } elseif {$option eq "-only" && $value eq "passives"} {
+            set only $value
+        } else {
+            error $usage
+        }
     }
     if {$workers < 1 || $workers > 4} {
         error "-jobs must be 1 to 4, not $workers"
@@ -1020,11 +1038,21 @@ proc generate::main {arguments} {
     kit
     set corners [corners $limits]
     file mkdir $folder
-    set results [run [jobs $corners] $workers]
 
-    set files [dict create corners.tcl [cornerTable $corners]]
+    set jobs [jobs $corners]
+    if {$only ne ""} {
+        set jobs [lmap job $jobs {if {[dict get $job kind] ne $only} continue; set job}]
+    }
+    set results [run $jobs $workers]
+
+    set files [dict create]
+    if {$only eq ""} {
+        dict set files corners.tcl [cornerTable $corners]
+    }
     foreach corner $corners {
         set name [dict get $corner name]
+        dict set files $name/passives.tcl [passiveTable $corner [dict get $results ${name}_passives]]
+        if {$only ne ""} continue
         foreach {model width length} $devices {
             set label [label $model $width $length]
             set points [concat {*}[lmap body [axis [polarity $model] vsb] {
@@ -1036,7 +1064,6 @@ proc generate::main {arguments} {
         set label [label $model $width $length]
         dict set files $name/ron_$label.tcl \
             [switchTable $corner $model $width $length [dict get $results ${name}_ron_$label]]
-        dict set files $name/passives.tcl [passiveTable $corner [dict get $results ${name}_passives]]
     }
     writeTables $files
 

@@ -259,6 +259,15 @@ foreach {edge direction} {10 -1 30 1} {
         set side [expr {$edge + $direction * 1e-6}]
         capacitor $side $side tt
     } -returnCodes error -match glob -result "side * um is outside the table's 10 to 30 um"
+
+    test tables-2.[incr number] "cap_mim_m3_2 plate on the edge at $edge um" -body {
+        expr {[mim cap_mim_m3_2 $edge $edge tt] > 0}
+    } -result 1
+
+    test tables-2.[incr number] "cap_mim_m3_2 plate just past the edge at $edge um" -body {
+        set side [expr {$edge + $direction * 1e-6}]
+        mim cap_mim_m3_2 $side $side tt
+    } -returnCodes error -match glob -result "side * um is outside the table's 10 to 30 um"
 }
 
 test tables-2.[incr number] {a MIM plate that is not square} -body {
@@ -312,16 +321,19 @@ test tables-3.8 {vgs on the small case, where id is exponential along Vgs} -body
 } -result 1
 
 # passives and corners
+# the small case's cap_mim_m3_2 holds 3.0 fF/um2 at 10 um and 2.5 fF/um2 at 20 um
 test tables-4.1 {resistors and MIM plates of the small case} -body {
-    list [near [resistor res_high_po_2p85 3 tt $small] 485 1e-12] [near [capacitor 15 15 tt $small] 450e-15 1e-12]
-} -result {1 1}
+    list [near [resistor res_high_po_2p85 3 tt $small] 485 1e-12] [near [capacitor 15 15 tt $small] 450e-15 1e-12] \
+        [near [mim cap_mim_m3_1 15 15 tt $small] 450e-15 1e-12] [near [mim cap_mim_m3_2 15 15 tt $small] 618.75e-15 1e-12]
+} -result {1 1 1 1}
 
-test tables-4.2 {a written resistance and plate} -body {
+test tables-4.2 {a written resistance and plate of each kind} -body {
     set file [file join $tables tt passives.tcl]
     set data [lansize::spec::evaluate $file]
     list [near [resistor res_high_po_2p85 4 tt] [lindex [dict get $data resistors res_high_po_2p85] 3] 1e-12] \
-        [near [capacitor 30 30 tt] [expr {[lindex [dict get $data capacitors] 3] * 1e-15}] 1e-12]
-} -result {1 1}
+        [near [capacitor 30 30 tt] [expr {[lindex [dict get $data capacitors cap_mim_m3_1] 3] * 1e-15}] 1e-12] \
+        [near [mim cap_mim_m3_2 16 16 tt] [expr {[lindex [dict get $data capacitors cap_mim_m3_2] 1] * 1e-15}] 1e-12]
+} -result {1 1 1}
 
 test tables-4.3 {a corner as recorded in the tables} -body {
     list [corner tt] [corner ss_hot]
@@ -397,6 +409,26 @@ test tables-5.8 {a garbled number in a passive table} -body {
 test tables-5.9 {a missing field in a passive table} -body {
     capacitor 10 10 tt [file join $cases tables_nofield]
 } -returnCodes error -match glob -result {*tables_nofield/tt/passives.tcl: field sides is missing}
+
+test tables-5.14 {a kind of MIM plate with no table} -body {
+    mim cap_mim_m4_2 30 30 tt
+} -returnCodes error -result {no table of cap_mim_m4_2 at corner tt}
+
+test tables-5.15 {a passive table without its cap_mim_m3_2 plates} -body {
+    mim cap_mim_m3_2 15 15 tt [altered $small passives.tcl [list "        cap_mim_m3_2 {300 1000}\n" ""]]
+} -returnCodes error -result {no table of cap_mim_m3_2 at corner tt}
+
+test tables-5.16 {a garbled cap_mim_m3_2 plate} -body {
+    mim cap_mim_m3_2 15 15 tt [altered $small passives.tcl {{300 1000} {300 1OOO}}]
+} -returnCodes error -match glob -result {*/tt/passives.tcl: capacitors cap_mim_m3_2: '1OOO' is not a number}
+
+test tables-5.17 {a cap_mim_m3_2 row shorter than the sides} -body {
+    mim cap_mim_m3_2 15 15 tt [altered $small passives.tcl {{300 1000} {300}}]
+} -returnCodes error -match glob -result {*/tt/passives.tcl: capacitors cap_mim_m3_2 holds 1 values, not 2}
+
+test tables-5.18 {capacitors written as a list rather than by kind} -body {
+    capacitor 15 15 tt [altered $small passives.tcl [list "cap_mim_m3_1 {200 800}\n        cap_mim_m3_2 {300 1000}" "200 800 300"]]
+} -returnCodes error -match glob -result {*/tt/passives.tcl: field capacitors is not a dict}
 
 test tables-5.10 {a Vsb axis longer than the rows} -body {
     device nfet_01v8 5 0.15 tt [altered $tables nfet_01v8_w5_l0.15.tcl {{vsb {0 0.35 0.7 1.05}} {vsb {0 0.35 0.7 1.05 1.4}}}]
@@ -483,6 +515,16 @@ test tables-7.3 {20 fingers between grid points, gamma at 0.9 GHz against a fres
 test tables-7.4 {20 fingers at Vsb 0.66 V, the flicker part at 0.9 GHz from Vsb 0} -body {
     near [dict get [at $nfet 0.82 0.5 0.66] flicker 900000000.0] [dict get [fingers20] flicker] 0.2
 } -result 1
+
+# The 25 um plates lie between the tabled sides, where the capacitance per area is
+# interpolated and comes out 0.05 percent high.
+test tables-7.7 {MIM plates of both kinds against a fresh ac run} -body {
+    set values [figures [lindex [runCase tables_mim_tt.sp] 0] {m3_1_30_f m3_2_30_f m3_1_25_f m3_2_25_f}]
+    list [near [mim cap_mim_m3_1 30 30 tt] [dict get $values m3_1_30_f] 1e-4] \
+        [near [mim cap_mim_m3_2 30 30 tt] [dict get $values m3_2_30_f] 1e-4] \
+        [near [mim cap_mim_m3_1 25 25 tt] [dict get $values m3_1_25_f] 1e-3] \
+        [near [mim cap_mim_m3_2 25 25 tt] [dict get $values m3_2_25_f] 1e-3]
+} -result {1 1 1 1}
 
 # id and the slopes of one finger at a grid point, from a fresh op run with 1 mV steps
 proc slopesAgainst {name gate drain body} {

@@ -4,7 +4,7 @@ package require lansize::spec 0.1
 package provide lansize::tables 0.1
 
 namespace eval lansize::tables {
-    namespace export device at vgs ron resistor capacitor corner
+    namespace export device at vgs ron resistor capacitor mim corner
 
     variable folder [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tables]
     variable cache [dict create]
@@ -481,9 +481,16 @@ proc lansize::tables::Passives {corner folder} {
     dict for {model values} $resistors {
         dict set ohms $model [Numbers $path "resistors $model" $values [llength $lengths]]
     }
-    set farads [lmap value [Numbers $path capacitors [Field $path $data capacitors] [llength $sides]] {
-        expr {$value * 1e-15}
-    }]
+    set capacitors [Field $path $data capacitors]
+    if {[catch {dict size $capacitors}]} {
+        error "$path: field capacitors is not a dict"
+    }
+    set farads [dict create]
+    dict for {model values} $capacitors {
+        dict set farads $model [lmap value [Numbers $path "capacitors $model" $values [llength $sides]] {
+            expr {$value * 1e-15}
+        }]
+    }
 
     set table [dict create path $path lengths $lengths resistors $ohms sides $sides capacitors $farads]
     dict set cache $key $table
@@ -499,9 +506,16 @@ proc lansize::tables::resistor {model length corner {folder ""}} {
     Blend [dict get $table resistors $model] [llength [dict get $table lengths]] [list $position]
 }
 
-# the capacitance per area is interpolated, which holds the area term exactly
 proc lansize::tables::capacitor {width length corner {folder ""}} {
+    mim cap_mim_m3_1 $width $length $corner $folder
+}
+
+# the capacitance per area is interpolated, which holds the area term exactly
+proc lansize::tables::mim {model width length corner {folder ""}} {
     set table [Passives $corner $folder]
+    if {![dict exists $table capacitors $model]} {
+        error "no table of $model at corner $corner"
+    }
     foreach {name value} [list W $width L $length] {
         if {![string is double -strict $value]} {
             error "$name '$value' is not a number"
@@ -512,7 +526,7 @@ proc lansize::tables::capacitor {width length corner {folder ""}} {
     }
     set sides [dict get $table sides]
     set position [Position $sides $width "side" um]
-    set perArea [lmap farad [dict get $table capacitors] side $sides {expr {$farad / ($side * $side)}}]
+    set perArea [lmap farad [dict get $table capacitors $model] side $sides {expr {$farad / ($side * $side)}}]
     expr {[Blend $perArea [llength $sides] [list $position]] * $width * $length}
 }
 

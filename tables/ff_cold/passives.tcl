@@ -10,5 +10,8 @@ dict create \
         res_high_po_5p73 {86.619 110.11 157.1 251.08 439.04 814.97}
     } \
     sides {10 16 20 30} \
-    capacitors {179.96 458.82 715.92 1607.9} \
+    capacitors {
+        cap_mim_m3_1 {179.96 458.82 715.92 1607.9}
+        cap_mim_m3_2 {179.96 458.82 715.92 1607.9}
+    } \
     units {resistors ohm capacitors fF}

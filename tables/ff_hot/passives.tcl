@@ -10,5 +10,8 @@ dict create \
         res_high_po_5p73 {89.223 114.46 164.94 265.89 467.79 871.6}
     } \
     sides {10 16 20 30} \
-    capacitors {179.96 458.82 715.92 1607.9} \
+    capacitors {
+        cap_mim_m3_1 {179.96 458.82 715.92 1607.9}
+        cap_mim_m3_2 {179.96 458.82 715.92 1607.9}
+    } \
     units {resistors ohm capacitors fF}

@@ -10,5 +10,8 @@ dict create \
         res_high_po_5p73 {112.7 143.96 206.49 331.54 581.64 1081.8}
     } \
     sides {10 16 20 30} \
-    capacitors {234.06 588.5 913.99 2039.9} \
+    capacitors {
+        cap_mim_m3_1 {234.06 588.5 913.99 2039.9}
+        cap_mim_m3_2 {234.06 588.5 913.99 2039.9}
+    } \
     units {resistors ohm capacitors fF}

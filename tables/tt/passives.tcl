@@ -10,5 +10,8 @@ dict create \
         res_high_po_5p73 {101.08 129.4 186.04 299.33 525.89 979.03}
     } \
     sides {10 16 20 30} \
-    capacitors {206.04 521.64 812.04 1818} \
+    capacitors {
+        cap_mim_m3_1 {206.04 521.64 812.04 1818}
+        cap_mim_m3_2 {206.04 521.64 812.04 1818}
+    } \
     units {resistors ohm capacitors fF}

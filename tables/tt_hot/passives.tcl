@@ -10,5 +10,8 @@ dict create \
         res_high_po_5p73 {102.92 132.48 191.59 309.8 546.24 1019.1}
     } \
     sides {10 16 20 30} \
-    capacitors {206.04 521.64 812.04 1818} \
+    capacitors {
+        cap_mim_m3_1 {206.04 521.64 812.04 1818}
+        cap_mim_m3_2 {206.04 521.64 812.04 1818}
+    } \
     units {resistors ohm capacitors fF}

@@ -6,5 +6,8 @@ dict create \
         res_high_po_2p85 {250 370 6OO}
     } \
     sides {10 20} \
-    capacitors {200 800} \
+    capacitors {
+        cap_mim_m3_1 {200 800}
+        cap_mim_m3_2 {300 1000}
+    } \
     units {resistors ohm capacitors fF}

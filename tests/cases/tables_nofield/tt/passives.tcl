@@ -5,5 +5,8 @@ dict create \
     resistors {
         res_high_po_2p85 {250 370 600}
     } \
-    capacitors {200 800} \
+    capacitors {
+        cap_mim_m3_1 {200 800}
+        cap_mim_m3_2 {300 1000}
+    } \
     units {resistors ohm capacitors fF}
