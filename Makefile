@@ -4,8 +4,9 @@ $(error PDK_ROOT must name the folder that holds $(PDK))
 endif
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 BUILD := build
+JOBS ?= 4
 
-.PHONY: all size layout tests signoff test crossings tables clean
+.PHONY: all size layout tests signoff test crossings tables wiring clean
 
 all: size layout signoff
 
@@ -43,3 +44,7 @@ crossings: layout
 # kit tables of the transistors and passives, outside CI
 tables:
 	tclsh tables/generate.tcl
+
+# cost of each net's drawn wiring on the extracted cell, outside CI
+wiring: layout
+	bin/lansize wiring signoff/lna.toml -jobs $(JOBS)$(if $(CORNERS), -corners "$(CORNERS)")$(if $(NETS), -nets "$(NETS)")

@@ -16,8 +16,9 @@ network holds Cin, Rb, R1, RF, RL, Cc3, Rg3, the 200 fF load, the open switch of
 the gain step and the transistors M1, M2, M2C and M3, each with its gm, gmbs,
 gds and the capacitances of the tables at its own bias. The enable switches add
 their on-resistance to Rb and RF. VDD and VB3 are AC ground. VB1 is a node of
-its own, held by the gate capacitance of MCB1 and the conductance of the
-replica stack MB1 over MB2.
+its own, held by the decoupling plate CB1 and the conductance of the replica
+stack MB1 over MB2. Cin, Cc3 and CB1 are taken from the MIM tables of the kit at
+each corner.
 
 Each resistor adds a noise current of 4kT/R at the corner's temperature, and
 each transistor a drain noise current of 4kT gamma gm (1 + flicker part), with
@@ -46,11 +47,12 @@ OUT then follow from Newton steps on the current balance of those four nodes.
 
 VB1 does not stay quiet. The swing of OUT reaches it through the gate-drain
 capacitance of M2C, and that of D2 through the gate-source capacitance, against
-1.5 pF of MCB1. At tt and 0.3 GHz the engine puts VB1 at 0.59 of the swing of S
-(-4.6 dB), and a simulation of the first cell gave -5.1 dB, in antiphase. That
-raises the gain from S to X from the 17 dB of a quiet VB1 to 20 dB. A network
-with VB1 at AC ground read the gain of the first cell about 1 dB low at tt, and
-S11 at 0.9 GHz 3 to 5 dB high.
+the 1.82 pF of CB1 at tt. At tt and 0.3 GHz the engine puts VB1 at 0.48 of the
+swing of S (-6.4 dB), and the gain from S to X at 19.4 dB. With the 1.45 pF of
+the nfet decoupling of the first cell, the engine gave 0.59 (-4.6 dB), a
+simulation of that cell gave -5.1 dB in antiphase, and the gain from S to X rose
+from the 17 dB of a quiet VB1 to 20 dB. A network with VB1 at AC ground read the
+gain of the first cell about 1 dB low at tt, and S11 at 0.9 GHz 3 to 5 dB high.
 
 Procedure
 ---------
@@ -76,17 +78,20 @@ are those of the first cell, as solved by the engine at tt.
    the network, refined four times with RL. RL carries the currents of M2, M3
    and RF at the level of OUT, and Rb those of M1 and RF at the level of S. The
    enable switches take at most 2.5 percent of Rb and 4 percent of RF.
-5. Cin is the least count of 30 um plates whose S11 at the band's low edge, at
-   the corners with the least capacitance, is 1 dB under the S11 row. Where
+5. Cin is built of stacked positions, each a 30 um cap_mim_m3_1 plate from S
+   to IN with a cap_mim_m3_2 plate from IN to S over it, so the plates are
+   counted in pairs. The count is the least whose S11 at the band's low edge,
+   at the corners with the least capacitance, is 1 dB under the S11 row. Where
    that count breaks the area row, the most plates that fit are taken, provided
-   they still meet the row itself. Cc3 is one 16 um plate, and Rg3 puts the
-   corner of the coupling 8.8 times under the band's low edge.
+   they still meet the row itself. Cc3 is one 16 um cap_mim_m3_2 plate, and Rg3
+   puts the corner of the coupling 8.8 times under the band's low edge.
 6. The replica current that gives VB1 sets the count of MP3 at a reference of
    52 uA. RR is then set so that the rounded count still gives that current,
    and MP4 feeds MB3 at the density of M3.
 
-The gain step, start-up, enable logic and decoupling devices are not sized by
-the engine, and keep the sizes of the cell as first drawn. Resistor lengths are
+The gain step, start-up and enable logic are not sized by the engine, and keep
+the sizes of the cell as first drawn. VB1 and VB3 are decoupled to VSS by
+cap_mim_m3_2 plates of 30 um (CB1) and 18 um (CB3). Resistor lengths are
 rounded to 0.1 um.
 
 The noise figure and gain are judged with allowances for the wiring of the
@@ -103,12 +108,100 @@ figure reached, and no netlist is written. With a current cap of 1 mA, for
 example, the first count of M2 that can be sized already draws 4.7 mA at the
 hot corners, with a noise figure of 5.40 dB.
 
+Junctions
+---------
+
+Every transistor line of the netlist carries the area and perimeter of its
+source and drain (as, ad, ps, pd), so that a schematic simulation loads S, X,
+D2 and OUT with the junctions of the drawn fingers. Without them the kit's
+models see no junction at all.
+
+The values follow the strips that the kit's MOS generator draws for the finger
+width W. A contacted strip reaches 0.29 um past the gate (0.145 um to the
+contact's centre, half of the 0.17 um contact and the 0.06 um diffusion
+surround), and an inner strip, shared by two fingers, is 0.29 um long as well.
+Fingers shorter than 0.19 um (the generator's least effective length of
+0.185 um, on the 5 nm grid) are set on the pitch of a 0.19 um finger, so at
+L = 0.15 um an inner strip is 0.33 um and an end strip 0.31 um. A single finger
+is drawn without that stretch. Each strip counts W times its length as area and
+its whole outline, 2 (W + length), as perimeter, which is how Magic extracts it.
+Widths under 0.29 um, where the generator draws a dogbone, are refused.
+
+A line with m = N is taken as one row of N fingers, with the source on the even
+strips and the drain on the odd ones, so for an even N both end strips are
+source and the drain holds inner strips only. The totals are divided by N,
+because the simulator multiplies the instance by m. The engine does not know how
+the layout folds a device into rows, nor which net it puts on the end strips.
+Each further row adds two end strips.
+
+The table below compares the engine's totals with the sums over the extracted
+fingers of each device, drain then source, in um2 and um. The extraction is that
+of the layout and netlist of commit 51f0ca4, whose transistors are those of the
+present netlist but for the nfet decoupling, with the engine's parameters added
+to the netlist (`make layout`, then `signoff run signoff/lna.toml --only
+drc,lvs,pex`). The revised layout with stacked plates did not build at the time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Engine, drain
+     - Magic, drain
+     - Engine, source
+     - Magic, source
+     - Drawn
+   * - M2
+     - 69.30 / 475.44
+     - 69.30 / 475.44
+     - 70.02 / 481.02
+     - 72.20 / 497.76
+     - 4 rows of 42
+   * - M2C
+     - 47.75 / 309.10
+     - 49.20 / 319.68
+     - 47.75 / 309.10
+     - 49.20 / 319.68
+     - 3 rows of 19
+   * - M3
+     - 4.95 / 33.96
+     - 6.40 / 45.12
+     - 5.67 / 39.54
+     - 6.40 / 45.12
+     - 4 rows of 3
+   * - M1
+     - 16.50 / 106.60
+     - 19.40 / 127.76
+     - 17.95 / 117.18
+     - 16.50 / 106.60
+     - 2 rows of 10, X on the end strips
+
+At M2 the drain (D2) agrees exactly, and the source takes the six end strips of
+the three further rows, 3 percent more area. M2C and M3 differ by the end
+strips of their rows in the same way, as does the source of MSF. M1, MST, MR2, MP1, MP2, MP4, MB1 and MB2
+are drawn with the drain on the end strips, so their drain and source values
+are exchanged against the engine's, and at M1 this puts 2.9 um2 more on X than
+the engine does. Every single-finger device and MSB, MP3 and MB3 agree exactly.
+Where both terminals are one net (MCS), Magic gives each finger half of its
+strip and no source, so its sum is about half of the drawn area. The junctions
+of MCS lie between P and its own well, which is also P, and carry no signal.
+
+At tt and 27 C a schematic simulation of the engine's netlist (the tt deck of
+tests/engine.test) gives a least gain of 21.32 dB with the junctions and
+21.70 dB without, against 21.58 dB predicted, and a noise figure of 3.16 dB
+against 3.14 dB. The network holds no junction capacitance, because the kit
+tables were made without junction parameters.
+
+LVS passes with the parameters present (54 devices and 6 ports match in the run
+above). The netlists that signoff hands to netgen hold no junction parameters,
+so netgen does not compare them, and the layout generator ignores them.
+
 Results
 -------
 
 The default spec gives the cell below, with 168 fingers of M2 and 12 of M3
-against the 176 and 12 of the first cell, and the input plates held at 15 by
-the area row.
+against the 176 and 12 of the first cell. The input takes 16 plates in 8
+stacked positions, the least count that holds S11 at 0.3 GHz 1 dB under the row
+at ff_cold and ff_hot (-11.29 dB, against -10.59 dB with 14 plates).
 
 .. list-table::
    :header-rows: 1
@@ -124,17 +217,17 @@ the area row.
    * - M2 (lvt)
      - 168 x 2.5 um
      - Rb
-     - 2p85, L 5.1 um
+     - 2p85, L 5.0 um
    * - M2C
      - 57 x 5 um
      - RF
-     - 0p69, L 4.4 um
+     - 0p69, L 4.2 um
    * - M3
      - 12 x 2.5 um
      - RL
      - 5p73, L 1.7 um
    * - Cin
-     - 15 plates of 30 um
+     - 8 pairs of 30 um plates
      - RR
      - 0p35, L 12 um
    * - MSB, MSF
@@ -142,8 +235,10 @@ the area row.
      - MP3, MP4
      - 5 and 2 x 5 um
 
-Each cell of the table below gives the engine's prediction, the schematic
-simulation of the same netlist (`signoff sim signoff/lna.toml BENCH --corner
+The figures below are those of the cell before the stacked input plates and the
+plate decoupling, with 15 single plates, Rb of 5.1 um and RF of 4.4 um, and
+have not been run again for the present netlist. Each cell of the table gives
+the engine's prediction, the schematic simulation of the same netlist (`signoff sim signoff/lna.toml BENCH --corner
 CORNER --schematic`) and the extracted cell (`signoff run signoff/lna.toml` in
 the CI run of a clean clone), all on commit 294cc57. Gain is the least over the
 band, S11 the greatest, and NF is taken at 0.9 GHz. The predictions are at
@@ -247,7 +342,13 @@ counts and lengths (tests/cases/lna_smaller.spice with 12 plates and
 tests/cases/lna_larger.spice with 19) were drawn by layout/lna.tcl and passed
 `signoff run signoff/lna.toml --only drc,lvs` in this session, with no change to
 the generator. The smaller one keeps the 4 by 4 grid of plates (17,035 um2), and
-the larger one needs five columns (21,333 um2), which breaks the area row. The
-engine's area estimate is the grid of 30 um plates of the kit's generator,
-31.86 by 30.40 um each with 1.2 um between them and a 4.8 um bus under them,
-and it is held to 5 percent of the drawn cell in tests/engine.test.
+the larger one needs five columns (21,333 um2), which breaks the area row. Both
+hold single plates and nfet decoupling, which the engine no longer reads, so
+their area checks in tests/engine.test fail until they are drawn again in the
+stacked form.
+
+The engine's area estimate puts the stacked positions in four columns of slots
+of 31.86 by 30.40 um, with 1.2 um between them and a 4.8 um bus over them, and
+the devices in a region 78 um high north of the plates, across the full width.
+The height of that region is provisional until the revised cell is drawn. The
+estimate is held to 5 percent of the drawn cell in tests/engine.test.

@@ -167,8 +167,8 @@ proc place {cell x y {orient 0}} {
 # transistor block
 
 proc mos_defaults {} {
-    return {even drain odd source rows 1 spine 1.0 bar_height 2.5 bar_gap 0.4 thin_bar 0.6 spine_gap 0.4
-            gate_gap 0.2 gate_bar 1.0 gate_side 1.0 gate_strap 1.5 wide_sides 1 routed {} well ""}
+    return {even drain odd source rows 1 spine 1.0 bar_height 2.5 bar_gap 0.4 spine_gap 0.4
+            gate_gap 0.2 gate_bar 1.0 gate_side 1.0 gate_strap 0 wide_sides 1 routed {} well ""}
 }
 
 proc mos_layout {block} {
@@ -204,21 +204,13 @@ proc mos_layout {block} {
     }
 
     # source and drain bars on met2
-    # Under the input plates a thin bar at each end of the fingers couples less to IN than
-    # bars that fill them, so only a block with no thin_bar fills its fingers.
     lassign [lindex $bodies 0] body_y1 body_y2
     set usable [expr {$body_y2 - $body_y1}]
-    if {$thin_bar > 0 && $usable >= 2 * $thin_bar + $bar_gap} {
-        set count 2
-        set height $thin_bar
-        set pitch [expr {$usable - $height}]
-    } else {
-        set count [expr {2 * max(1, round(($usable + $bar_gap) / (2 * ($bar_height + $bar_gap))))}]
-        # Fingers narrower than two bars and their gap close the gap down to the met2 spacing.
-        if {$count == 2} { set bar_gap [expr {max(0.14, min($bar_gap, $usable - 2 * 0.32))}] }
-        set height [expr {($usable - ($count - 1) * $bar_gap) / $count}]
-        set pitch [expr {$height + $bar_gap}]
-    }
+    set count [expr {2 * max(1, round(($usable + $bar_gap) / (2 * ($bar_height + $bar_gap))))}]
+    # Fingers narrower than two bars and their gap close the gap down to the met2 spacing.
+    if {$count == 2} { set bar_gap [expr {max(0.14, min($bar_gap, $usable - 2 * 0.32))}] }
+    set height [expr {($usable - ($count - 1) * $bar_gap) / $count}]
+    set pitch [expr {$height + $bar_gap}]
     if {$height < 0.32} { error "$name: fingers too narrow for strapping" }
     set bars {}
     foreach body $bodies {
@@ -344,16 +336,14 @@ proc mos_draw {block x y channel_of} {
     set gate_y1 [lindex $bottom_bar 1]
     foreach strip $strips { rect poly {*}[shift $strip $x $y] }
 
-    # gate bars of S doubled on met2 between the spines
-    # The met2 keeps 0.28 um from the bars and spines, as wide met2 needs (m2.3ab). Other
-    # gates stay on met1, since under the input plates their met2 would couple to IN.
+    # gate bars doubled on met2 between the spines
+    # The met2 keeps 0.28 um from the bars and spines, as wide met2 needs (m2.3ab).
     set gate [dict get $nets gate]
     set inner_x1 [expr {$x + [lindex $columns 0] - 0.25}]
     set inner_x2 [expr {$x + [lindex $columns end] + 0.25}]
     foreach bar $gate_bars {
         lassign [shift $bar $x $y] - y1 - y2
         rect m1 {*}[shift $bar $x $y]
-        if {$gate ne "S"} continue
         rect m2 $inner_x1 [expr {$y1 + 0.07}] $inner_x2 [expr {$y2 - 0.07}]
         rect via1 [expr {$inner_x1 + 0.06}] [expr {$y1 + 0.08}] [expr {$inner_x2 - 0.06}] [expr {$y2 - 0.08}]
     }
@@ -362,8 +352,7 @@ proc mos_draw {block x y channel_of} {
     rect m1 [expr {$x + $gate_x2 - $east_side}] [expr {$y + $gate_y1}] [expr {$x + $gate_x2}] [expr {$y + $gate_y2}]
 
     # gate straps off the bar that faces the gate's channel
-    # Under the input plates a strap as wide as the fingers couples the gate to IN,
-    # so a narrow strap is drawn at each end of the fingers instead.
+    # A gate_strap width asks for a narrow strap at each end of the fingers.
     set side [dict get $channel_of $gate]
     lassign [expr {$side eq "n" ? $top_bar : $bottom_bar}] - bar_y1 - bar_y2
     set strap_x1 [expr {$x + [lindex $columns 0] - 0.2}]
@@ -378,7 +367,6 @@ proc mos_draw {block x y channel_of} {
     }
     foreach strap $straps {
         lappend pins [list $gate $side $strap]
-        if {$gate eq "S"} continue
         lassign $strap x1 y1 x2 y2
         rect m2 {*}$strap
         rect via1 [expr {$x1 + 0.06}] [expr {$y1 + 0.01}] [expr {$x2 - 0.06}] [expr {$y2 - 0.01}]
@@ -389,7 +377,7 @@ proc mos_draw {block x y channel_of} {
 # resistor block
 
 proc res_defaults {} {
-    return {strap 6.0 narrow_strap 1.5 narrow {}}
+    return {strap 6.0 narrow_strap 1.5 narrow {} turn 0}
 }
 
 proc res_layout {block channel_of} {
@@ -404,10 +392,10 @@ proc res_layout {block channel_of} {
     set pads [lsort -real -index 1 $pads]
     set outline [cell_outline $shapes]
 
-    # A resistor whose two nets share a channel is turned on its side.
+    # A resistor whose two nets share a channel, or one asked to turn, is turned on its side.
     # The others stand with the north net at the top.
     lassign $nets first second
-    set turn [expr {[dict get $channel_of $first] eq [dict get $channel_of $second]}]
+    set turn [expr {$turn || [dict get $channel_of $first] eq [dict get $channel_of $second]}]
     if {$turn} {
         set turned {}
         foreach pad $pads {
@@ -460,190 +448,176 @@ proc res_draw {block x y channel_of} {
     return $pins
 }
 
-# mim array
+# stacked input plates
+# Each position holds a cap_mim_m3_1 with a cap_mim_m3_2 over it. met3 and met5 are the
+# outer plates and met4 the inner one, which rises past the plates into the bus. The
+# two contact fields of a position lie side by side, since they must not cross (cap2m.8).
 
-proc mim_defaults {} {
-    return {gap 1.2 bus 4.8 bus_width 4.0 strap_space 1.5 strip_span {0 1e9}}
+proc stack_defaults {} {
+    return {side 30.0 gap 1.2 columns 4 west 3.4 edge 0.6 contact 0.42 bus 4.8}
 }
 
-proc mim_layout {block} {
-    set block [dict merge [mim_defaults] $block]
+proc stack_layout {block} {
+    set block [dict merge [stack_defaults] $block]
     dict with block {}
-    set cells {}
-    foreach plate $plates {
-        set size [list [dict get $plate w] [dict get $plate l]]
-        if {![dict exists $cells $size]} {
-            set cell [make_cell sky130_fd_pr__cap_mim_m3_1 w [lindex $size 0] l [lindex $size 1]]
-            set shapes [cell_shapes $cell]
-            set capm [span [dict get $shapes mimcap]]
-            set plate_m4 {}
-            set contact_m4 {}
-            foreach box [dict get $shapes metal4] {
-                if {[touches $box $capm]} { lappend plate_m4 $box } else { lappend contact_m4 $box }
-            }
-            dict set cells $size [dict create cell $cell m3 [span [dict get $shapes metal3]] \
-                capm $capm top [span $plate_m4] contact [span $contact_m4]]
-        }
-    }
-    set slot_w 0; set slot_h 0
-    dict for {size info} $cells {
-        lassign [dict get $info m3] x1 y1 x2 y2
-        set slot_w [expr {max($slot_w, $x2 - $x1)}]
-        set slot_h [expr {max($slot_h, $y2 - $y1)}]
-    }
-    set columns [expr {int(ceil(sqrt([llength $plates])))}]
-    set rows [expr {int(ceil([llength $plates] / double($columns)))}]
-    set width [expr {$columns * $slot_w + ($columns - 1) * $gap}]
-
-    # the odd plate's own drops lie east of this
-    set reserve $width
-    foreach plate $plates {
-        if {[dict get $plate nets] eq $main} continue
-        lassign [dict get $cells [list [dict get $plate w] [dict get $plate l]] m3] x1 - x2
-        set reserve [expr {$width - ($x2 - $x1)}]
-    }
-    dict set block reserve $reserve
-    dict set block cells $cells
-    dict set block slot [list $slot_w $slot_h]
-    dict set block columns $columns
+    set rows [expr {int(ceil($positions / double($columns)))}]
+    set plates_x2 [expr {$west + $columns * $side + ($columns - 1) * $gap}]
+    set plates_y2 [expr {$edge + $rows * $side + ($rows - 1) * $gap}]
     dict set block rows $rows
-    dict set block width $width
-    dict set block height [expr {$bus + $rows * $slot_h + ($rows - 1) * $gap}]
+    dict set block plates_x2 $plates_x2
+    dict set block plates_y2 $plates_y2
+    dict set block width [expr {max($width, $plates_x2 + $edge)}]
+    dict set block height [expr {$plates_y2 + 0.3 + $bus}]
     return $block
 }
 
-# Plates of the main pair of nets fill the grid row by row. The one other plate
-# takes the bottom right slot, and the plates above it reach the bus past it.
-proc mim_draw {block} {
+proc stack_draw {block} {
     dict with block {}
-    lassign $slot slot_w slot_h
-    set odd {}
-    set queue {}
-    foreach plate $plates {
-        if {[dict get $plate nets] eq $main} { lappend queue $plate } else { lappend odd $plate }
-    }
-    if {[llength $odd] > 1} { error "only one plate off the main pair can be placed" }
-    set odd_slot [list 0 [expr {$columns - 1}]]
-    set assigned {}
-    for {set row 0} {$row < $rows} {incr row} {
-        for {set column 0} {$column < $columns} {incr column} {
-            set slot [list $row $column]
-            if {$slot eq $odd_slot && [llength $odd]} {
-                dict set assigned $slot [lindex $odd 0]
-            } elseif {[llength $queue]} {
-                dict set assigned $slot [lindex $queue 0]
-                set queue [lrange $queue 1 end]
-            }
-        }
+    set outer_y2 [expr {$plates_y2 + 0.3}]
+    set bus_y2 [expr {$outer_y2 + $bus}]
+
+    # plates and their contact fields
+    for {set index 0} {$index < $positions} {incr index} {
+        set x1 [expr {$west + ($index % $columns) * ($side + $gap)}]
+        set y1 [expr {$edge + ($index / $columns) * ($side + $gap)}]
+        set x2 [expr {$x1 + $side}]
+        set y2 [expr {$y1 + $side}]
+        set field [expr {$contact * $side}]
+        rect mimcap $x1 $y1 $x2 $y2
+        rect mimcap2 $x1 $y1 $x2 $y2
+        rect mimcc [expr {$x1 + 0.4}] [expr {$y1 + 0.4}] [expr {$x1 + 0.4 + $field}] [expr {$y2 - 0.4}]
+        rect mim2cc [expr {$x2 - 0.4 - $field}] [expr {$y1 + 0.4}] [expr {$x2 - 0.4}] [expr {$y2 - 0.4}]
     }
 
-    set placed {}
-    dict for {slot plate} $assigned {
-        lassign $slot row column
-        set sx [expr {$column * ($slot_w + $gap)}]
-        set sy [expr {$bus + $row * ($slot_h + $gap)}]
-        set info [dict get $cells [list [dict get $plate w] [dict get $plate l]]]
-        lassign [dict get $info m3] x1 y1 x2 y2
-        if {$slot eq $odd_slot && [llength $odd]} {
-            set cx [expr {$sx + $slot_w - $x2}]
-            set cy [expr {$sy + $slot_h - $y2}]
-        } else {
-            set cx [expr {$sx + ($slot_w - $x2 + $x1) / 2.0 - $x1}]
-            set cy [expr {$sy + ($slot_h - $y2 + $y1) / 2.0 - $y1}]
-        }
-        set cx [grid $cx]; set cy [grid $cy]
-        place [dict get $info cell] $cx $cy
-        dict set placed $slot [dict create plate $plate \
-            m3 [shift [dict get $info m3] $cx $cy] capm [shift [dict get $info capm] $cx $cy] \
-            top [shift [dict get $info top] $cx $cy]]
+    # outer plates on met3 and met5, inner plate and bus on met4
+    rect m3 0 0.3 [expr {$plates_x2 + 0.3}] $outer_y2
+    rect m5 0.4 0.3 [expr {$plates_x2 + 0.3}] $outer_y2
+    rect m4 [expr {$west - 0.4}] 0.2 [expr {$width - 0.3}] [expr {$bus_y2 - 0.2}]
+
+    # The outer plates meet on an island west of the inner plate, which keeps 1.34 um
+    # from every capm2 (cap2m.11).
+    set island_x2 [expr {$west - 1.4}]
+    rect m4 0.4 0.3 $island_x2 $outer_y2
+    for {set y [expr {0.3 + 0.6}]} {$y + 2.0 < $outer_y2} {set y [expr {$y + 2.4}]} {
+        rect via3 0.5 $y [expr {$island_x2 - 0.1}] [expr {$y + 1.4}]
+        rect via4 0.5 $y [expr {$island_x2 - 0.1}] [expr {$y + 1.4}]
     }
 
-    # bottom plates of the main pair joined on met3
-    dict for {slot here} $placed {
-        lassign $slot row column
-        if {[dict get $here plate nets] ne $main} continue
-        foreach {next_row next_column} [list $row [expr {$column + 1}] [expr {$row + 1}] $column] {
-            set key [list $next_row $next_column]
-            if {![dict exists $placed $key] || [dict get $placed $key plate nets] ne $main} continue
-            lassign [dict get $here m3] ax1 ay1 ax2 ay2
-            lassign [dict get $placed $key m3] bx1 by1 bx2 by2
-            if {$next_row == $row} {
-                rect m3 $ax2 [expr {max($ay1, $by1)}] $bx1 [expr {min($ay2, $by2)}]
-            } else {
-                rect m3 [expr {max($ax1, $bx1)}] $ay2 [expr {min($ax2, $bx2)}] $by1
-            }
-        }
-    }
-
-    # top plates joined down each column to the bus on met4
-    set bus_y1 [expr {($bus - $bus_width) / 2.0}]
-    set bus_y2 [expr {$bus_y1 + $bus_width}]
-    rect m4 0 $bus_y1 $width $bus_y2
-    for {set column 0} {$column < $columns} {incr column} {
-        set below $bus_y2
-        for {set row 0} {$row < $rows} {incr row} {
-            set key [list $row $column]
-            if {![dict exists $placed $key]} continue
-            set here [dict get $placed $key]
-            lassign [dict get $here top] x1 y1 x2 y2
-            if {[dict get $here plate nets] ne $main} {
-                set above [list [expr {$row + 1}] $column]
-                if {[dict exists $placed $above]} {
-                    lassign [dict get $here m3] odd_x1
-                    lassign [dict get $placed $above top] above_x1 above_y1
-                    rect m4 $above_x1 $bus_y2 [expr {$odd_x1 - $strap_space}] $above_y1
-                }
-                set below ""
-                continue
-            }
-            if {$below ne ""} {
-                rect m4 $x1 $below $x2 $y1
-            }
-            set below $y2
-        }
-    }
-
-    # met3 under the whole bus, for drops anywhere along it
-    # The strip keeps 1.34 um from every capm (capm.11) and 1.2 um from the plates' met3 (capm.2b_a).
-    set strip_y2 $bus_y2
-    dict for {slot here} $placed {
-        set strip_y2 [expr {min($strip_y2, [lindex [dict get $here capm] 1] - 1.4, [lindex [dict get $here m3] 1] - 1.25)}]
-    }
+    # met3 strip under the bus, for drops anywhere along it
+    # It keeps 1.2 um from the outer plate (capm.2b_a) and 1.34 um from every capm (capm.11).
     lassign $strip_span strip_x1 strip_x2
-    set strip [list [expr {max(0.3, $strip_x1)}] $bus_y1 [expr {min($width - 0.3, $strip_x2)}] [grid $strip_y2]]
+    set strip [list [expr {max(0.6, $strip_x1)}] [grid [expr {$outer_y2 + 1.25}]] \
+        [expr {min($width - 0.6, $strip_x2)}] [grid [expr {$bus_y2 - 0.5}]]]
     rect m3 {*}$strip
-    rect via3 [expr {[lindex $strip 0] + 0.15}] [expr {$bus_y1 + 0.15}] [expr {[lindex $strip 2] - 0.15}] [expr {$strip_y2 - 0.15}]
+    lassign $strip sx1 sy1 sx2 sy2
+    rect via3 [expr {$sx1 + 0.15}] [expr {$sy1 + 0.15}] [expr {$sx2 - 0.15}] [expr {$sy2 - 0.15}]
     dict set block strip $strip
-    set pins {}
-
-    # odd plate tab and island
-    # Every met3 island keeps 1.2 um from the capm of every plate (capm.2b_a).
-    if {[llength $odd]} {
-        set here [dict get $placed $odd_slot]
-        lassign [dict get $here plate nets] odd_top odd_bottom
-        lassign [dict get $here m3] ox1 oy1 ox2 oy2
-        lassign [dict get $here capm] - capm_y1
-        lassign [dict get $here top] - top_y1
-        set tab [list $ox1 [expr {$oy1 - 4.0}] [expr {$ox1 + 2.0}] $oy1]
-        rect m3 {*}$tab
-        set tab_via [list [expr {$ox1 + 0.5}] [expr {$oy1 - 3.5}] [expr {$ox1 + 1.5}] [expr {$oy1 - 1.0}]]
-        via2 {*}$tab_via
-        lappend pins [list $odd_bottom n [grow $tab_via 0.05]]
-
-        set island_y2 [expr {$capm_y1 - 0.14 - 1.3}]
-        set island_x1 [expr {$ox1 + 2.0 + 1.5}]
-        set island [list $island_x1 [expr {$island_y2 - 4.0}] [expr {$island_x1 + 2.5}] $island_y2]
-        rect m3 {*}$island
-        lassign $island ix1 iy1 ix2 iy2
-        rect m4 $ix1 [expr {$iy2 - 2.0}] $ix2 [expr {$top_y1 + 1.0}]
-        via3 [expr {$ix1 + 0.15}] [expr {$iy2 - 1.8}] [expr {$ix2 - 0.15}] [expr {$iy2 - 0.15}]
-        set island_via [list [expr {$ix1 + 0.75}] [expr {$iy1 + 0.15}] [expr {$ix1 + 1.75}] [expr {$iy1 + 1.6}]]
-        via2 {*}$island_via
-        lappend pins [list $odd_top n [grow $island_via 0.05]]
-    }
-    dict set block placed $placed
-    dict set block pins $pins
+    dict set block bus_y2 $bus_y2
     return $block
+}
+
+# coupling plate in a row
+# The bottom plate comes out on a met3 tab and the top plate through a met3 island,
+# both on the north side, and the island keeps clear of the bottom plate (capm.2b_a, capm.11).
+
+proc cap_layout {block channel_of} {
+    dict with block {}
+    set cell [make_cell sky130_fd_pr__cap_mim_m3_1 w $w l $l]
+    set shapes [cell_shapes $cell]
+    set m3 [span [dict get $shapes metal3]]
+    set capm [span [dict get $shapes mimcap]]
+    set top {}
+    foreach box [dict get $shapes metal4] {
+        if {[touches $box $capm]} { lappend top $box }
+    }
+    set top [span $top]
+    lassign $m3 mx1 my1 mx2 my2
+    lassign $capm - - - capm_y2
+    lassign $top tx1 - - ty2
+    lassign $nets top_net bottom_net
+    foreach net $nets {
+        if {[dict get $channel_of $net] ne "n"} { error "$name: the plate's nets must lie in the channel north of it" }
+    }
+    set tab [list $mx1 $my2 [expr {$mx1 + 2.0}] [expr {$my2 + 4.0}]]
+    set island_y1 [expr {$capm_y2 + 0.14 + 1.3}]
+    set island_x1 [expr {max($mx1 + 2.0 + 1.5, $tx1)}]
+    set island [list $island_x1 $island_y1 [expr {$island_x1 + 2.5}] [expr {$island_y1 + 4.0}]]
+    dict set block cell $cell
+    dict set block tab $tab
+    dict set block island $island
+    dict set block top $top
+    dict set block extent [span [list $m3 $tab $island]]
+    dict set block left_net ""
+    dict set block right_net ""
+    dict set block well ""
+    return $block
+}
+
+proc cap_draw {block x y channel_of} {
+    dict with block {}
+    place $cell $x $y
+    lassign [shift $tab $x $y] ax1 ay1 ax2 ay2
+    rect m3 $ax1 $ay1 $ax2 $ay2
+    set tab_via [list [expr {$ax1 + 0.5}] [expr {$ay1 + 0.5}] [expr {$ax2 - 0.5}] [expr {$ay2 - 0.5}]]
+    via2 {*}$tab_via
+
+    lassign [shift $island $x $y] ix1 iy1 ix2 iy2
+    lassign [shift $top $x $y] - - - ty2
+    rect m3 $ix1 $iy1 $ix2 $iy2
+    rect m4 $ix1 [expr {$ty2 - 2.0}] $ix2 $iy2
+    via3 [expr {$ix1 + 0.15}] [expr {$iy2 - 1.8}] [expr {$ix2 - 0.15}] [expr {$iy2 - 0.15}]
+    set island_via [list [expr {$ix1 + 0.5}] [expr {$iy1 + 0.15}] [expr {$ix2 - 0.5}] [expr {$iy1 + 1.6}]]
+    via2 {*}$island_via
+
+    lassign $nets top_net bottom_net
+    return [list [list $bottom_net n [grow $tab_via 0.05]] [list $top_net n [grow $island_via 0.05]]]
+}
+
+# plates over the rows
+# A cap_mim_m3_2 lies on met4 and met5 over the rows, whose routing stays below met4.
+# Each plate comes down to the tracks of its nets on a stack of vias, the bottom plate
+# from a met4 tab and the top plate through a met4 island that keeps 1.34 um from the
+# capm2 (cap2m.11).
+
+proc over_draw {name w l nets x y tracks_of} {
+    lassign [list $x $y [expr {$x + $w}] [expr {$y + $l}]] cx1 cy1 cx2 cy2
+    rect m4 [expr {$cx1 - 0.3}] [expr {$cy1 - 0.3}] [expr {$cx2 + 0.3}] [expr {$cy2 + 0.3}]
+    rect mimcap2 $cx1 $cy1 $cx2 $cy2
+    rect mim2cc [expr {$cx1 + 0.4}] [expr {$cy1 + 0.4}] [expr {$cx2 - 0.4}] [expr {$cy2 - 0.4}]
+    rect m5 [expr {$cx1 + 0.1}] [expr {$cy1 + 0.1}] [expr {$cx2 - 0.1}] [expr {$cy2 - 0.1}]
+
+    lassign $nets top_net bottom_net
+    set stacks {}
+    foreach net [list $bottom_net $top_net] column [list [expr {$cx1 + 0.3}] [expr {$cx2 - 1.9}]] {
+        lassign [dict get $tracks_of $net] track_y1 track_y2
+        set below [expr {$track_y2 < $cy1}]
+        set sx1 $column
+        set sx2 [expr {$column + 1.6}]
+        if {$net eq $bottom_net} {
+            set tab_y [expr {$below ? $cy1 - 0.3 : $cy2 + 0.3}]
+            set far_y $tab_y
+        } else {
+            # met5 down to an island clear of the plate
+            set tab_y [expr {$below ? $cy1 - 1.4 : $cy2 + 1.4}]
+            set far_y [expr {$below ? $tab_y - 1.6 : $tab_y + 1.6}]
+            set inner_y [expr {$below ? $cy1 + 0.1 : $cy2 - 0.1}]
+            rect m5 $sx1 [expr {min($far_y, $inner_y)}] $sx2 [expr {max($far_y, $inner_y)}]
+            rect via4 [expr {$sx1 + 0.1}] [expr {min($tab_y, $far_y) + 0.1}] [expr {$sx2 - 0.1}] [expr {max($tab_y, $far_y) - 0.1}]
+        }
+        if {($below && $far_y < $track_y2) || (!$below && $far_y > $track_y1)} {
+            error "$name: the plate lies over the track of $net"
+        }
+        set stack_y1 [expr {$track_y1 + 0.06}]
+        set stack_y2 [expr {$track_y2 - 0.06}]
+        rect m4 $sx1 [expr {min($tab_y, $stack_y1 - 0.1)}] $sx2 [expr {max($tab_y, $stack_y2 + 0.1)}]
+        rect via3 [expr {$sx1 + 0.2}] $stack_y1 [expr {$sx2 - 0.2}] $stack_y2
+        rect m3 [expr {$sx1 + 0.1}] [expr {$stack_y1 - 0.06}] [expr {$sx2 - 0.1}] [expr {$stack_y2 + 0.06}]
+        rect via2 [expr {$sx1 + 0.3}] $stack_y1 [expr {$sx2 - 0.3}] $stack_y2
+        rect m2 [expr {$sx1 + 0.2}] [expr {$stack_y1 - 0.03}] [expr {$sx2 - 0.2}] [expr {$stack_y2 + 0.03}]
+        rect via1 [expr {$sx1 + 0.3}] $stack_y1 [expr {$sx2 - 0.3}] $stack_y2
+        lappend stacks [list $net [list [expr {$sx1 + 0.2}] [expr {$stack_y1 - 0.03}] [expr {$sx2 - 0.2}] [expr {$stack_y2 + 0.03}]]]
+    }
+    return $stacks
 }
 
 # guard rings about their centre line
@@ -726,28 +700,30 @@ proc well_draw {blocks origins y channel_of} {
 # channels: met1 tracks along the row, met2 straps across them
 
 proc track_boxes {tracks edge direction x1 x2} {
+    set space [track_space]
     set boxes {}
     set at $edge
     foreach {net width} $tracks {
         if {$direction eq "n"} {
             dict set boxes $net [list $x1 $at $x2 [expr {$at + $width}]]
-            set at [expr {$at + $width + 0.5}]
+            set at [expr {$at + $width + $space}]
         } else {
             dict set boxes $net [list $x1 [expr {$at - $width}] $x2 $at]
-            set at [expr {$at - $width - 0.5}]
+            set at [expr {$at - $width - $space}]
         }
     }
     return $boxes
 }
 
+proc track_space {} { return 0.2 }
+
 proc channel_height {tracks} {
     set total 0
-    foreach {net width} $tracks { set total [expr {$total + $width + 0.5}] }
+    foreach {net width} $tracks { set total [expr {$total + $width + [track_space]}] }
     return $total
 }
 
-# A strap of a net in thin is no wider than the width it names there.
-proc route {tracks pins reach {drops {}} {fixed {}} {thin {}}} {
+proc route {tracks pins reach {drops {}} {fixed {}}} {
     set straps $fixed
 
     # nets with a drop go straight down to it and need no track
@@ -770,11 +746,6 @@ proc route {tracks pins reach {drops {}} {fixed {}} {thin {}}} {
             lassign $box x1 y1 x2 y2
             lassign $track - ty1 - ty2
             lappend straps [list $net $box]
-            if {[dict exists $thin $net] && $x2 - $x1 > [dict get $thin $net]} {
-                set middle [expr {($x1 + $x2) / 2.0}]
-                set x1 [expr {$middle - [dict get $thin $net] / 2.0}]
-                set x2 [expr {$middle + [dict get $thin $net] / 2.0}]
-            }
             set strap [list $x1 [expr {min($y1, $ty1)}] $x2 [expr {max($y2, $ty2)}]]
             rect m2 {*}$strap
             lappend straps [list $net $strap]
@@ -913,6 +884,11 @@ proc device_block {name options device channel_of} {
             nets [lrange [dict get $device nets] 0 1]]]
         return [res_layout $block $channel_of]
     }
+    if {$model eq "cap_mim_m3_1"} {
+        set block [dict merge $options [dict create name $name w [grid [dict get $params w]] \
+            l [grid [dict get $params l]] nets [lrange [dict get $device nets] 0 1]]]
+        return [cap_layout $block $channel_of]
+    }
     error "$name: no block draws $model"
 }
 
@@ -924,45 +900,45 @@ set schematic [read_subckt [file join $root cells lna.spice] lna]
 # lists its tracks from its row down, the others from the row under them up.
 set channels {
     {VDD 2.0 VB3 0.6 F 0.6 VSS 3.0}
-    {X 1.0 G3 2.0 SB 0.6 EN 0.6 OUT 2.5 VB1 3.0}
-    {MID 0.6 VB3 0.6 VSS 1.0 VDD 1.0 ENB 0.6 C 0.6 P 0.6 A 0.6 Q 0.6 GSB 0.6 GS 0.6 EN 0.6}
-    {B 0.6 K 0.6 VDD 1.0 VSS 1.0}
+    {X 1.0 G3 0.6 SB 0.4 EN 0.4 OUT 2.5 VB1 2.0}
+    {P 0.6 Q 0.6 MID 0.4 VB3 0.6 VSS 1.0 VDD 1.0 ENB 0.4 GSB 0.4 C 0.4 A 0.4 GS 0.4 EN 0.4}
+    {B 0.4 K 0.4 VDD 1.0 VSS 1.0 VB3 0.6}
 }
 set dropped {S s}
 # A spine that two neighbours share is drawn 2 um wide, so that their gate side bars under it stay apart.
 set rows {
     {
-        XM1  {even drain odd source wide {S 4.0} thin_bar 0}
+        XM2  {even source odd drain wide {VSS 5.0 D2 2.0} wide_sides 0 gate_strap 1.5}
+        XM2C {even source odd drain wide {D2 2.0 OUT 2.0} gate_strap 1.5}
         XM3  {even drain odd source wide {OUT 2.0 VSS 3.0}}
-        XM2  {even source odd drain wide {VSS 5.0 D2 2.0} wide_sides 0 thin_bar 0}
-        XM2C {even source odd drain wide {D2 2.0 OUT 2.0}}
+        XRL  {narrow {OUT}}
+        XRF  {}
+        XMSF {even source odd drain}
+        XRG3 {}
+        XM1  {even drain odd source wide {S 4.0}}
+        XR1  {narrow {X}}
         XRB  {}
         XMSB {}
-        XMSF {even source odd drain}
-        XRF  {}
-        XRL  {narrow {OUT}}
-        XR1  {narrow {X}}
-        XRG3 {}
     }
     {
-        XMP4  {}
-        XMP3  {}
+        XMCS  {gate_strap 1.5}
+        XRST  {}
+        XMST  {}
+        XMNE1 {}
         XMB1  {}
         XMB2  {}
-        XMNE1 {}
-        XMCB1 {}
-        XMCB3 {}
+        XMP3  {}
+        XMP4  {}
         XMNE3 {}
         XMB3  {}
-        XMCS  {}
     }
     {
-        XMR1  {}
-        XRR   {}
-        XMR2  {}
         XMSN  {}
         XMS   {wide {T 2.0}}
         XMSE  {wide {T 2.0}}
+        XMR1  {}
+        XRR   {turn 1}
+        XMR2  {}
         XMNI  {}
         XMNEB {}
         XMPI  {}
@@ -972,19 +948,12 @@ set rows {
         XMP2  {}
         XMPG  {}
         XMNG  {}
-        XMST  {}
-        XRST  {}
     }
 }
 # Each riser joins the tracks of its net in the channels named, west of the rows between them.
-set risers {VDD {0 2 3} VB3 {0 2} EN {1 2}}
-set west_ports {EN 1 GS 2}
-set south_ports {VSS {{XM3 VSS} {XM2 VSS}} VDD {XRL XR1}}
-set east_ports {OUT 1}
-# Straps of VDD and of the bias and control nets are narrowed, as their met2 lies under the input plates.
-set thin {}
-foreach net {VB1 VB3 G3 SB EN ENB GS GSB A B C K T MID} { dict set thin $net 0.4 }
-dict set thin VDD 0.6
+set risers {VDD {0 2 3} VB3 {0 2 3} EN {1 2}}
+set west_ports {VDD 0 OUT 1 EN 1 GS 2}
+set east_ports {}
 
 # channel sides of each row
 # A net in both channels of a row is taken to the north one.
@@ -1008,29 +977,40 @@ foreach row $rows channel_of $row_channels {
     lappend row_blocks $blocks
 }
 
-set plates {}
-set main ""
+# Plates over the rows lie on met4 and met5, clear of every track of their own nets. Each
+# starts over the west end of a device and comes down to its nets in the channels named,
+# top net first.
+set over {
+    XCC3 {at XRL channels {1 1}}
+    XCB1 {at XMNE1 channels {1 3}}
+    XCB3 {at XMNE3 channels {3 3}}
+}
+
+# The input plates are the stacked pairs, and every other device has a place in a row or over one.
+set placed [dict merge [concat {*}$rows] $over]
+set positions 0
+set lower 0
 dict for {name device} $schematic {
-    if {![string match *cap_mim_m3_1 [dict get $device model]]} {
-        if {![dict exists [concat {*}$rows] $name]} { error "$name has no place in the floor plan" }
+    set model [dict get $device model]
+    if {![string match *cap_mim_m3_? $model] || [dict exists $placed $name]} {
+        if {![dict exists $placed $name]} { error "$name has no place in the floor plan" }
+        if {[dict exists $over $name] && ![string match *m3_2 $model]} { error "$name: only a cap_mim_m3_2 lies over the rows" }
         continue
     }
     set params [dict get $device params]
-    set copies [expr {[dict exists $params m] ? int([dict get $params m]) : 1}]
-    for {set copy 0} {$copy < $copies} {incr copy} {
-        lappend plates [dict create name $name w [grid [dict get $params w]] l [grid [dict get $params l]] \
-            nets [dict get $device nets]]
+    if {[dict get $params w] != 30 || [dict get $params l] != 30} { error "$name: an input plate must be 30 by 30 um" }
+    if {[string match *m3_2 $model] && [dict get $device nets] eq {IN S}} {
+        incr positions
+    } elseif {[string match *m3_1 $model] && [dict get $device nets] eq {S IN}} {
+        incr lower
+    } else {
+        error "$name: an input plate joins S and IN, with S on met4"
     }
 }
-set counts {}
-foreach plate $plates { dict incr counts [dict get $plate nets] }
-dict for {nets count} $counts {
-    if {$main eq "" || $count > [dict get $counts $main]} { set main $nets }
-}
-set mim [mim_layout [dict create plates $plates main $main]]
+if {$positions != $lower} { error "$lower input plates on met3 against $positions on met4: each position holds one of each" }
+set mim [stack_layout [dict create positions $positions width 131.04]]
 
 set width [dict get $mim width]
-set height [dict get $mim height]
 set ring_inset 0.9
 set west_zone [expr {$ring_inset + 4.0}]
 set west_via [expr {$ring_inset + 0.3 + 1.2}]
@@ -1049,12 +1029,11 @@ dict for {net span} $risers {
 }
 set starts [lrepeat [llength $rows] [expr {max($west_zone, $riser_x + 0.2)}]]
 
-# The first row clears the odd plate's drops, the others the east ports. A row stays low
+# A row ends short of the east edge, and stays low
 # enough for the rungs on either side to keep its middle within 15 um of a tap (LU.2).
 set rung_gap 0.8
 set highest [expr {2 * (15.0 - $rung_gap) - 1.0}]
 set limits [lrepeat [llength $rows] [expr {$east_via - 1.0}]]
-lset limits 0 [expr {[dict get $mim reserve] - 2.0}]
 for {set index 0} {$index < [llength $rows]} {incr index} {
     lset row_blocks $index [fold_row [lindex $row_blocks $index] [lindex $starts $index] \
         [lindex $limits $index] $highest [lindex $row_channels $index]]
@@ -1062,8 +1041,8 @@ for {set index 0} {$index < [llength $rows]} {incr index} {
 load lna
 
 # ring, row and channel heights
-set ring_box [list $ring_inset [expr {[dict get $mim bus] + 0.6}] [expr {$width - $ring_inset}] 0]
-set channel_gap 2.0
+set ring_box [list $ring_inset [expr {[dict get $mim height] + 0.6}] [expr {$width - $ring_inset}] 0]
+set channel_gap 1.4
 set margin [dict get [well_defaults] margin]
 set edge [expr {[lindex $ring_box 1] + 0.8 + [channel_height [lindex $channels 0]] + $channel_gap}]
 set tracks [list [track_boxes [lindex $channels 0] [expr {$edge - $channel_gap}] s 0 0]]
@@ -1082,7 +1061,7 @@ foreach blocks $row_blocks channel [lrange $channels 1 end] {
     lappend row_ys $row_y
     lappend rungs [expr {$edge - $rung_gap}] [expr {$north_edge - $channel_gap + $rung_gap}]
     lappend tracks [track_boxes $channel $north_edge n 0 0]
-    set edge [expr {$north_edge + [channel_height $channel] - 0.5 + $channel_gap}]
+    set edge [expr {$north_edge + [channel_height $channel] - [track_space] + $channel_gap}]
 }
 lset ring_box 3 [expr {$north_edge + [channel_height [lindex $channels end]] + 0.8}]
 
@@ -1104,6 +1083,8 @@ for {set index 0} {$index < [llength $rows]} {incr index} {
     foreach block $blocks origin $origins {
         if {[dict exists $block fingers]} {
             lappend row_pins {*}[mos_draw $block $origin $row_y $channel_of]
+        } elseif {[dict exists $block tab]} {
+            lappend row_pins {*}[cap_draw $block $origin $row_y $channel_of]
         } else {
             lappend row_pins {*}[res_draw $block $origin $row_y $channel_of]
         }
@@ -1115,23 +1096,59 @@ for {set index 0} {$index < [llength $rows]} {incr index} {
     }
 }
 
-# capacitors
-# The strip under the bus reaches only as far as the drops, so it stays clear of the
-# supply stubs further east.
+# input plates
+# The strip under the bus reaches only as far as the drops.
 set drop_boxes {}
 foreach pin $pins {
     lassign $pin net channel box
-    if {$net eq [lindex $main 0] && $channel == 0} { lappend drop_boxes $box }
+    if {$net eq "S" && $channel == 0} { lappend drop_boxes $box }
 }
 lassign [span $drop_boxes] drop_x1 - drop_x2
 dict set mim strip_span [list [expr {$drop_x1 - 1.0}] [expr {$drop_x2 + 1.0}]]
-set mim [mim_draw $mim]
-foreach pin [dict get $mim pins] {
-    lassign $pin net side box
-    if {$side eq "n" && [lindex $box 0] < [lindex $row_ends 0] + 1.5} {
-        error "the row runs into the drop of $net at x = [lindex $box 0]"
+set mim [stack_draw $mim]
+
+# plates over the rows
+set over_boxes {}
+dict for {name placement} $over {
+    set device [dict get $schematic $name]
+    set w [dict get $device params w]
+    set l [dict get $device params l]
+    set x ""
+    for {set index 0} {$index < [llength $rows]} {incr index} {
+        foreach block [lindex $row_blocks $index] origin [lindex $row_origin_lists $index] {
+            if {[dict get $block name] eq [dict get $placement at]} {
+                set x [expr {$origin + [lindex [dict get $block extent] 0]}]
+                set row $index
+            }
+        }
     }
-    lappend pins [list $net [expr {$side eq "n" ? 1 : 0}] $box]
+    if {$x eq ""} { error "$name: no device [dict get $placement at] in the rows" }
+    set low [expr {[lindex $ring_box 1] + 2.0}]
+    set high [expr {[lindex $ring_box 3] - 2.0}]
+    set below 0
+    set tracks_of {}
+    foreach net [dict get $device nets] channel [dict get $placement channels] clearance {3.0 0.3} {
+        set track [dict get [lindex $tracks $channel] $net]
+        dict set tracks_of $net [list [lindex $track 1] [lindex $track 3]]
+        if {$channel > $row} {
+            set high [expr {min($high, [lindex $track 1] - $clearance)}]
+        } else {
+            set low [expr {max($low, [lindex $track 3] + $clearance)}]
+            set below 1
+        }
+    }
+    set y [expr {$below ? $low : $high - $l}]
+    if {$y < $low || $y + $l > $high} { error "$name: [format %.2f $l] um of plate does not fit between its tracks" }
+    if {$x + $w > $width - $ring_inset - 1.5} { error "$name: the plate runs past the east edge" }
+    set box [list $x $y [expr {$x + $w}] [expr {$y + $l}]]
+    foreach other $over_boxes {
+        if {[touches [grow $box 2.0] $other]} { error "$name: the plate overlaps another over the rows ([join [lmap v [concat $box $other] {format %.1f $v}]])" }
+    }
+    lappend over_boxes $box
+    foreach stack [over_draw $name $w $l [dict get $device nets] $x $y $tracks_of] channel [dict get $placement channels] {
+        lassign $stack net box
+        lappend pins [list $net $channel $box]
+    }
 }
 
 # risers
@@ -1145,42 +1162,8 @@ dict for {net box} $riser_boxes {
     }
 }
 
-# south ports come up from the cell edge under the blocks named for them
-set stubs {}
-# A place is a block, or a block and the net of one of its spines.
-dict for {net places} $south_ports {
-    set spans {}
-    foreach place $places {
-        lassign $place name spine
-        foreach blocks $row_blocks origins $row_origin_lists {
-            foreach block $blocks origin $origins {
-                if {[dict get $block name] ne $name} continue
-                if {$spine eq ""} {
-                    lassign [dict get $block extent] x1 - x2
-                    lappend spans [list [expr {$origin + $x1 + 0.4}] 0 [expr {$origin + $x2 - 0.4}] 0]
-                } else {
-                    set side [expr {[dict get $block left_net] eq $spine ? "left" : "right"}]
-                    lassign [dict get $block spines $side] x1 x2
-                    lappend spans [list [expr {$origin + $x1}] 0 [expr {$origin + $x2}] 0]
-                }
-            }
-        }
-    }
-    lassign [span $spans] x1 - x2
-    lassign [dict get [lindex $tracks 0] $net] - - - y2
-    set stub [list $x1 0 $x2 [expr {$y2 - 0.03}]]
-    rect m2 {*}$stub
-    # Only the ground stub may touch the guard ring's met1, so only it is doubled on met1.
-    if {$net eq "VSS"} {
-        rect m1 $x1 0.3 $x2 $y2
-        rect via1 [expr {$x1 + 0.06}] 0.36 [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
-    }
-    lappend stubs [list $net $stub]
-    port_label $net m2 [list [lindex $stub 0] 0 [lindex $stub 2] 0.5] s
-}
-
 # Straps rise through the channels under their own, so the channels are routed north first.
-set straps $stubs
+set straps {}
 for {set channel [expr {[llength $channels] - 1}]} {$channel >= 0} {incr channel -1} {
     set reach {}
     foreach {net at} $west_ports {
@@ -1193,13 +1176,71 @@ for {set channel [expr {[llength $channels] - 1}]} {$channel >= 0} {incr channel
         dict set reach VSS [list $ring_inset [expr {$width - $ring_inset}]]
     }
     set drops {}
-    if {$channel == 0} { dict set drops [lindex $main 0] [dict get $mim strip] }
+    if {$channel == 0} { dict set drops S [dict get $mim strip] }
     set here {}
     foreach pin $pins {
         if {[lindex $pin 1] == $channel} { lappend here $pin }
     }
-    set straps [route [lindex $tracks $channel] $here $reach $drops $straps $thin]
+    set straps [route [lindex $tracks $channel] $here $reach $drops $straps]
 }
+
+# VSS rail and risers on met3
+# The rail over the VSS track of the first channel carries the return of M2 and M3 to the
+# port, and a riser at each side joins it to the VSS tracks of the other channels. Stacks
+# down to the tracks keep 0.35 um from the met2 of every other net.
+set rail_channels {}
+for {set channel 0} {$channel < [llength $channels]} {incr channel} {
+    if {[dict exists [lindex $tracks $channel] VSS]} { lappend rail_channels $channel }
+}
+lassign [dict get [lindex $tracks 0] VSS] - rail_y1 - rail_y2
+lassign [dict get [lindex $tracks [lindex $rail_channels end]] VSS] - - - top_y2
+set riser_span {0.3 2.3}
+set east_span [list [expr {$width - $ring_inset - 2.0}] [expr {$width - $ring_inset}]]
+# The rail breaks over the drops of S, which would otherwise couple to it.
+set gaps {}
+foreach strap $straps {
+    lassign $strap net box
+    lassign $box x1 y1 x2 y2
+    if {$net eq "S" && $y1 < $rail_y2 && $y2 > $rail_y1} { lappend gaps [list [expr {$x1 - 0.5}] [expr {$x2 + 0.5}]] }
+}
+set rail_x 0
+foreach gap [lsort -real -index 0 $gaps] {
+    lassign $gap gap_x1 gap_x2
+    if {$gap_x1 - $rail_x >= 1.0} { rect m3 $rail_x $rail_y1 $gap_x1 $rail_y2 }
+    set rail_x [expr {max($rail_x, $gap_x2)}]
+}
+rect m3 $rail_x $rail_y1 [lindex $east_span 1] $rail_y2
+foreach span [list $riser_span $east_span] {
+    rect m3 [lindex $span 0] $rail_y1 [lindex $span 1] $top_y2
+}
+set stack_boxes {}
+for {set x [expr {$ring_inset + 0.6}]} {$x + 0.8 < [lindex $east_span 1] - 0.3} {set x [expr {$x + 1.6}]} {
+    lappend stack_boxes [list $x [expr {$rail_y1 + 0.1}] [expr {$x + 0.8}] [expr {$rail_y2 - 0.1}]]
+}
+foreach channel [lrange $rail_channels 1 end] {
+    lassign [dict get [lindex $tracks $channel] VSS] - y1 - y2
+    foreach span [list $riser_span $east_span] {
+        lappend stack_boxes [list [expr {[lindex $span 0] + 0.6}] [expr {$y1 + 0.1}] [expr {[lindex $span 1] - 0.6}] [expr {$y2 - 0.1}]]
+    }
+}
+foreach stack $stack_boxes {
+    set clear 1
+    foreach strap $straps {
+        if {[touches [grow $stack 0.4] [lindex $strap 1]]} { set clear 0; break }
+    }
+    if {$clear} {
+        via1 {*}$stack
+        via2 {*}$stack
+    }
+}
+foreach strap $straps {
+    lassign $strap net box
+    lassign $box x1 y1 x2 y2
+    if {$net eq "VSS" && $x2 - $x1 >= 0.5 && $y1 <= $rail_y1 + 0.01 && $y2 >= $rail_y2 - 0.01} {
+        via2 [expr {$x1 + 0.05}] [expr {$rail_y1 + 0.1}] [expr {$x2 - 0.05}] [expr {$rail_y2 - 0.1}]
+    }
+}
+port_label VSS m3 [list 0 $rail_y1 0.5 $rail_y2] w
 
 # ports on the cell edge
 foreach {net channel} $west_ports {
@@ -1214,9 +1255,10 @@ foreach {net channel} $east_ports {
     rect m2 [expr {$east_via - 0.03}] [expr {$y1 + 0.03}] $width [expr {$y2 - 0.03}]
     port_label $net m2 [list [expr {$width - 0.5}] [expr {$y1 + 0.03}] $width [expr {$y2 - 0.03}]] e
 }
-set in_y [expr {[dict get $mim bus] + [lindex [dict get $mim slot] 1] + 0.6}]
+set in_y [expr {[dict get $mim plates_y2] / 2.0}]
 port_label IN m3 [list 0 [expr {$in_y - 5.0}] 0.5 [expr {$in_y + 5.0}]] w
 
+set height [expr {[lindex $ring_box 3] + $ring_inset}]
 puts "lna: [format %.2f $width] x [format %.2f $height] um, ring top at [format %.2f [lindex $ring_box 3]] um,\
     rows end at [join [lmap x $row_ends {format %.2f $x}] {, }] um"
 gds write lna

@@ -4,7 +4,7 @@ package require lansize::network 0.1
 package provide lansize::engine 0.1
 
 namespace eval lansize::engine {
-    namespace export size predict operating_point netlist area floor feedback_cost faults
+    namespace export size predict operating_point netlist junctions area floor feedback_cost faults
 
     variable boltzmann 1.380649e-23
 
@@ -34,14 +34,26 @@ namespace eval lansize::engine {
         plate            30
         coupling_plate   16
         coupling_corner  8.8
-        nf_allowance     0.88
-        gain_allowance   3.5
+        nf_allowance     0.63
+        gain_allowance   2.7
         s11_margin       1.0
-        nf_margin        0.05
+        nf_margin        0.3
         idd_margin       0.2e-3
         m3_tolerance     0.03
         m2_step          8
         band_points      15
+        device_height    82.9
+    }
+
+    # Source and drain strips of the kit's MOS generator, um. A contacted strip reaches
+    # 0.29 past the gate (0.145 to the contact's centre, half the 0.17 contact and the
+    # 0.06 surround), and two fingers share an inner strip of the same length. Fingers
+    # shorter than the least effective length (min_effl 0.185, 0.19 on the 5 nm grid)
+    # are drawn on the pitch of that length, so every strip of a many-finger row grows.
+    variable generator {
+        strip            0.29
+        pitch_length     0.19
+        least_width      0.29
     }
 }
 
@@ -323,11 +335,9 @@ proc lansize::engine::Network {design spec op corner frequency args} {
     set resistors [dict get $op resistors]
 
     set network [lansize::network::create {IN S X G3 D2 OUT VB1}]
-    set plate [dict get $choices plate]
-    lansize::network::capacitance network IN S [expr {[dict get $design plates] \
-        * [lansize::tables::capacitor $plate $plate $corner]}]
+    lansize::network::capacitance network IN S [expr {[dict get $design plates] / 2 * [Position $corner]}]
     set coupling [dict get $choices coupling_plate]
-    lansize::network::capacitance network X G3 [lansize::tables::capacitor $coupling $coupling $corner]
+    lansize::network::capacitance network X G3 [lansize::tables::mim cap_mim_m3_2 $coupling $coupling $corner]
     lansize::network::capacitance network OUT 0 [dict get $spec load_farad]
 
     foreach {name a b} {rb S 0 r1 X 0 rl OUT 0 rg3 G3 0 rf OUT S} {
@@ -340,8 +350,7 @@ proc lansize::engine::Network {design spec op corner frequency args} {
 
     # VB1 is held by its decoupling and the replica stack only, so the gates of M1 and
     # M2C carry part of the swing of OUT back into the common-gate device
-    lassign [Decoupling $corner [dict get $design mcb1]] decoupling
-    lansize::network::capacitance network VB1 0 $decoupling
+    lansize::network::capacitance network VB1 0 [Decoupling $corner [dict get $design cb1]]
     lassign [Replica $op $corner] conductance gamma
     lansize::network::conductance network VB1 0 $conductance
     lansize::network::noise network replica VB1 0 [expr {$four * $gamma * $conductance}]
@@ -362,15 +371,9 @@ proc lansize::engine::Network {design spec op corner frequency args} {
     return $network
 }
 
-# Gate capacitance of a decoupling device of 5 um fingers at L = 4 um, from the
-# growth of the gate capacitance with length between the two tabulated lengths,
-# in strong inversion.
-proc lansize::engine::Decoupling {corner fingers} {
-    set short [Finger nfet_01v8 5 0.15 $corner 1.3 0.3 0]
-    set long [Finger nfet_01v8 5 0.25 $corner 1.3 0.3 0]
-    set perLength [expr {([dict get $long cgg] - [dict get $short cgg]) / 0.1}]
-    set fixed [expr {[dict get $short cgg] - 0.15 * $perLength}]
-    list [expr {$fingers * ($fixed + 4.0 * $perLength)}] $perLength
+# decoupling plate of a bias net, a square cap_mim_m3_2 to VSS
+proc lansize::engine::Decoupling {corner side} {
+    lansize::tables::mim cap_mim_m3_2 $side $side $corner
 }
 
 # conductance into VB1 of the replica stack, MB1 over the diode MB2, and its noise
@@ -460,22 +463,28 @@ proc lansize::engine::Hot {spec} {
     }
 }
 
+# capacitance of one position of the input coupling, a cap_mim_m3_1 plate with a
+# cap_mim_m3_2 plate stacked over it
+proc lansize::engine::Position {corner} {
+    set side [dict get $lansize::engine::choices plate]
+    expr {[lansize::tables::mim cap_mim_m3_1 $side $side $corner] + [lansize::tables::mim cap_mim_m3_2 $side $side $corner]}
+}
+
 # the corners with the least capacitance, where the input coupling is judged
 proc lansize::engine::CapacitorLow {spec} {
     set least 1e9
-    set plate [dict get $lansize::engine::choices plate]
     foreach corner [Corners $spec] {
-        set least [expr {min($least, [lansize::tables::capacitor $plate $plate $corner])}]
+        set least [expr {min($least, [Position $corner])}]
     }
     lmap corner [Corners $spec] {
-        if {[lansize::tables::capacitor $plate $plate $corner] == $least} { set corner } else continue
+        if {[Position $corner] == $least} { set corner } else continue
     }
 }
 
 
 # parts that the procedure does not size: gain step, start-up, enable and decoupling
 proc lansize::engine::Fixed {} {
-    dict create mp1 4 mp2 4 mr2 12 mst 16 mcs 30 rst 0.51 mcb1 10 mcb3 4
+    dict create mp1 4 mp2 4 mr2 12 mst 16 mcs 30 rst 0.51 cb1 30 cb3 18
 }
 
 # every size of the cell for a count of M2 and M3 fingers
@@ -518,10 +527,10 @@ proc lansize::engine::Derive {spec m2 m3} {
 
     # bias, and the coupling of M3's gate a factor below the band's low edge
     Bias design $spec $vb1 $vb3
-    dict set design plates 1
+    dict set design plates 2
     dict set design rg3 [Length res_high_po_0p35 [expr {$coupling_corner / (2 * acos(-1) \
         * [lindex [dict get $spec band] 0] \
-        * [lansize::tables::capacitor $coupling_plate $coupling_plate $tt])}] $tt 0.1]
+        * [lansize::tables::mim cap_mim_m3_2 $coupling_plate $coupling_plate $tt])}] $tt 0.1]
 
     # RF takes its share of the match through the gain from S to OUT, which is
     # refined below from the network
@@ -623,79 +632,136 @@ proc lansize::engine::Number {value} {
     return $text
 }
 
+# Source and drain area and perimeter of one finger of a row of fingers, in um2 and
+# um. The row is taken as one row of the kit's generator with the source on the even
+# strips, so a source strip lies at each end of an even count of fingers and the
+# drain keeps the inner strips. Each strip counts its whole outline, as Magic
+# extracts it, and the totals are shared out over the fingers because the line's m
+# multiplies them back.
+proc lansize::engine::junctions {width length fingers} {
+    variable generator
+    dict with generator {}
+    foreach {name value} [list width $width length $length] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "finger $name '$value' is not a positive number"
+        }
+    }
+    if {![string is integer -strict $fingers] || $fingers < 1} {
+        error "finger count '$fingers' is not a positive whole number"
+    }
+    if {$width < $least_width} {
+        error "finger width $width um is under the contact's [Number $least_width] um, where the generator draws a dogbone"
+    }
+
+    set stretch [expr {$fingers > 1 ? max(0.0, $pitch_length - $length) : 0.0}]
+    set outer [expr {$strip + $stretch / 2.0}]
+    set inner [expr {$strip + $stretch}]
+    set drainOuter [expr {$fingers % 2}]
+    set drainInner [expr {($fingers + 1) / 2 - $drainOuter}]
+    set sourceOuter [expr {2 - $drainOuter}]
+    set sourceInner [expr {$fingers / 2 + 1 - $sourceOuter}]
+    set areas {}
+    set perimeters {}
+    foreach {side inners outers} [list d $drainInner $drainOuter s $sourceInner $sourceOuter] {
+        dict set areas a$side [expr {$width * ($inners * $inner + $outers * $outer) / $fingers}]
+        dict set perimeters p$side [expr {2.0 * ($inners * ($width + $inner) + $outers * ($width + $outer)) / $fingers}]
+    }
+    dict merge $areas $perimeters
+}
+
+# a transistor line with the junctions of its fingers
+proc lansize::engine::Mos {name nets model length width fingers} {
+    set fingers [expr {int($fingers)}]
+    set line "$name $nets sky130_fd_pr__$model L=[Number $length] W=[Number $width]"
+    if {$fingers > 1} {
+        append line " m=$fingers"
+    }
+    dict for {key value} [junctions $width $length $fingers] {
+        append line " $key=[Number $value]"
+    }
+    return $line
+}
+
 proc lansize::engine::netlist {design command} {
     variable choices
     dict with choices {}
     set lines [list "* lna: generated by $command from lib/lansize/engine.tcl and the kit tables; edit those, not this file" ""]
     lappend lines ".subckt lna IN OUT EN GS VDD VSS" ""
     set plates [dict get $design plates]
-    lappend lines "* input coupling, $plates plates of $plate um"
-    for {set i 1} {$i <= $plates} {incr i} {
-        lappend lines "XCIN$i S IN sky130_fd_pr__cap_mim_m3_1 W=$plate L=$plate"
+    if {$plates < 2 || $plates % 2} {
+        error "the input plates must come in pairs, not $plates"
     }
-    foreach key {m1 r1 rb msb m2 m2c rf msf m3 rg3 rl mst mcs rst mp1 mp2 mp3 mp4 mr2 rr mcb1 mcb3} {
+    lappend lines "* input coupling, $plates plates of $plate um stacked in pairs"
+    for {set i 1} {$i <= $plates} {incr i 2} {
+        lappend lines "XCIN$i S IN sky130_fd_pr__cap_mim_m3_1 W=$plate L=$plate" \
+            "XCIN[expr {$i + 1}] IN S sky130_fd_pr__cap_mim_m3_2 W=$plate L=$plate"
+    }
+    foreach key {r1 rb rf rg3 rl rst rr cb1 cb3} {
         set $key [Number [dict get $design $key]]
     }
-    set l [Number $length]
+    foreach key {m1 msb m2 m2c msf m3 mst mcs mp1 mp2 mp3 mp4 mr2} {
+        set $key [dict get $design $key]
+    }
+    set l $length
     lappend lines "" \
         "* common-gate matching device and its load" \
-        "XM1 X VB1 S VSS sky130_fd_pr__nfet_01v8 L=$l W=[Number $finger_m1] m=$m1" \
+        [Mos XM1 {X VB1 S VSS} nfet_01v8 $l $finger_m1 $m1] \
         "XR1 VDD X VSS sky130_fd_pr__res_high_po_2p85 L=$r1" \
         "XRB S SB VSS sky130_fd_pr__res_high_po_2p85 L=$rb" \
-        "XMSB SB EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 m=$msb" \
+        [Mos XMSB {SB EN VSS VSS} nfet_01v8 0.15 5 $msb] \
         "" \
         "* common-source path, gate dc-coupled to S, cascoded from VB1" \
-        "XM2 D2 S VSS VSS sky130_fd_pr__nfet_01v8_lvt L=$l W=[Number $finger_m2] m=$m2" \
-        "XM2C OUT VB1 D2 VSS sky130_fd_pr__nfet_01v8 L=$l W=[Number $finger_m2c] m=$m2c" \
+        [Mos XM2 {D2 S VSS VSS} nfet_01v8_lvt $l $finger_m2 $m2] \
+        [Mos XM2C {OUT VB1 D2 VSS} nfet_01v8 $l $finger_m2c $m2c] \
         "XRF OUT F VSS sky130_fd_pr__res_high_po_0p69 L=$rf" \
-        "XMSF F EN S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 m=$msf" \
+        [Mos XMSF {F EN S VSS} nfet_01v8 0.15 5 $msf] \
         "" \
         "* cancelling path" \
-        "XCC3 G3 X sky130_fd_pr__cap_mim_m3_1 W=$coupling_plate L=$coupling_plate" \
+        "XCC3 G3 X sky130_fd_pr__cap_mim_m3_2 W=$coupling_plate L=$coupling_plate" \
         "XRG3 VB3 G3 VSS sky130_fd_pr__res_high_po_0p35 L=$rg3" \
-        "XM3 OUT G3 VSS VSS sky130_fd_pr__nfet_01v8 L=$l W=[Number $finger_m3] m=$m3" \
+        [Mos XM3 {OUT G3 VSS VSS} nfet_01v8 $l $finger_m3 $m3] \
         "" \
         "* output load" \
         "XRL VDD OUT VSS sky130_fd_pr__res_high_po_5p73 L=$rl" \
         "" \
         "* gain step: accumulation capacitor and resistor across OUT, grounded when GS is low" \
-        "XMCS P OUT P P sky130_fd_pr__pfet_01v8_lvt L=2 W=5 m=$mcs" \
+        [Mos XMCS {P OUT P P} pfet_01v8_lvt 2 5 $mcs] \
         "XRST P Q VSS sky130_fd_pr__res_high_po_5p73 L=$rst" \
-        "XMST Q GSB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 m=$mst" \
-        "XMPG GSB GS VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2" \
-        "XMNG GSB GS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5" \
+        [Mos XMST {Q GSB VSS VSS} nfet_01v8 0.15 5 $mst] \
+        [Mos XMPG {GSB GS VDD VDD} pfet_01v8_lvt 0.35 2 1] \
+        [Mos XMNG {GSB GS VSS VSS} nfet_01v8 0.15 1.5 1] \
         "" \
         "* reference current, a gate-source voltage across RR" \
-        "XMR1 B A VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2" \
+        [Mos XMR1 {B A VSS VSS} nfet_01v8_lvt 0.15 2 1] \
         "XRR A VSS VSS sky130_fd_pr__res_high_po_0p35 L=$rr" \
-        "XMR2 C B A VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 m=$mr2" \
-        "XMP1 C C VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=5 m=$mp1" \
-        "XMP2 B C VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=5 m=$mp2" \
-        "XMP3 VB1 C VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=5 m=$mp3" \
-        "XMP4 VB3 C VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=5 m=$mp4" \
+        [Mos XMR2 {C B A VSS} nfet_01v8_lvt 0.15 5 $mr2] \
+        [Mos XMP1 {C C VDD VDD} pfet_01v8_lvt 1 5 $mp1] \
+        [Mos XMP2 {B C VDD VDD} pfet_01v8_lvt 1 5 $mp2] \
+        [Mos XMP3 {VB1 C VDD VDD} pfet_01v8_lvt 1 5 $mp3] \
+        [Mos XMP4 {VB3 C VDD VDD} pfet_01v8_lvt 1 5 $mp4] \
         "" \
         "* replicas of M1 over M2, and of M3" \
-        "XMB1 VB1 VB1 MID VSS sky130_fd_pr__nfet_01v8 L=$l W=[Number $finger_m1] m=$replica_m1" \
-        "XMB2 MID MID VSS VSS sky130_fd_pr__nfet_01v8_lvt L=$l W=[Number $finger_m2] m=$replica_m2" \
-        "XMB3 VB3 VB3 VSS VSS sky130_fd_pr__nfet_01v8 L=$l W=[Number $finger_m3][expr {$replica_m3 > 1 ? " m=$replica_m3" : ""}]" \
+        [Mos XMB1 {VB1 VB1 MID VSS} nfet_01v8 $l $finger_m1 $replica_m1] \
+        [Mos XMB2 {MID MID VSS VSS} nfet_01v8_lvt $l $finger_m2 $replica_m2] \
+        [Mos XMB3 {VB3 VB3 VSS VSS} nfet_01v8 $l $finger_m3 $replica_m3] \
         "" \
         "* start-up: pulls the mirror on while B is low" \
-        "XMSP K B VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=1.5" \
-        "XMSN K B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5" \
-        "XMS C K T VSS sky130_fd_pr__nfet_01v8 L=1 W=1.5" \
-        "XMSE T EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5" \
+        [Mos XMSP {K B VDD VDD} pfet_01v8 1 1.5 1] \
+        [Mos XMSN {K B VSS VSS} nfet_01v8 0.15 1.5 1] \
+        [Mos XMS {C K T VSS} nfet_01v8 1 1.5 1] \
+        [Mos XMSE {T EN VSS VSS} nfet_01v8 0.15 1.5 1] \
         "" \
         "* enable" \
-        "XMPI ENB EN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2" \
-        "XMNI ENB EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5" \
-        "XMPE C EN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1.5" \
-        "XMNEB B ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5" \
-        "XMNE1 VB1 ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5" \
-        "XMNE3 VB3 ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5" \
+        [Mos XMPI {ENB EN VDD VDD} pfet_01v8_lvt 0.35 2 1] \
+        [Mos XMNI {ENB EN VSS VSS} nfet_01v8 0.15 1.5 1] \
+        [Mos XMPE {C EN VDD VDD} pfet_01v8_lvt 0.35 1.5 1] \
+        [Mos XMNEB {B ENB VSS VSS} nfet_01v8 0.15 1.5 1] \
+        [Mos XMNE1 {VB1 ENB VSS VSS} nfet_01v8 0.15 1.5 1] \
+        [Mos XMNE3 {VB3 ENB VSS VSS} nfet_01v8 0.15 1.5 1] \
         "" \
         "* bias decoupling" \
-        "XMCB1 VSS VB1 VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=5 m=$mcb1" \
-        "XMCB3 VSS VB3 VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=5 m=$mcb3" \
+        "XCB1 VB1 VSS sky130_fd_pr__cap_mim_m3_2 W=$cb1 L=$cb1" \
+        "XCB3 VB3 VSS sky130_fd_pr__cap_mim_m3_2 W=$cb3 L=$cb3" \
         "" \
         ".ends lna"
     return "[join $lines \n]\n"
@@ -781,19 +847,17 @@ proc lansize::engine::Least {spec m2} {
 # a design with the input plates from the reactance of Cin at the band's low edge,
 # 0.4 of the source resistance, good enough for the noise figure at nf_hz
 proc lansize::engine::Estimate {spec m2 m3} {
-    variable choices
     set design [Derive $spec $m2 $m3]
     set low [lindex [dict get $spec band] 0]
-    set plate [dict get $choices plate]
-    set each [lansize::tables::capacitor $plate $plate tt]
-    dict set design plates [expr {max(1, int(ceil(1.0 / (2 * acos(-1) * $low * 0.4 \
-        * [dict get $spec source_ohm] * $each))))}]
+    set positions [expr {max(1, int(ceil(1.0 / (2 * acos(-1) * $low * 0.4 \
+        * [dict get $spec source_ohm] * [Position tt]))))}]
+    dict set design plates [expr {2 * $positions}]
     return $design
 }
 
-# The least count of input plates that holds the match at the band's low edge at
-# the corners with the least capacitance, with s11_margin. Where that count breaks
-# the area row, the most plates that fit are taken if they still hold the row itself.
+# The least count of input plates, two a position, that holds the match at the band's
+# low edge at the corners with the least capacitance, with s11_margin. Where that count
+# breaks the area row, the most plates that fit are taken if they still hold the row itself.
 proc lansize::engine::Plates {design spec} {
     variable choices
     set low [lindex [dict get $spec band] 0]
@@ -805,7 +869,7 @@ proc lansize::engine::Plates {design spec} {
         dict set ops $corner [operating_point $design $corner [dict get $spec vdd]]
     }
     set fitting ""
-    for {set plates 1} {$plates <= 64} {incr plates} {
+    for {set plates 2} {$plates <= 64} {incr plates 2} {
         dict set design plates $plates
         if {[dict get [area $design] area_um2] > [dict get $spec area_max_um2]} break
         set worst -1e9
@@ -820,7 +884,7 @@ proc lansize::engine::Plates {design spec} {
         set fitting [list $plates $worst]
     }
     if {$fitting eq ""} {
-        error "row area: one input plate already breaks [Number [dict get $spec area_max_um2]] um2"
+        error "row area: one position of two input plates already breaks [Number [dict get $spec area_max_um2]] um2"
     }
     lassign $fitting plates worst
     if {$worst > $row} {
@@ -924,15 +988,18 @@ proc lansize::engine::size {spec} {
     dict create design $design figures $figures
 }
 
-# area of the cell: the plates fill a square grid under which every device is placed
+# Area of the cell. The positions of the input plates fill a block of four columns at
+# the south edge, and the devices lie in a region of the full width north of it.
 proc lansize::engine::area {design} {
-    set plates [expr {[dict get $design plates] + 1}]
-    set columns [expr {int(ceil(sqrt($plates)))}]
-    set rows [expr {int(ceil($plates / double($columns)))}]
+    variable choices
+    set positions [expr {[dict get $design plates] / 2}]
+    set columns 4
+    set rows [expr {max(1, int(ceil($positions / double($columns))))}]
 
-    # slot of a 30 um plate of the kit's generator, the gap between slots and the bus under them
+    # slot of a 30 um plate of the kit's generator, the gap between slots and the bus over them
     set width [expr {$columns * 31.86 + ($columns - 1) * 1.2}]
-    set height [expr {4.8 + $rows * 30.40 + ($rows - 1) * 1.2}]
+    set block [expr {$rows * 30.40 + ($rows - 1) * 1.2 + 4.8}]
+    set height [expr {$block + [dict get $choices device_height]}]
     dict create width_um $width height_um $height area_um2 [expr {$width * $height}] \
         columns $columns rows $rows
 }
@@ -1041,13 +1108,14 @@ proc lansize::engine::report {sized spec} {
         }
     }
     set area [area $design]
-    lappend lines "" [format "area %.0f um2 (%.2f x %.2f um, %d x %d plates)" [dict get $area area_um2] \
+    lappend lines "" [format "area %.0f um2 (%.2f x %.2f um, %d x %d positions of input plates)" [dict get $area area_um2] \
         [dict get $area width_um] [dict get $area height_um] [dict get $area columns] [dict get $area rows]]
     join $lines \n
 }
 
 # sizes read back from a netlist in the engine's form
 proc lansize::engine::read_netlist {path} {
+    variable choices
     if {[catch {
         set channel [open $path]
         try {read $channel} finally {close $channel}
@@ -1057,14 +1125,32 @@ proc lansize::engine::read_netlist {path} {
     set fields {
         XM1 m m1 XM2 m m2 XM2C m m2c XM3 m m3 XR1 l r1 XRB l rb XRF l rf XRL l rl XRG3 l rg3
         XRR l rr XMSB m msb XMSF m msf XMP1 m mp1 XMP2 m mp2 XMP3 m mp3 XMP4 m mp4 XMR2 m mr2
-        XMST m mst XMCS m mcs XRST l rst XMCB1 m mcb1 XMCB3 m mcb3
+        XMST m mst XMCS m mcs XRST l rst XCB1 w cb1 XCB3 w cb3
     }
-    set design [dict create plates 0]
+    set design [dict create]
+    set plates [dict create]
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
         set name [string toupper [lindex $words 0]]
         if {[string match XCIN* $name]} {
-            dict incr design plates
+            if {![regexp {^XCIN([1-9][0-9]*)$} $name -> index]} {
+                error "$path: $name is not a numbered input plate"
+            }
+            if {[dict exists $plates $index]} {
+                error "$path: $name is given twice"
+            }
+            set sides {}
+            foreach parameter {w l} {
+                set value ""
+                foreach word $words {
+                    regexp -nocase "^${parameter}=(\\S+)\$" $word -> value
+                }
+                if {![string is double -strict $value]} {
+                    error "$path: $name has no number for [string toupper $parameter]"
+                }
+                lappend sides $value
+            }
+            dict set plates $index [list [regsub {^sky130_fd_pr__} [lindex $words 3] ""] [lrange $words 1 2] $sides]
             continue
         }
         foreach {instance parameter key} $fields {
@@ -1084,8 +1170,35 @@ proc lansize::engine::read_netlist {path} {
             error "$path: no $parameter= of $instance"
         }
     }
-    if {[dict get $design plates] == 0} {
+
+    # each position is a cap_mim_m3_1 from S to IN with a cap_mim_m3_2 from IN to S over it
+    set count [dict size $plates]
+    if {$count == 0} {
         error "$path: no input plate XCIN"
     }
+    set side [dict get $choices plate]
+    for {set index 1} {$index <= $count} {incr index} {
+        if {![dict exists $plates $index]} {
+            error "$path: the input plates skip XCIN$index"
+        }
+        lassign [dict get $plates $index] model nets sides
+        set wanted {cap_mim_m3_2 {IN S}}
+        if {$index % 2} {
+            set wanted {cap_mim_m3_1 {S IN}}
+        }
+        if {[list $model $nets] ne $wanted} {
+            error "$path: XCIN$index is $model from [join $nets { to }], where its position\
+                takes [lindex $wanted 0] from [join [lindex $wanted 1] { to }]"
+        }
+        foreach value $sides {
+            if {$value != $side} {
+                error "$path: XCIN$index is [join $sides { by }] um, not the [Number $side] um plate of the engine"
+            }
+        }
+    }
+    if {$count % 2} {
+        error "$path: XCIN$count has no cap_mim_m3_2 over it"
+    }
+    dict set design plates $count
     return $design
 }

@@ -27,7 +27,7 @@ The first cell is `lna`. A common-gate device sets the input match, and a common
 | signoff/lna.crossings.toml | corners at the crossings of the specification's ranges, run by `make crossings` |
 | signoff/pending | items that are not met yet, one a line |
 | tables/ | kit tables of the transistors, the enable switch, resistors and MIM plates at each corner, written by `make tables` |
-| lib/lansize/ | Tcl packages (spec reader, cascade arithmetic, bench figures, kit tables, complex arithmetic, small-signal network, sizing engine, stability) |
+| lib/lansize/ | Tcl packages (spec reader, cascade arithmetic, bench figures, kit tables, complex arithmetic, small-signal network, sizing engine, stability, wiring study) |
 | tests/ | the test runner, its test files and the scikit-rf recomputation of the stability figures (tests/skrf_stability.py) |
 | tests/faults/ | planted faults, each a patch that signoff applies to a copy of the project |
 | doc/ | the design as built, its signed-off figures, the design review, the cascade arithmetic and the sizing engine |
@@ -52,6 +52,9 @@ The commands are run from the root of the repository.
 | `make size` | runs `bin/lansize size specs/lna.tcl` |
 | `bin/lansize stability RUN` | joins the sp bench's output in the folder RUN into RUN/lna.s2p, writes RUN/stability.txt and prints the stability figures (*Stability and two-port noise*) |
 | `tclsh doc/plot.tcl FOLDER OUTPUT.svg ?-key mu?` | draws mu (or `k`, `mu_prime`) against frequency at the nine corners and the mismatch samples from the sp bench's stability.txt files in FOLDER, and marks the least value; doc/stability_mu.svg is drawn from build/signoff/lna/spec/sp |
+| `bin/lansize unwire EXTRACTED OUTPUT ?-resistance 0\|1? ?-capacitance 0\|1? NET ...` | writes a copy of an extracted netlist without the wiring of the named nets (or `all`), and prints what was removed from each (*Wiring*) |
+| `bin/lansize wiring CONFIG ?-corners NAMES? ?-nets NAMES? ?-jobs N?` | runs the noise and ac benches on the extracted cell with the wiring of each net taken out, at the corners of CONFIG, and writes build/wiring/report.txt (*Wiring*) |
+| `make wiring` | runs `bin/lansize wiring signoff/lna.toml` outside CI, with `CORNERS`, `NETS` and `JOBS` passed on as `-corners`, `-nets` and `-jobs` |
 
 `bin/lansize` exits with status 1 and a message that names the key or stage when its input is wrong, and with status 2 on a usage error. `size` also exits with status 1, and writes no netlist, when the spec cannot be met. The message then names the row of the specification that fails and the best figure reached.
 
@@ -155,3 +158,24 @@ The package `lansize::stability` reads the output of the sp bench, joins it into
 | `figures ROWS HZ` | mu_min, its frequency, k_at_mu_min, delta_at_mu_min, mu_prime_min, and noise_measure_db, nf_50ohm_db and ga_db at HZ unless HZ is empty |
 
 A missing or empty file, a line with a field that is not a number or with too few fields, an option line other than S-parameters against 50 ohm, a frequency that does not rise, a noise block that is missing or shorter than the S block, and noise at another frequency than the S-parameters each raise an error that names the file and line. So do a unilateral two-port, for which K is not defined, and a noise measure asked for where the available gain is below 1.
+
+## Wiring
+
+The package `lansize::wiring` measures what the drawn wiring of each net costs in noise figure, gain and input match. In the flat netlist that signoff extracts and simulates, a net is drawn as pieces named NET__suffix, joined by wiring resistors (`Rw0`, `Rw1` and so on) and loaded by wiring capacitors (`Cw0`...). The name of the net is the part before the first `__`, compared without case, and a port keeps its own name for one piece.
+
+`bin/lansize unwire` writes a copy of such a netlist with the wiring of the named nets taken out. With `-resistance 1`, the pieces of each net are joined into one node, every wiring resistor between two of its pieces is removed, and every other element is connected to the joined node. A port net keeps the port's name. An inner net takes its own name, which only its own pieces can carry, so a testbench's `.nodeset` on the net still applies. With `-capacitance 1`, every wiring capacitor with a terminal on the net is removed, and one between two named nets is counted under the net of its first terminal. Both switches are 1 by default, and `all` names every net. The printed line gives the resistors and capacitors removed from each net, and the pieces joined.
+
+The netlist must hold one `.subckt` with its `.ends`, and inside it only X, R and C elements. Continuation lines are joined. A net that does not occur, a garbled element line, a resistor or capacitor whose value cannot be read, a missing file and a missing `.subckt` or `.ends` each raise an error that names the line or the net.
+
+`bin/lansize wiring` runs the study. At each corner, `signoff sim CONFIG noise ac --corner C --samples 0` is run once into build/wiring/C/signoff, and extracts the layout again there. Its decks of the two benches are then run again by ngspice in copies of their folders, with signoff's own start-up file, and the rerun of the unchanged copy must give the figures that signoff printed to within 0.01 dB, or the study stops. For each net, cells.spice is stripped in a further copy (build/wiring/C/BENCH/NET) and the deck is run there. A rerun fails on any ngspice error in its log, and on a warning that a `.nodeset` or `.ic` names a node that the netlist does not hold. No run is started after the first one that fails, and the study then stops with its message. The corners are those of the include file followed by those of CONFIG itself, and the nets are IN, S, X, G3, D2, OUT, VB1, VB3, VDD, VSS, P, Q, F and SB. `all` is added to any list that lacks it, and a net named twice is run once. Each run takes one ngspice thread, and 4 run at a time unless `-jobs` (1 to 8) sets another count. On the layout of commit 51f0ca4, a noise run on the extracted cell took about 10 s and an ac run about 7 s, and the study at ff_hot with the nets S, VSS and all took about 50 s with `-jobs 3`.
+
+| Column | Contents |
+| --- | --- |
+| corner, net | the corner and the net taken out, `extracted` for the netlist as signoff ran it |
+| resistors, capacitors | wiring elements removed from the netlist of the noise run |
+| nf_db | noise figure of the noise bench, dB |
+| gain_min_db, s11_max_db | least gain and greatest input reflection of the ac bench, dB |
+| change | the figure before it less that of the extracted netlist at the same corner |
+
+Below the table, each net's greatest cost over the corners is given. The cost is the extracted figure less the stripped one for the noise figure and S11, and the stripped gain less the extracted gain, so that wiring that does harm costs a positive amount. The wiring of every net, and of all nets together, must cost at most 0.3 dB of noise figure at every corner, and each net is marked met or missed against that limit. The report is printed and written to build/wiring/report.txt in either case, and the command then exits with status 1 when a net misses, with a message that gives the net, its cost and the corner.
+
