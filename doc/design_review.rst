@@ -3,8 +3,11 @@ Design review
 =============
 
 Cases raised against the plan and how the project answers each. Findings 1 to
-12 of the first review are answered under First review, and findings 13 to 16,
-from its section Review of the cell as built, under Cell as built.
+12 of the first review are answered under First review, findings 13 to 16,
+from its section Review of the cell as built, under Cell as built, and findings
+17 to 21, from its section Review of the revision after extraction, under
+Revision after extraction, together with the project's own case of S11 lost
+after extraction.
 
 First review
 ============
@@ -23,17 +26,19 @@ selects the full gain. GS low closes an nfet switch that grounds an
 accumulation capacitor and a resistor, which lie in series across OUT. The op
 bench reports as idd_ma the greater supply current of the two GS settings and
 prints idd_off_ua with EN low. The ac bench prints gain_step_db and
-s11_low_max_db beside the figures of the full setting. The figures of the cell
-are in the design note of the lna cell, from the signoff run of commit
-c209f03.
+s11_low_max_db beside the figures of the full setting. The design note of the
+lna cell gives the figures of the signoff run of commit c209f03, and those of
+the revised cell of commit 24da5a3 are under Revision after extraction.
 
 Where a row covers a finding, the table names the row and its bench. The rows
 are those of the lna configuration, whose limits are the specification's. The
-binding rows gain, nf, s11 and idd are judged at the seven corners tt, tt_cold,
-tt_hot, ss_cold, ss_hot, ff_cold and ff_hot, and the mismatch rows gain_mc,
-nf_mc, s11_mc, idd_mc and mu_mc over 40 samples at tt. A finding with nothing
-built to cover it is open, and the table names the row of the pending list that
-holds it.
+binding rows gain, nf, s11 and idd are judged at nine corners, tt, tt_cold,
+tt_hot, ss_cold, ss_hot, ff_cold, ff_hot and the two crossings of passives
+against transistors (ss_hot_passives_low and ff_cold_passives_high). Runs
+before those crossings became corners judged the first seven only. The mismatch
+rows gain_mc, nf_mc, s11_mc, idd_mc and mu_mc are judged over 40 samples at tt.
+A finding with nothing built to cover it is open, and the table names the row
+of the pending list that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -53,11 +58,11 @@ holds it.
      - The noise figure is taken from simulation of the cell, not from the
        budget, and the noise bench's .noise run uses the kit's own noise
        models, flicker included. The core of the first cell was sized on its
-       extracted netlist. The corrected equation, with gamma and flicker from
-       kit tables, belongs to the sizing engine, which is not built.
-     - Row nf (noise bench, 0.9 GHz) at the seven corners, and nf_mc. The
-       engine's noise prediction is open, on the pending list as
-       lansize:engine:sizing.
+       extracted netlist. The sizing engine uses the corrected equation, with
+       gamma and flicker from the kit tables (*Sizing engine*, Equations).
+     - Row nf (noise bench, 0.9 GHz) at every corner, and nf_mc. The engine's
+       noise prediction is set beside the extracted cell in *Sizing engine*,
+       Predictions against the extracted cell.
    * - 2
      - The plan's gain formula left out ro2, ro3 and the drain capacitance at
        OUT. It gave 21.7 dB at 1 GHz where the schematic gave 16.9 dB, and one
@@ -67,23 +72,26 @@ holds it.
        loads OUT. The gain is judged by simulation with the 200 fF load, and
        the extracted netlist that signoff judges carries every drain and
        wiring capacitance at OUT.
-       In the drafted cell the series path of the gain step also loads OUT in
+       In the cell the series path of the gain step also loads OUT in
        the full setting, and the same row judges it.
-     - Row gain (ac bench, gain_min_db over 0.3 to 1.0 GHz) at the seven
-       corners, ff_hot included, and gain_mc. The engine's gain prediction is
-       open, as lansize:engine:sizing.
+     - Row gain (ac bench, gain_min_db over 0.3 to 1.0 GHz) at every corner,
+       ff_hot included, and gain_mc. The engine's gain prediction is set
+       beside the extracted cell in *Sizing engine*, Predictions against the
+       extracted cell.
    * - 3
      - 18 pF is -j29.5 ohm at 0.3 GHz, so S11 is -11.0 dB with an ideal 50 ohm
        real part and -10.05 dB at the cap-low corner. With the Cc2 path the
        schematic gave -8.0 to -9.6 dB at 0.3 GHz.
      - high
-     - Cin is 15 MIM plates of 30 by 30 um, 27.3 pF. Cc2 is left out, because
-       the gate of M2 is DC-coupled to S.
+     - Cin was 15 MIM plates of 30 by 30 um, 27.3 pF, up to commit c2d3786.
+       Since commit 24da5a3 it is 16 plates in 8 stacked pairs (finding 19).
+       Cc2 is left out, because the gate of M2 is DC-coupled to S.
      - Row s11 (ac bench, s11_max_db over 0.3 to 1.0 GHz with the 200 fF load)
-       at the seven corners, whose ff corners have cap low, and s11_mc. The
+       at every corner, whose ff corners have cap low, and s11_mc. The
        stretch row s11_low_gain judges the low setting. Test bench-1.1 runs
-       the ac bench's S11 formula on a 100 ohm load. The engine's S11
-       prediction is open, as lansize:engine:sizing.
+       the ac bench's S11 formula on a 100 ohm load. The engine predicts S11
+       without the wiring at IN and S (*Sizing engine*, Predictions against
+       the extracted cell).
    * - 4
      - A 30 by 30 um plate of the kit's generator takes 33.1 by 31.6 um, so
        the MIM gives 1.74 fF/um2 of footprint, not 2. With S11 fixed, 20
@@ -92,11 +100,13 @@ holds it.
      - The area is measured on the drawn cell, not estimated from a density.
        In the first cell the 15 plates of Cin and the one of Cc3 formed a
        4 by 4 array over the whole cell, with every device and resistor under
-       it.
-       The drafted cell decouples VB1 and VB3 with MOS capacitors, which the
-       layout does not draw yet.
-     - Row area (lna.area_um2) on the drawn cell. The engine's area estimate
-       is open, as lansize:engine:sizing.
+       it. Since commit 24da5a3 the input plates stand in a block of their own
+       south of the device rows, and Cc3 and the decoupling of VB1 and VB3 are
+       cap_mim_m3_2 plates over the rows.
+     - Row area (lna.area_um2) on the drawn cell, 19,463 um2 at commit
+       24da5a3. Tests engine-2.5, engine-2.7 and engine-2.8 hold the
+       engine's area estimate to 5 percent of three drawn cells (*Sizing
+       engine*, Other specs).
    * - 5
      - With the bias off, the self-biased M2 still drew 2.4 to 3.5 mA through
        RL and RF. A harvester at -10 dBm delivers under 56 uA at 1.8 V, so
@@ -161,13 +171,12 @@ holds it.
        a quarter width lowered the noise figure slightly, because the noise of
        M1 cancels whatever gm1 is. S11 did fail with M1 at a quarter width.
      - high
-     - None yet. No planted fault is built, and neither is the engine that is
-       to predict each faulted figure. The plan makes each pair of fault and
-       row its own entry and keeps an entry that cannot fail on the pending
-       list with its derivation (*lansize architecture*, section Planted
-       faults).
-     - Open, as lansize:fault:rf_halved and lansize:fault:cg_quarter, with
-       the predictions under lansize:engine:sizing.
+     - None yet. Neither fault is built. The engine predicts each faulted
+       figure on its schematic network (*Sizing engine*, Planted faults). The
+       plan makes each pair of fault and row its own entry and keeps an entry
+       that cannot fail on the pending list with its derivation (*lansize
+       architecture*, section Planted faults).
+     - Open, as lansize:fault:rf_halved and lansize:fault:cg_quarter.
    * - 10
      - A transient that charges a storage capacitor from a 4-stage Dickson
        rectifier at 0.9 GHz costs 1.5 to 3.2 s per simulated us. A 1 nF store
@@ -253,11 +262,16 @@ its own bias, extracted, in the signoff run of commit c209f03 and in
      - Not fixed. The two crossings of passives against transistors hold and
        are corners of the lna configuration. The 1.62 V crossings and ff,
        -40 C at 1.98 V miss (ff, 100 C, 1.62 V gives S11 -8.05 dB and NF
-       5.21 dB). S11 also misses at three of the seven corners, because the
-       wiring under the input plates gives IN 755 fF to other nets.
+       5.21 dB). In the run of commit c209f03 S11 also missed at three of the
+       seven corners, because the wiring under the input plates gave IN
+       755 fF to other nets, and it still missed at commit c2d3786 (-8.70 dB
+       at ff_hot). The revised cell of commit 24da5a3 meets the s11 row (case
+       S11 lost after extraction).
      - Corners ss_hot_passives_low and ff_cold_passives_high of the lna
-       configuration. The misses are listed as lna:spec:s11, lna:spec:s11_mc
-       and lansize:crossings:run.
+       configuration. The crossings that miss are listed as
+       lansize:crossings:run. The s11 misses were listed as lna:spec:s11 and
+       lna:spec:s11_mc until commit 24da5a3, and both rows have left
+       signoff/pending.
 
 Second review
 =============
@@ -285,12 +299,170 @@ Second review
        that S has no resistive path to VSS while the LNA is off, and a second
        nfet driven by EN opens the RF path at its S end. In this cell the gate
        of M2 is S itself, so M2 is cut by taking VB1, the cascode gate, low.
-       Both switches are in the drafted schematic, and the layout does not
-       draw them yet. The rectifier bench must run with the disabled LNA on
-       the same antenna node.
+       Both switches (MSB and MSF) are drawn in the cell of commit c209f03
+       and later (case 13). The rectifier bench must run with the disabled
+       LNA on the same antenna node.
      - Kept as the row rin_off of the lna configuration (bench off, at
        least 2 kohm at 0.9 GHz with the supply off, so that the cell takes
-       under 2.5 percent of the power at a matched antenna node). Whether the
-       drafted cell meets it is not known yet and is judged by the rin_off
-       row. Until that row has been run on the drafted cell, it stays on
-       signoff/pending as lna:spec:rin_off.
+       under 2.5 percent of the power at a matched antenna node). The row is
+       met in the signoff run of commit c209f03 (case 13), and
+       lna:spec:rin_off has left signoff/pending.
+
+Revision after extraction
+=========================
+
+The self-contained cell of commit c2d3786 met every binding row on its
+schematic and missed S11 after extraction. The plan was revised for it
+(*lansize architecture*, section Revision of the cell after extraction), and
+the review of that revision (*Design review of the lansize plan*, section
+Review of the revision after extraction) raised findings 17 to 21. The revised
+cell is that of commit 24da5a3. Its figures are from one whole `signoff run
+signoff/lna.toml` of that commit on 2026-12-25, unless another run is named.
+That run met every row of the spec group and ended in SIGNOFF FAIL only
+because the pending rows lna:spec:s11 and lna:spec:s11_mc had nothing failing
+under them. Both rows have been removed from signoff/pending since.
+
+S11 lost after extraction
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix in this project
+     - Covered by
+   * - S11 lost after extraction
+     - In the signoff run of commit c2d3786 the extracted cell missed the s11
+       row at tt_hot, ff_cold and ff_hot, worst -8.70 dB at ff_hot, and
+       s11_mc in 1 of 40 samples (-9.96 dB at tt sample 3). The wiring of the
+       nets under the input plates gave IN about 0.75 pF to other nets, and
+       IN coupled to OUT, where the inverting gain multiplies the coupling.
+       The extracted netlist held 33,077 resistors.
+     - high
+     - The floor plan of commit 24da5a3. The 16 plates of Cin stand as 8
+       stacked pairs (cap_mim_m3_1 under cap_mim_m3_2, S on the shared met4)
+       in a block south of the device rows, with nothing but substrate under
+       them. Cc3 and the decoupling of VB1 and VB3 are cap_mim_m3_2 plates
+       over the rows, and VSS returns on a met3 rail with risers. The netlist
+       is the engine's, with junction areas and MIM decoupling (RF 4.2 um and
+       Rb 5.0 um, from 4.4 and 5.1 um).
+     - Rows s11 and s11_mc in the whole signoff run of commit 24da5a3, met.
+       S11 is -10.72 dB at worst (ss_hot) over the nine corners, and
+       s11_mc lies from -13.53 to -12.57 dB over 40 samples (worst at tt
+       sample 24). The nf row holds 4.70 dB at ss_hot, against 4.93 dB at
+       commit c2d3786.
+
+In the extraction of that run, IN and S together carry about 0.30 pF to other
+nets and under 0.1 fF to OUT, within the 0.4 pF and 5 fF of rule 2 of the
+revised plan (*lna cell*, Extracted netlist). The floor plans tried before the
+committed one are listed in *lna cell*, Attempts.
+
+The design note of the lna cell gave a capacitance on S 0.5 dB more noise
+figure than the same capacitance on IN. The run tabled in *lansize
+architecture*, section Revision of the cell after extraction (commit c2d3786,
+`signoff sim --schematic --samples 0` with lumped capacitors added to the
+schematic), shows that either plate costs about the same. At ff_hot, 0.75 pF
+from IN to VSS gives a noise figure of 4.241 dB and S11 of -9.84 dB, and the
+same from S to VSS 4.288 dB and -9.57 dB, so the two lie 0.05 dB apart in
+noise figure. Cin is about 6.5 ohm at 0.9 GHz, which is why the side hardly
+matters. 53 fF from IN to OUT takes S11 from -11.03 to -10.43 dB and adds
+0.01 dB of noise figure.
+
+Findings 17 to 21
+-----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 17
+     - The supply sensitivity lies in the core, not in the reference. In the
+       review's schematic runs at ff, -40 C, Idd rose from 5.14 to 6.27 mA
+       between 1.8 and 1.98 V while the reference moved from 56.8 to
+       58.8 uA. R1 and RL hang
+       from VDD, so X and OUT follow it, and RF carries more current into S,
+       the gate of M2. At ff, 100 C and 1.62 V, I(M2) fell from 4.16 to
+       3.12 mA and the noise figure rose from 4.04 to 4.44 dB.
+     - high
+     - None in this revision. The plan asks the core to hold V(S) and I(M2)
+       within 5 percent over 1.62 to 1.98 V, and that is left to the next
+       revision.
+     - Open, as lansize:crossings:run. The ff, 100 C, 1.62 V crossing is not
+       a corner of the lna configuration, and no test of the supply
+       sensitivity is built.
+   * - 18
+     - At ss, -40 C the cell needs VB1 = V(S) + VGS1, 1.651 V at 1.8 V,
+       which leaves the feed MP3 0.15 V. At 1.62 V, I(MR1) falls to 11 uA
+       and Idd to 1.66 mA. Only a lower V(S), with the gate of M2
+       AC-coupled through Cc2, or a lower VGS1 gives VB1 headroom.
+     - high
+     - None in this revision. The three recorded attempts that the plan asks
+       for on this crossing are not made.
+     - Open, as lansize:crossings:run, with the best figures of case 16
+       (commit 552e871).
+   * - 19
+     - On the schematic of commit c2d3786 the worst S11 lay at 0.3 GHz at
+       every corner. At ff_hot, Cin at cap-low was 22.0 ohm of the 29.6 ohm
+       of reactance there, which bounds S11 near -11.2 dB whatever the real
+       part. -12 dB would have needed 18 plates, over the area row.
+     - high
+     - Cin takes 16 plates, one more than the 15 single plates that the area
+       row allowed, because a stacked pair holds two plates in one
+       footprint. The low edge is held by keeping the parasitics of IN and S
+       small, with nothing but substrate under the plates. Centring to
+       -12 dB is applied at 1.0 GHz, where the schematic of commit 24da5a3
+       holds -12.94 dB or better at every corner (worst at ff_hot) without a
+       change. The engine refused a feedback share of 0.33 or 0.36 (against
+       0.29), because the least current that then holds the noise figure is
+       5.97 mA at ff_hot, over the 5.80 mA it allows. In a schematic study in
+       a copy of the project (`signoff sim --schematic` at the nine corners),
+       M2 at L = 0.25 um gave -10.7 dB at 1.0 GHz and 4.57 dB of noise
+       figure at the same current, because its larger gate adds capacitance
+       at S.
+     - Row s11 at the nine corners (-10.72 dB at ss_hot), and the tables of
+       *lna cell*, Schematic against extracted and Band edges. After
+       extraction the worst S11 lies at 1.0 GHz at the hot corners, and the
+       0.3 GHz edge is -11.09 dB at worst (ff_hot).
+   * - 20
+     - Four nets at 0.1 dB each and 0.4 pF at about 0.13 dB already exceed
+       a 0.3 dB window of noise figure, and an earlier run lost 0.34 dB to
+       wiring resistance alone. cells/lna.spice gave no ad, as, pd or ps,
+       and junctions of 0.29·W on the signal devices cost 1.28 dB of gain
+       at ss_cold, 0.81 dB at tt and 0.47 dB at ff_hot.
+     - medium
+     - The engine writes ad, as, pd and ps of the drawn fingers (*Sizing
+       engine*, Junctions). In schematic simulations of the engine's netlist
+       with and without them, the junctions cost 0.38 dB of gain at tt
+       (21.70 to 21.32 dB), 0.48 dB at ss_cold and 0.30 dB at ff_hot. That
+       is less than the review's 0.47 to 1.28 dB, because two fingers share
+       each inner strip. One window holds the wiring of every net together.
+     - The table of *lna cell*, Schematic against extracted, which sets
+       `signoff sim --schematic` beside the extracted cell at every corner of
+       commit 24da5a3. The cell loses 0.44 to 0.63 dB of noise figure and
+       1.79 to 3.07 dB of gain, so the windows of 0.3 and 1.5 dB are missed
+       at every corner. S11 keeps its 1 dB window at six corners and misses
+       it at tt_hot, ss_hot and ff_cold_passives_high. Open. The per-net
+       noise study of the plan's rule 3 (`bin/lansize wiring
+       signoff/lna.toml`) has no reported figures yet. The engine's
+       predictions are in *Sizing engine*, Predictions against the extracted
+       cell.
+   * - 21
+     - The whole CI took 79 CPU-minutes at commit c2d3786, about 40 minutes
+       on two cores, against the 32 minutes that the plan gave the same
+       items. The transient cost had been measured on the first cell's
+       15,094 resistors, and the netlist of c2d3786 held 33,077.
+     - medium
+     - The extracted netlist of the signoff run of commit 24da5a3 holds
+       16,728 resistors, about half of 33,077. That whole run took 28.6
+       CPU-minutes (27 min 37 s user and 58 s system) and 4 min 48 s of
+       wall time on 8 cores, against the 79 CPU-minutes of commit c2d3786.
+     - The time of CI on a clean clone goes in the closing note of the
+       revision and is not repeated here. The two-tone and enable
+       transients are not built yet, so their cost has not been timed on
+       the present netlist.

@@ -70,7 +70,7 @@ are those of the first cell, as solved by the engine at tt.
    and R1 carries the current of M1 from VDD to X.
 3. The count of M2 is the least, in steps of 8 fingers, whose noise figure at
    the hot corners, with the wiring allowance, is at most the NF row less a
-   margin of 0.05 dB. The count is bracketed by doubling and then halved. M3
+   margin of 0.3 dB. The count is bracketed by doubling and then halved. M3
    keeps the ratio to M2 that gives the least noise figure at 128 fingers of M2,
    and is searched again at the count found. Because the minimum over M3 is
    flat, the least count within 0.03 dB of it is taken.
@@ -94,19 +94,74 @@ the sizes of the cell as first drawn. VB1 and VB3 are decoupled to VSS by
 cap_mim_m3_2 plates of 30 um (CB1) and 18 um (CB3). Resistor lengths are
 rounded to 0.1 um.
 
-The noise figure and gain are judged with allowances for the wiring of the
-drawn cell: 0.88 dB is added to the noise figure and 3.5 dB taken from the
-gain. These are the differences between the extracted and the schematic figures
-of the first cell at its worst corners (signoff run of commit c209f03, NF 4.90
-against 4.02 dB at ss_hot, gain 18.14 against 21.61 dB at tt). S11 is judged at
-schematic level, because its loss in the drawn cell comes from the wiring
-capacitance at IN, which the network does not hold (lna:spec:s11). The supply
-current is held 0.2 mA under the row.
-
 A spec that cannot be met stops the engine with the row that fails and the best
 figure reached, and no netlist is written. With a current cap of 1 mA, for
-example, the first count of M2 that can be sized already draws 4.7 mA at the
-hot corners, with a noise figure of 5.40 dB.
+example, the engine stops at 128 fingers of M2, which already draw 4.64 mA at
+the hot corners with a noise figure of 5.16 dB, against the 4.70 dB that the
+row less the margin allows (`bin/lansize size` on commit 24da5a3).
+
+Wiring allowances
+-----------------
+
+The network holds no wiring, so the noise figure and gain of a design are
+judged with fixed allowances for the wiring of the drawn cell, and the search
+keeps margins under the rows. The values are among the choices at the top of
+lib/lansize/engine.tcl. The allowances come from the cell of commit 24da5a3,
+run at every corner on its schematic with the engine's junction parameters
+(`signoff sim signoff/lna.toml noise ac --corner CORNER --samples 0
+--schematic`) and on its extracted netlist (the same without `--schematic`,
+whose figures equal those of the whole signoff run of that commit).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Choice
+     - Value
+     - Reason
+   * - nf_allowance
+     - 0.63 dB
+     - The largest noise figure added by extraction, at ss_hot (4.07 dB on
+       the schematic, 4.70 dB extracted). The other corners add 0.44 to
+       0.60 dB.
+   * - gain_allowance
+     - 2.7 dB
+     - The gain lost at ss_hot (20.57 to 17.91 dB), the hot corner that
+       loses most. ss_cold loses 3.07 dB but keeps 5.5 dB over the gain row,
+       so it does not set the allowance.
+   * - nf_margin
+     - 0.3 dB
+     - Kept under the nf row, so that the extracted cell holds its noise
+       figure with margin (4.70 dB against 5 dB at ss_hot). With the
+       allowance of 0.63 dB and the former margin of 0.05 dB, the search for
+       the least current took M2 down to 144 fingers, with RL of 2.1 um and
+       11 fingers of M3. The margin is what keeps the 168 fingers.
+   * - idd_margin
+     - 0.2 mA
+     - Kept under the idd row, so a design draws at most 5.80 mA.
+   * - s11_margin
+     - 1 dB
+     - S11 at the band's low edge under the S11 row, at the corners with the
+       least capacitance (step 5).
+   * - device_height
+     - 82.9 um
+     - Height of the device region of the drawn cell, its 149.67 um less the
+       66.8 um of the plate block (Other specs).
+
+With these values `bin/lansize size specs/lna.tcl` writes exactly the
+cells/lna.spice of commit 24da5a3. It was run on that commit for this note and
+wrote an identical netlist, and test engine-1.2 compares the two on every test
+run.
+
+Before commit 24da5a3 the allowances were 0.88 dB and 3.5 dB, the differences
+between the extracted and schematic figures of the first cell at its worst
+corners (signoff run of commit c209f03, NF 4.90 against 4.02 dB at ss_hot, gain
+18.14 against 21.61 dB at tt), with a margin of 0.05 dB.
+
+S11 is judged at schematic level, without the wiring at IN and S, which the
+network does not hold. The plan asks the engine to take its wiring from the
+drawn cell rather than from fixed allowances (*lansize architecture*, section
+Revision of the cell after extraction, rule 4). The engine does not do so yet,
+and the allowances above stand in for it.
 
 Junctions
 ---------
@@ -235,14 +290,161 @@ at ff_cold and ff_hot (-11.29 dB, against -10.59 dB with 14 plates).
      - MP3, MP4
      - 5 and 2 x 5 um
 
-The figures below are those of the cell before the stacked input plates and the
-plate decoupling, with 15 single plates, Rb of 5.1 um and RF of 4.4 um, and
-have not been run again for the present netlist. Each cell of the table gives
-the engine's prediction, the schematic simulation of the same netlist (`signoff sim signoff/lna.toml BENCH --corner
+Predictions against the extracted cell
+--------------------------------------
+
+The tables set the engine's figures for the cell of commit 24da5a3
+(`bin/lansize size specs/lna.tcl`, gain and NF with the allowances) beside the
+extracted cell in the whole signoff run of that commit (`signoff run
+signoff/lna.toml`, whose ac and noise figures the runs of `signoff sim
+signoff/lna.toml noise ac --corner CORNER --samples 0` repeat exactly). The
+supply current is the op bench's. Each difference is the extracted figure less
+the prediction. Gain is the least over the band, S11 the greatest, and NF is
+taken at 0.9 GHz. The engine does not predict the two corners of crossed
+passives, ss_hot_passives_low and ff_cold_passives_high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain, engine (dB)
+     - Gain, extracted (dB)
+     - Difference
+     - NF, engine (dB)
+     - NF, extracted (dB)
+     - Difference
+   * - tt
+     - 18.88
+     - 18.97
+     - +0.09
+     - 3.76
+     - 3.69
+     - -0.07
+   * - tt_cold
+     - 19.99
+     - 20.02
+     - +0.03
+     - 3.10
+     - 2.90
+     - -0.20
+   * - tt_hot
+     - 17.50
+     - 17.76
+     - +0.26
+     - 4.60
+     - 4.59
+     - -0.01
+   * - ss_cold
+     - 20.04
+     - 19.55
+     - -0.49
+     - 3.45
+     - 3.22
+     - -0.23
+   * - ss_hot
+     - 18.23
+     - 17.91
+     - -0.32
+     - 4.67
+     - 4.70
+     - +0.03
+   * - ff_cold
+     - 18.93
+     - 19.78
+     - +0.85
+     - 3.01
+     - 2.84
+     - -0.17
+   * - ff_hot
+     - 16.07
+     - 16.83
+     - +0.76
+     - 4.67
+     - 4.66
+     - -0.01
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S11, engine (dB)
+     - S11, extracted (dB)
+     - Difference
+     - Idd, engine (mA)
+     - Idd, extracted (mA)
+     - Difference
+   * - tt
+     - -13.03
+     - -13.06
+     - -0.03
+     - 4.612
+     - 4.465
+     - -0.147
+   * - tt_cold
+     - -12.81
+     - -13.70
+     - -0.89
+     - 4.108
+     - 4.034
+     - -0.074
+   * - tt_hot
+     - -12.36
+     - -11.05
+     - +1.31
+     - 4.831
+     - 4.742
+     - -0.089
+   * - ss_cold
+     - -14.28
+     - -13.75
+     - +0.53
+     - 3.201
+     - 3.210
+     - +0.009
+   * - ss_hot
+     - -13.26
+     - -10.72
+     - +2.54
+     - 4.251
+     - 4.166
+     - -0.085
+   * - ff_cold
+     - -11.41
+     - -12.26
+     - -0.85
+     - 5.113
+     - 4.939
+     - -0.174
+   * - ff_hot
+     - -11.29
+     - -10.91
+     - +0.38
+     - 5.662
+     - 5.406
+     - -0.256
+
+The engine lies within 1 dB of the extracted gain and within 0.3 dB of the
+extracted noise figure at every corner that it predicts. It reads the gain up
+to 0.85 dB low at the ff corners and 0.49 dB high at ss_cold, because one
+allowance of 2.7 dB stands for a loss that runs from 1.79 dB (ff_hot) to
+3.07 dB (ss_cold). S11 is off by more than 1 dB at tt_hot (1.31 dB) and ss_hot
+(2.54 dB), in both cases optimistic, because it is predicted without the wiring
+at IN and S. The supply current is predicted 0.07 to 0.26 mA high at every
+corner but ss_cold, where it is 0.01 mA low.
+
+Against the schematic simulation of the same netlist (`--schematic`, with the
+engine's junction parameters), the engine's schematic figures lie 0.12 to
+0.36 dB higher in gain at every corner but ff_cold (0.13 dB lower), within
+0.06 dB in noise figure and 0.06 to 0.36 dB worse in S11. The network holds no
+junction capacitance (Junctions).
+
+The first sized cell, of commit 294cc57, had 15 single plates, Rb of 5.1 um and
+RF of 4.4 um, no junction parameters and the allowances of 0.88 and 3.5 dB. Its
+comparison follows and has not been run again. Each cell of the table gives the
+engine's prediction at schematic level without the allowances, the schematic
+simulation of the same netlist (`signoff sim signoff/lna.toml BENCH --corner
 CORNER --schematic`) and the extracted cell (`signoff run signoff/lna.toml` in
-the CI run of a clean clone), all on commit 294cc57. Gain is the least over the
-band, S11 the greatest, and NF is taken at 0.9 GHz. The predictions are at
-schematic level, without the allowances.
+the CI run of a clean clone), all on commit 294cc57.
 
 .. list-table::
    :header-rows: 1
@@ -288,25 +490,26 @@ schematic level, without the allowances.
      - -10.96 / -11.03 / -8.70
      - 5.676 / 5.628 / 5.605
 
-With the allowances, the predicted noise figure lies within 0.32 dB of the
-extracted cell at every corner (4.91 against 4.93 dB at ss_hot, the worst), and
-the predicted gain within 1 dB at every corner but ss_cold, where it is 1.18 dB
-high (19.72 against 18.54 dB). The gain allowance is one figure for every
-corner, while the drawn cell loses from 2.6 dB (ff_hot) to 5.0 dB (ss_cold) of
-the schematic gain, so a single allowance cannot hold 1 dB everywhere. The extracted S11
-misses the row at tt_hot, ff_cold and ff_hot, as for the first cell.
+With its allowances, the predicted noise figure of that cell lay within 0.32 dB
+of the extracted cell at every corner (4.91 against 4.93 dB at ss_hot, the
+worst), and the predicted gain within 1 dB at every corner but ss_cold, where
+it was 1.18 dB high (19.72 against 18.54 dB). That drawn cell lost from 2.6 dB
+(ff_hot) to 5.0 dB (ss_cold) of the schematic gain, and its extracted S11
+missed the row at tt_hot, ff_cold and ff_hot. At tt the engine lay within
+0.1 dB of that schematic on gain, NF and S11 and within 0.3 percent on the
+supply current. Its largest departure was at ss_cold, where MP3 is left 0.15 V
+and the PMOS table is interpolated between 0.1 and 0.2 V.
 
-At tt the engine lies within 0.1 dB of the schematic on gain, NF and S11 and
-within 0.3 percent on the supply current. Its largest departure is at ss_cold,
-where MP3 is left 0.15 V and the PMOS table is interpolated between 0.1 and
-0.2 V. The tests hold the tt figures to 1 dB on gain and NF, 1.5 dB on S11 at
-0.3 GHz and 10 percent on the supply current (tests/engine.test).
+The tests hold the engine's tt figures against a schematic simulation of its own
+netlist to 1 dB on gain and NF, 1.5 dB on S11 at 0.3 GHz and 10 percent on the
+supply current (tests/engine.test).
 
 Common-gate floor and the cost of RF
 ------------------------------------
 
 Without cancellation, a common-gate stage with gm1 = 1/Rs has F = 1 + gamma1,
-with gamma1 and its flicker part taken at the bias of M1. At the hot corners
+with gamma1 and its flicker part taken at the bias of M1. The figures of this
+section were computed for the netlist of commit 294cc57. At the hot corners
 that floor is 4.15 dB (tt_hot), 4.34 dB (ss_hot) and 3.92 dB (ff_hot), against
 a cancelled figure of 3.96, 4.03 and 4.02 dB. Cancellation therefore buys only
 0.2 to 0.3 dB at tt_hot and ss_hot, and at ff_hot the cell lies 0.1 dB above the
@@ -320,35 +523,101 @@ M1 would otherwise have to carry with more current. The noise cost is
 held against a second simulation in tests/engine.test, in which RF is an ideal
 resistor of the same value, with and without its noise.
 
+For the cell of commit 24da5a3, `bin/lansize size specs/lna.tcl` gives floors
+of 4.15, 4.35 and 3.92 dB against cancelled figures of 3.97, 4.04 and 4.04 dB,
+and RF costs 0.08 dB of noise figure and 0.44 dB of gain at a share of 0.28.
+Cancellation buys 0.18 dB at tt_hot and 0.31 dB at ss_hot, and at ff_hot the
+cell lies 0.12 dB above the floor. The shares of the excess noise factor were
+not computed again.
+
 Planted faults
 --------------
 
 The engine predicts each planted fault on the schematic network before the
-fault is built. Halving RF leaves the gain 0.35 dB lower and moves S11 at
-0.3 GHz at ff_cold from -10.84 to -9.73 dB, so with the wiring allowance the
-gain row still holds (15.0 dB at ff_hot) and only the S11 row can fail, as the
-plan expects. A quarter of M1 drops the current of M1, the level of S and with
-it the current of M2, so the noise figure rises to 6.47 dB at ss_hot, the gain
-falls by 3.6 dB and S11 reaches -8.32 dB. This differs from the plan, which
-expected the noise figure to fall slightly with M1 alone changed. At tt_cold
-and ss_cold the faulted cell leaves the tables, and it is not predicted there.
-The lvs, drc and guard-ring faults are not predicted by the equations.
+fault is built. The figures below are those of `bin/lansize size
+specs/lna.tcl` on commit 24da5a3, each the worst over the corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Gain (dB)
+     - NF (dB)
+     - S11 (dB)
+   * - none
+     - 18.77 (ff_hot)
+     - 4.04 (ff_hot)
+     - -11.29 (ff_hot)
+   * - rf_halved
+     - 18.49 (ff_hot)
+     - 4.09 (ff_hot)
+     - -10.19 (ff_cold)
+   * - cg_quarter
+     - 15.20 (ff_hot)
+     - 6.51 (ss_hot)
+     - -8.05 (ss_hot)
+
+Halving RF leaves the gain 0.28 dB lower, which is 15.79 dB at ff_hot with the
+wiring allowance, so the gain row holds. S11 at ff_cold rises from -11.41 to
+-10.19 dB, which still meets the S11 row on the schematic network. The plan
+expects this fault to fail S11, and the prediction does not settle whether it
+will, because S11 is predicted without the wiring at IN and S, which costs up
+to 2.5 dB after extraction (Predictions against the extracted cell). For the
+netlist of commit 294cc57 the engine gave -9.73 dB at ff_cold, which failed the
+row.
+
+A quarter of M1 drops the current of M1, the level of S and with it the current
+of M2, so the noise figure rises to 6.51 dB at ss_hot, the gain falls by 3.6 dB
+and S11 reaches -8.05 dB. This differs from the plan, which expected the noise
+figure to fall slightly with M1 alone changed. At tt_cold and ss_cold the
+faulted cell leaves the tables, and it is not predicted there. The lvs, drc and
+guard-ring faults are not predicted by the equations.
 
 Other specs
 -----------
 
 The layout generator takes every size from the netlist. Two netlists with other
-counts and lengths (tests/cases/lna_smaller.spice with 12 plates and
-tests/cases/lna_larger.spice with 19) were drawn by layout/lna.tcl and passed
-`signoff run signoff/lna.toml --only drc,lvs` in this session, with no change to
-the generator. The smaller one keeps the 4 by 4 grid of plates (17,035 um2), and
-the larger one needs five columns (21,333 um2), which breaks the area row. Both
-hold single plates and nfet decoupling, which the engine no longer reads, so
-their area checks in tests/engine.test fail until they are drawn again in the
-stacked form.
+counts and lengths, tests/cases/lna_smaller.spice with 12 input plates and
+tests/cases/lna_larger.spice with 20, both in stacked pairs with plate
+decoupling, were drawn by layout/lna.tcl with no change to the generator. Their
+outlines as Magic's log printed them are held in tests engine-2.7 and
+engine-2.8. DRC and LVS of these two layouts were not recorded. In their
+earlier form, with 12 and 19 single plates and nfet decoupling (commit
+514468b), both passed `signoff run signoff/lna.toml --only drc,lvs`.
 
 The engine's area estimate puts the stacked positions in four columns of slots
 of 31.86 by 30.40 um, with 1.2 um between them and a 4.8 um bus over them, and
-the devices in a region 78 um high north of the plates, across the full width.
-The height of that region is provisional until the revised cell is drawn. The
-estimate is held to 5 percent of the drawn cell in tests/engine.test.
+the devices in a region 82.9 um high north of the plates, across the full
+width. The table compares the estimate with the drawn cells, whose outlines are
+those that Magic prints when it draws them (width 131.04 um in each case).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Input plates
+     - Estimate
+     - Drawn
+     - Difference
+   * - cells/lna.spice
+     - 16, 2 rows of positions
+     - 131.04 x 149.70 um, 19,617 um2
+     - 131.04 x 149.67 um, 19,613 um2
+     - +0.02 percent
+   * - tests/cases/lna_smaller.spice
+     - 12, 2 rows
+     - 131.04 x 149.70 um, 19,617 um2
+     - 131.04 x 149.67 um, 19,613 um2
+     - +0.02 percent
+   * - tests/cases/lna_larger.spice
+     - 20, 3 rows
+     - 131.04 x 181.30 um, 23,758 um2
+     - 131.04 x 180.87 um, 23,701 um2
+     - +0.24 percent
+
+Twelve plates take the same two rows of positions as sixteen, so the smaller
+netlist gives the same cell outline. The area row of the signoff run of commit
+24da5a3 measures the bounding box of the GDS, 19,463 um2 (130.74 by 148.87 um),
+which is 150 um2 less than Magic's outline, and the estimate lies 0.8 percent
+over it. Tests engine-2.5, engine-2.7 and engine-2.8 hold the estimate to
+5 percent of Magic's outlines.

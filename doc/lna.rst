@@ -14,17 +14,21 @@ of M1 cancels at OUT. The cell holds its own bias, an enable and a 6 dB gain
 step, and no bias port is left.
 
 The schematic is cells/lna.spice. Every device is a kit device: nfet_01v8,
-nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt, res_high_po and cap_mim_m3_1.
-Resistor lengths are those of the kit's generator classes, whose values
-include the contact heads. The sizes are written by the sizing engine from
-specs/lna.tcl (doc/engine.rst), and the table below gives them as of commit
-294cc57.
+nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt, res_high_po, cap_mim_m3_1 and
+cap_mim_m3_2. Resistor lengths are those of the kit's generator classes, whose
+values include the contact heads. The sizes are written by the sizing engine
+from specs/lna.tcl (*Sizing engine*), and the table below gives them as of
+commit 24da5a3.
 
-The bias currents, hand checks and figures in the later sections of this page
-were taken on the first cell, commit c209f03, whose sizes differed in M2 (176
-fingers), M2C (60 fingers), R1 (L 7 um), Rb (L 5 um), MSB (8 fingers), RF
-(L 4 um), RL (L 1.6 um) and RR (L 12.5 um). The figures of the resized cell
-are in doc/engine.rst, under Results.
+The figures of this page are from commit 24da5a3 unless a section names
+another commit. Three parts still carry figures of older commits. The currents
+and hand checks under Bias were taken on the first cell, commit c209f03. The
+crossings under Figures were run at commit 552e871 on the cell of c209f03. The
+table under Input match compares the extracted netlists of commits 305070a and
+c209f03, whose input plates lay over the rows. The first cell differed from the
+present one in M2 (176 fingers), M2C (60 fingers), R1 (L 7 um), MSB (8
+fingers), RF (L 4 um), RL (L 1.6 um) and RR (L 12.5 um), and it had 15 single
+input plates, a cap_mim_m3_1 Cc3 and nfet decoupling capacitors.
 
 .. list-table::
    :header-rows: 1
@@ -34,8 +38,9 @@ are in doc/engine.rst, under Results.
      - Connection
      - Role
    * - Cin
-     - 15 plates of 30 by 30 um, 27.3 pF
-     - S (top plate) to IN
+     - 16 plates of 30 by 30 um in 8 stacked pairs, cap_mim_m3_1 under
+       cap_mim_m3_2, 29.1 pF at tt
+     - S on the shared met4, IN on met3 and met5
      - input coupling, sets S11 at 0.3 GHz
    * - M1
      - nfet_01v8, 20 fingers of 5 um, L 0.15 um
@@ -46,7 +51,7 @@ are in doc/engine.rst, under Results.
      - VDD to X
      - common-gate load
    * - Rb, MSB
-     - res_high_po_2p85, L 5.1 um, and nfet_01v8, 9 fingers of 5 um
+     - res_high_po_2p85, L 5.0 um, and nfet_01v8, 9 fingers of 5 um
      - S to SB, SB to VSS with gate EN
      - DC path of M1, opened by EN low
    * - M2
@@ -58,11 +63,11 @@ are in doc/engine.rst, under Results.
      - drain OUT, gate VB1, source D2
      - cascode of M2
    * - RF, MSF
-     - res_high_po_0p69, L 4.4 um, and nfet_01v8, 4 fingers of 5 um
+     - res_high_po_0p69, L 4.2 um, and nfet_01v8, 4 fingers of 5 um
      - OUT to F, F to S with gate EN
      - feedback, opened by EN low
    * - Cc3, Rg3
-     - one plate of 16 by 16 um, and res_high_po_0p35, L 8 um
+     - cap_mim_m3_2 plate of 16 by 16 um, and res_high_po_0p35, L 8 um
      - X to G3, VB3 to G3
      - coupling and gate bias of M3
    * - M3
@@ -73,6 +78,13 @@ are in doc/engine.rst, under Results.
      - res_high_po_5p73, L 1.7 um
      - VDD to OUT
      - output load
+   * - CB1, CB3
+     - cap_mim_m3_2 plates of 30 by 30 um and 18 by 18 um
+     - VB1 to VSS, VB3 to VSS
+     - bias decoupling
+
+The capacitance of Cin is that of the kit tables at tt, where a 30 um plate of
+either kind reads 1.818 pF at 0.3 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -111,6 +123,18 @@ EN and GS must be made without a static current. The mirror uses pfet_01v8_lvt,
 because the regular pfet_01v8 needs about 1.1 V of gate voltage at these
 currents, which left the reference no headroom at -40 C.
 
+The plan lays single MIM plates over the devices (*lansize architecture*,
+sections Circuit and Layout). The input plates of the revised cell are stacked
+instead, a cap_mim_m3_1 under a cap_mim_m3_2 in each position, and stand in a
+block of their own south of the rows. A stacked pair
+holds two plates in one footprint, so Cin grows from 15 to 16 plates within the
+area row, and nothing but the substrate lies under the input plates.
+
+The plan decouples VB1 and VB3 with MOS capacitors under the MIM array, and
+its Cc3 is a cap_mim_m3_1 plate. In the revised cell CB1, CB3 and Cc3 are
+cap_mim_m3_2 plates on met4 and met5 over the rows. They take no width from the
+rows, whose devices then fit beside the plate block in 20,000 um2.
+
 Bias
 ====
 
@@ -124,14 +148,18 @@ M2 sees its replica's current density, and MB3 copies M3 for VB3. The
 replica fingers are separate instances in the extracted netlist, so each draws
 its own mismatch.
 
+The currents in the table and the checks that follow were taken on the first
+cell (commit c209f03), whose RR was 12.5 um long against the 12 um of commit
+24da5a3. They have not been taken again.
+
 .. list-table::
    :header-rows: 1
 
    * - Branch
      - Devices
-     - Current at tt
+     - Current at tt, first cell
    * - reference
-     - MR1 (lvt, 2 um), RR (0p35, L 12.5 um), MR2 (lvt, 12 fingers of 5 um)
+     - MR1 (lvt, 2 um), RR (0p35, L 12 um), MR2 (lvt, 12 fingers of 5 um)
      - 50 uA in MR1
    * - VB1 replica
      - MP3 (5 fingers), MB1 (2 fingers of 5 um), MB2 (lvt, 2 fingers of 2.5 um)
@@ -141,9 +169,9 @@ its own mismatch.
      - 27 uA
 
 As a hand check of the reference at tt, 27 C (schematic operating point), V(A)
-is 0.704 V and RR measures 13.4 kohm in a separate run, which gives 52.5 uA.
-MR1 carries 50.1 uA, about 5 percent less, because MP2 works at a lower drain
-voltage than the diode MP1.
+is 0.704 V and RR of 12.5 um measures 13.4 kohm in a separate run, which gives
+52.5 uA. MR1 carries 50.1 uA, about 5 percent less, because MP2 works at a
+lower drain voltage than the diode MP1.
 
 The core does not copy the reference exactly. M1's current is set by Rb and
 V(S), not by the mirror, and its drain-source voltage is 0.49 V against the
@@ -151,16 +179,16 @@ V(S), not by the mirror, and its drain-source voltage is 0.49 V against the
 replica's MID on the extracted cell (27 mV at tt on the schematic).
 The offset is least at the hot corners, where the noise figure needs the
 current, and largest at ss, -40 C. A resistor-defined reference still moves
-with the res corner, so the supply current ranges from 3.3 mA at ss_cold to
-5.6 mA at ff_hot.
+with the res corner, so the supply current of commit 24da5a3 ranges from
+3.21 mA at ss_cold to 5.41 mA at ff_hot in its signoff run.
 
 The start-up inverter MSP, MSN watches B. While B is low it turns on MS, which
 pulls the mirror's gate line C down through MSE, so the reference cannot rest
 at zero current. MSP is a regular pfet, so it is fully off once B rises above
 about 1.2 V.
 
-VB1 and VB3 are decoupled to VSS by nfet capacitors MCB1 (10 fingers of 5 by
-4 um) and MCB3 (4 fingers), which lie under the MIM array.
+VB1 and VB3 are decoupled to VSS by the cap_mim_m3_2 plates CB1 (30 um) and
+CB3 (18 um), which lie over the rows.
 
 Enable
 ======
@@ -169,8 +197,8 @@ EN low turns MPE on, which lifts C to VDD and turns the mirror off, and the
 inverter MPI, MNI takes ENB high, so MNEB, MNE1 and MNE3 pull B, VB1 and VB3
 to VSS. M1, M2C and M3 are then off, and MSB and MSF open the return of Rb and
 the RF path, so no DC path from VDD remains. With the supply at 0 V the same
-switches are open, and the input reads 4.2 kohm or more at 0.9 GHz, where Rb
-alone had held it at 0.5 kohm.
+switches are open, and the input reads 7.7 kohm or more at 0.9 GHz in the
+signoff run of commit 24da5a3, where Rb alone had held it at 0.5 kohm.
 
 Gain step
 =========
@@ -182,57 +210,225 @@ then lie in series across OUT and lower its impedance at RF. No DC current
 flows in either setting. With GS high, P floats and OUT sees MCS in series with
 the small capacitance of P.
 
+The step misses its stretch row of 5.5 to 6.5 dB. At 0.9 GHz it is 4.52 dB
+(ff_hot) to 6.70 dB (ss_cold) on the schematic and 3.83 dB (ff_hot) to 4.81 dB
+on the extracted cell (runs R-sch and R-ext, under Revision after extraction).
+Three causes hold it back:
+
+1. On the schematic the shunt's step spreads by 2.2 dB over the corners, more
+   than the 1 dB window of the row, so no single size of RST and MCS holds 5.5
+   to 6.5 dB at every corner with this topology.
+2. The wiring of P and Q adds resistance in series with the shunt. At ff_hot,
+   removing every net's wiring from the extracted netlist brings the step to
+   4.53 dB (the schematic's 4.52 dB), and removing that of P and Q alone to
+   4.41 dB, so P and Q take about 0.6 dB. Removing the wiring of OUT alone
+   gives 3.75 dB.
+3. In the low setting the feedback's share of the match falls with the gain,
+   because the input conductance that RF gives scales with 1 + gain. The input
+   resistance rises, so s11_low_gain reaches -10.09 dB (tt_hot) to -13.59 dB
+   on the schematic and -9.20 dB (ff_hot) to -11.85 dB extracted, where it
+   misses at tt_hot, ss_hot, ff_hot and ff_cold_passives_high.
+
 Layout
 ======
 
 layout/lna.tcl draws the cell with Magic from cells/lna.spice, using the kit's
 device generators, so a change of size in the schematic is a change of the
-layout. `make layout` writes build/layout/lna.gds.
+layout. `make layout` writes build/layout/lna.gds. The generator draws an
+outline of 131.04 by 149.67 um, and the area row reads 19,463 um2 for the
+bounding box of the cell.
 
-The sixteen MIM plates (fifteen for Cin and one for Cc3) form a 4 by 4 array
-that covers the cell. The bottom plates are joined on met3 into one IN plane,
-and the top plates run down each column on met4 to a bus along the south edge,
-where a met3 strip under the bus takes S down to the devices. The transistors
-and resistors sit in three rows under the array, with routing channels on li,
-met1 and met2 above and below each row; neighbouring rows share the channel
-between them. The south row holds the RF devices with the enable switches MSB
-and MSF, the middle row the mirror outputs, the replicas, the decoupling and
-MCS, and the north row the reference, the start-up, the enable inverters and
-the rest of the gain step. Wide transistors are folded into several rows, no
-further than keeps a row low enough for its tap rungs. One closed ptap ring
-on li and met1, tied to VSS, encloses every device, and a tap rung on each
-side of every row keeps every device within the latch-up distance of a tap.
-Each run of pfets has an ntap ring of its own: MCS's is tied to P, the others
-to VDD. VDD, VB3 and EN rise on met2 west of the rows from one channel to the
-next.
+Input plates
+------------
 
-The kit's generator contacts each finger at one end only at L = 0.15 um, so
-poly strips in the gaps tie every finger end to its neighbour's contact, and
-every gate is strapped at both ends of its fingers. Met2 under the IN plates
-couples to IN, and the inverted swing of OUT multiplies that coupling at the
-input. So every channel track is drawn on met1 alone, and only the gate bars
-of S are doubled on met2. The straps of VDD and of the bias and control nets
-are narrowed to 0.6 and 0.4 um. Every transistor but M1 and M2 joins its
-fingers with a thin met2 bar at each end rather than bars that fill them.
+The sixteen input plates stand in eight positions, four columns by two rows
+of 30 um plates 1.2 um apart, in a block along the south edge. Each position
+holds a cap_mim_m3_1 under a cap_mim_m3_2. The met4 between them is the top
+plate of the lower one and the bottom plate of the upper one, and carries S.
+The met3 and met5 outer plates carry IN, and they meet through stacked via3
+and via4 on a met4 island west of the plates, which keeps 1.34 um from every
+capm2 (cap2m.11). The two contact fields of a position lie side by side,
+because they must not cross (cap2m.8).
+
+The met4 of S runs north past the plates into a 4.8 um bus. A met3 strip under
+the bus, as long as the drops need, takes S down through via3, and a met2 strap
+drops from each S terminal of the south row straight to the strip, so S has no
+channel track.
+
+Nothing lies under the input plates but the substrate: no device, well, tap
+or track of another net. The ptap ring runs north of the bus, between the
+plate block and the rows.
+
+Rows and channels
+-----------------
+
+The transistors and resistors sit in three rows north of the plate block,
+with a routing channel under each row and one over the last, so neighbouring
+rows share the channel between them. The south row holds the RF devices with
+the enable switches MSB and MSF. The middle row holds MCS, RST and MST of the
+gain step, the enable pulls MNE1 and MNE3, the replicas and the mirror outputs
+MP3 and MP4. The north row holds the reference, the start-up, the enable and
+gain-step inverters and the mirror MP1, MP2, with RR turned on its side.
+
+The channel tracks are met1, 0.2 um apart, with 1.4 um between a channel and
+its row, and the straps across them are met2. Channels are numbered from the
+south, and their tracks are listed from the row that they serve outward. VDD,
+VB3 and EN rise on met2 west of the rows between the channels that carry them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Channel
+     - Place
+     - Tracks, width in um
+   * - 1
+     - south of the south row
+     - VDD 2.0, VB3 0.6, F 0.6, VSS 3.0
+   * - 2
+     - between the south and middle rows
+     - X 1.0, G3 0.6, SB 0.4, EN 0.4, OUT 2.5, VB1 2.0
+   * - 3
+     - between the middle and north rows
+     - P 0.6, Q 0.6, MID 0.4, VB3 0.6, VSS 1.0, VDD 1.0, ENB 0.4, GSB 0.4,
+       C 0.4, A 0.4, GS 0.4, EN 0.4
+   * - 4
+     - north of the north row
+     - B 0.4, K 0.4, VDD 1.0, VSS 1.0, VB3 0.6
+
+Wide transistors are folded into more rows of fingers until each row of the
+cell ends short of the east edge, and no row grows higher than 27.4 um. One
+closed ptap ring on li and met1, tied to VSS, encloses the rows, and a tap rung
+on each side of every row keeps every device within 15 um of a tap (LU.2). Each
+run of pfets has an ntap ring of its own: MCS's is tied to P, the others to
+VDD.
+
+Plates over the rows
+--------------------
+
+Cc3, CB1 and CB3 lie over the rows as cap_mim_m3_2 plates, with the bottom
+plate on met4 and the top plate on met5, above every track. Each plate starts
+over the west end of a device and is kept clear of the tracks of its own nets.
+It comes down to its tracks on stacks of via3, via2 and via1, the bottom plate
+from a met4 tab and the top plate from met5 through a met4 island that keeps
+1.34 um from the capm2 (cap2m.11).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plate
+     - Over
+     - Top plate (met5)
+     - Bottom plate (met4)
+   * - Cc3, 16 um
+     - RL, south row
+     - G3 in channel 2
+     - X in channel 2
+   * - CB1, 30 um
+     - MNE1, middle row
+     - VB1 in channel 2
+     - VSS in channel 4
+   * - CB3, 18 um
+     - MNE3, middle row
+     - VB3 in channel 4
+     - VSS in channel 4
+
+Supply return
+-------------
+
+VSS returns on met3, which lies between the channels' met1 and met2 and the
+plates' met4 and met5. A rail over the VSS track of channel 1 carries the
+return of M2 and M3 to the VSS port, and a met3 riser at each side of the cell
+joins it to the VSS tracks of channels 3 and 4. Via stacks join the rail to its
+track every 1.6 um where they keep clear of the met2 of other nets, and every
+VSS strap of 0.5 um or wider that crosses the rail is joined to it. The rail
+breaks over the drops of S, which would otherwise couple to it. Of the wiring
+of any single net, that of VSS costs the most gain and S11 (Wiring cost, under
+Revision after extraction). A calculation outside the project's commands (a
+script that solved the resistor network of VSS in the extracted netlist of
+attempt 4, with all terminals of a device joined) gave an effective resistance
+from the VSS port of 1.1 ohm to the sources of M2, 8.2 ohm to those of M3 and
+8.3 ohm to the bottom plate of CB1.
+
+Devices
+-------
+
+The source and drain bars of every transistor are met2, alternate across the
+width of its fingers and fill it, and each runs to its net's spine at its own
+side of the device. The source spines of M2 (5 um) and M3 (3 um) and the S
+spine of M1 (4 um) are widened. The kit's generator contacts each finger at
+one end only at L = 0.15 um, so poly strips in the gaps between rows of
+fingers tie every finger end to its neighbour's contact, and met1 gate bars
+over each gap, closed by side bars, strap every gate at both ends of its
+fingers. Every gate bar is doubled on met2 between the spines, since no signal
+net now lies under the input plates. Gate straps leave the bar that faces the
+gate's channel across the whole device, except at M2, M2C and MCS, whose gates
+take a 1.5 um strap at each end of the fingers. At M2 that gate is S, and wide
+straps there add to the capacitance of S.
+
+A resistor whose two nets share a channel is turned on its side, and RR is
+turned as well. The others stand with the net of the north channel at the top.
+The straps of X on R1 and of OUT on RL are narrowed to 1.5 um.
+
+Ports
+-----
+
+Every port lies on the west edge.
 
 .. list-table::
    :header-rows: 1
 
    * - Port
-     - Edge
      - Layer
+     - Place
    * - IN
-     - west
      - met3
-   * - EN, GS
-     - west
+     - mid-height of the plate block
+   * - VSS
+     - met3
+     - west end of the rail over channel 1
+   * - VDD
      - met2
-   * - VSS, VDD
-     - south
+     - track of channel 1
+   * - OUT, EN
      - met2
-   * - OUT
-     - east
+     - tracks of channel 2
+   * - GS
      - met2
+     - track of channel 3
+
+Extracted netlist
+-----------------
+
+The netlist that Magic extracted in the signoff run of commit 24da5a3 holds
+16,728 wiring resistors and 2,727 fF of wiring capacitance. The nine
+extractions of the same layout that the wiring study made held 16,716 to
+16,731 resistors. Commit c2d3786 had 33,077 and the first cell 15,094. The
+table gives the wiring capacitance of IN and S in the netlist of the signoff
+run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wiring capacitance
+     - fF
+   * - IN to VSS
+     - 124
+   * - S to VSS
+     - 104
+   * - S to D2
+     - 25
+   * - S to X
+     - 22
+   * - S to VB1
+     - 10
+   * - IN or S to OUT
+     - under 0.1, none extracted
+   * - IN to S
+     - 1,205, across Cin and added to it
+
+IN and S together carry about 0.30 pF to other nets and under 0.1 fF to OUT,
+within the 0.4 pF and 5 fF of rule 2 of *lansize architecture*, section
+Revision of the cell after extraction.
 
 Benches
 =======
@@ -265,7 +461,7 @@ extracted cell. The source is 50 ohm and OUT is loaded with 200 fF.
 
 The noise figure is referred to a source at 290 K at every corner. The source
 resistor has `noisy=0`, so the output noise leaves it out, and
-F = 1 + Nout / (4 k 290 Rs |H|^2) with H = v(OUT)/v(SRC) from the same
+F = 1 + Nout / (4 k 290 Rs abs(H)^2) with H = v(OUT)/v(SRC) from the same
 circuit. An instance `temp=16.85` on the source resistor is not used, because
 in this ngspice its noise came out at 317 K. The test tests/nf.test runs the
 noise bench's own control block on a matched 50 ohm shunt resistor at 100 C,
@@ -285,12 +481,15 @@ Figures
 =======
 
 Every figure below is from one whole `signoff run signoff/lna.toml` of commit
-c209f03 on 2026-12-24, on the netlist that Magic extracted with wiring
-resistance and capacitance and with the cell's own bias. The run ended in
-SIGNOFF FAIL with drc, lvs, pex and lock passed and the spec group failed. The
-s11 and s11_mc rows miss and are listed on signoff/pending with this page's
-figures. The rows mu and mu_mc are not measured, and the stale pending row of
-rin_off, which this run showed met, has been removed since.
+24da5a3 on 2026-12-25 (run R-full), on the netlist that Magic extracted with
+wiring resistance and capacitance and with the cell's own bias. drc, lvs (55
+devices and 6 ports), pex and lock passed, the planted fault sp_port2_dc was
+caught, and every spec row was met. The run still ended in SIGNOFF FAIL,
+because the pending rows lna:spec:s11 and lna:spec:s11_mc had nothing failing
+under them. Both rows have been removed from signoff/pending since, and the run
+was not repeated. It took
+4 min 48 s of wall time and 28.6 CPU-minutes on 8 cores, against 79
+CPU-minutes for the run of commit c2d3786.
 
 Margins
 -------
@@ -306,58 +505,68 @@ Margins
    * - gain
      - at least 14 dB
      - ff_hot
-     - 16.19 dB
-     - 2.19 dB
+     - 16.83 dB
+     - 2.83 dB
    * - nf
      - at most 5.0 dB
      - ss_hot
-     - 4.90 dB
-     - 0.10 dB
+     - 4.70 dB
+     - 0.30 dB
    * - s11
      - at most -10 dB
-     - ff_hot
-     - -8.66 dB
-     - missed by 1.34 dB
+     - ss_hot
+     - -10.72 dB
+     - 0.72 dB
    * - idd
      - at most 6 mA
      - ff_hot
-     - 5.64 mA
-     - 0.36 mA
+     - 5.41 mA
+     - 0.59 mA
+   * - mu
+     - at least 1
+     - ss_hot
+     - 1.361
+     - 0.361
    * - area
      - at most 20,000 um2
      - the cell
-     - 17,035 um2
-     - 2,965 um2
+     - 19,463 um2
+     - 537 um2
    * - gain_mc
      - at least 14 dB
-     - tt, sample 37
-     - 17.32 dB
-     - 3.32 dB
+     - tt, sample 3
+     - 18.47 dB
+     - 4.47 dB
    * - nf_mc
      - at most 5.0 dB
-     - tt, sample 32
-     - 4.02 dB
-     - 0.98 dB
+     - tt, sample 3
+     - 3.84 dB
+     - 1.16 dB
    * - s11_mc
      - at most -10 dB
-     - tt, sample 35
-     - -9.86 dB
-     - missed by 0.14 dB, 10 of 40 samples outside
+     - tt, sample 24
+     - -12.57 dB
+     - 2.57 dB
    * - idd_mc
      - at most 6 mA
-     - tt, sample 5
-     - 4.94 mA
-     - 1.06 mA
+     - tt, sample 14
+     - 4.77 mA
+     - 1.23 mA
+   * - mu_mc
+     - at least 1
+     - tt, sample 33
+     - 1.383
+     - 0.383
    * - rin_off
      - at least 2 kohm
      - ss_hot
-     - 4.16 kohm
-     - 2.16 kohm
-   * - mu, mu_mc
-     - at least 1
-     - not measured
-     - 
-     - no sp bench yet
+     - 7.69 kohm
+     - 5.69 kohm
+   * - sp_port_bias
+     - at most 10 mV
+     - every corner
+     - 0 mV
+     - 10 mV
 
 Corners
 -------
@@ -371,77 +580,105 @@ Corners
      - S11 (dB)
      - Idd (mA)
      - Gain step (dB)
+     - S11, low gain (dB)
      - Idd with EN low (uA)
    * - tt
-     - 18.14
-     - 3.84
-     - -10.16
+     - 18.97
+     - 3.69
+     - -13.06
+     - 4.46
      - 4.64
-     - 3.98
+     - -10.48
      - 0.001
    * - tt_cold
-     - 19.19
-     - 3.01
-     - -10.49
-     - 4.21
-     - 4.10
+     - 20.02
+     - 2.90
+     - -13.70
+     - 4.03
+     - 4.81
+     - -11.42
      - 0.0002
    * - tt_hot
-     - 16.93
-     - 4.77
-     - -9.44
-     - 4.91
-     - 3.72
-     - 0.056
+     - 17.76
+     - 4.59
+     - -11.05
+     - 4.74
+     - 4.31
+     - -9.27
+     - 0.055
    * - ss_cold
-     - 18.52
-     - 3.35
-     - -11.63
-     - 3.32
-     - 4.04
+     - 19.55
+     - 3.22
+     - -13.75
+     - 3.21
+     - 4.78
+     - -11.19
      - 0.0002
    * - ss_hot
-     - 16.94
-     - 4.90
-     - -10.07
-     - 4.30
-     - 3.84
-     - 0.015
+     - 17.91
+     - 4.70
+     - -10.72
+     - 4.17
+     - 4.47
+     - -9.26
+     - 0.014
    * - ff_cold
-     - 19.12
-     - 2.94
-     - -9.49
-     - 5.18
-     - 3.95
+     - 19.78
+     - 2.84
+     - -12.26
+     - 4.94
+     - 4.61
+     - -11.85
      - 0.0003
    * - ff_hot
-     - 16.19
-     - 4.82
-     - -8.66
-     - 5.64
-     - 3.33
+     - 16.83
+     - 4.66
+     - -10.91
+     - 5.41
+     - 3.83
+     - -9.20
      - 0.25
+   * - ss_hot_passives_low
+     - 17.99
+     - 4.67
+     - -13.13
+     - 5.11
+     - 4.54
+     - -11.66
+     - 0.014
+   * - ff_cold_passives_high
+     - 19.85
+     - 2.84
+     - -12.38
+     - 3.81
+     - 4.65
+     - -9.85
+     - 0.0003
 
 Gain is the least value of v(OUT)/v(IN) and S11 the greatest value, both over
 0.3 to 1.0 GHz. The noise figure is at 0.9 GHz. The mismatch rows ran 40
-samples at tt with signoff's fixed seeds, from 4.20 to 4.94 mA, 17.32 to
-18.83 dB, 3.74 to 4.02 dB and -10.50 to -9.86 dB.
+samples at tt with signoff's fixed seeds, from 4.10 to 4.77 mA, 18.47 to
+19.49 dB, 3.62 to 3.84 dB, -13.53 to -12.57 dB and mu 1.383 to 1.390. The
+noise measure, a stretch row without a limit, reads 2.88 to 4.95 dB.
 
-The stretch rows gain_step (3.3 to 4.1 dB against 5.5 to 6.5 dB) and
-s11_low_gain (-9.4 to -7.4 dB against -10 dB) are missed. The schematic gave a
-step of 4.6 to 7.2 dB, and the wiring of OUT, P and Q takes the rest, as
-listed under lansize:bench:gain_step on signoff/pending.
+The stretch rows gain_step (3.83 to 4.81 dB against 5.5 to 6.5 dB) and
+s11_low_gain (-11.85 to -9.20 dB against -10 dB, missed at tt_hot, ss_hot,
+ff_hot and ff_cold_passives_high) are missed, as listed under
+lansize:bench:gain_step on signoff/pending. The causes are given under Gain
+step.
 
 Input match
 -----------
 
-S11 misses at ff_hot, ff_cold and tt_hot, at both band edges. The wiring that
-lies under the input plates gives IN 755 fF to nets other than S (324 fF of it
-to VSS, 66 fF to VDD, 53 fF to OUT and 48 fF to P) in the extraction of the
-run above, and 884 fF in that of the signoff run of commit 305070a, before the
-tracks under the plates were taken off met2. The table gives ngspice runs of
-the ac and noise benches' analyses at ff_hot on those extracted netlists, with
-parts of the wiring capacitance removed or moved.
+S11 meets its row at every corner and in every mismatch sample, and the worst
+figure, -10.72 dB at ss_hot, lies at the top of the band. Since the input
+plates stand over the substrate alone, IN and S carry about 0.30 pF to other
+nets (Extracted netlist, under Layout). In the first cell IN alone carried 755
+fF to nets other than S (324 fF of it to VSS, 66 fF to VDD, 53 fF to OUT and 48
+fF to P), and 884 fF at commit 305070a, before the tracks under the plates were
+taken off met2. The table gives ngspice runs of the ac and noise benches'
+analyses at ff_hot on the extracted netlists of those two commits, with parts
+of the wiring capacitance removed or moved. These runs led to the revision.
 
 .. list-table::
    :header-rows: 1
@@ -471,20 +708,29 @@ parts of the wiring capacitance removed or moved.
      - -12.5
      - 5.32
 
-Moving the bottom plates' coupling from IN to S would meet S11 at 1 GHz but
-costs 0.5 dB of noise figure, because the capacitance at S upsets the
-cancellation, so the plate orientation is kept. At 0.3 GHz the cap-low corners
-are held by the reactance of Cin, 15 plates at the generator's largest size of
-30 um, and a fifth column of plates would take the cell over the area row.
+A capacitance to ground costs about the same noise figure on either plate of
+Cin, which is about 6.5 ohm at 0.9 GHz. With lumped capacitors added to the
+schematic of commit c2d3786 (`signoff sim --schematic --samples 0`), 0.75 pF
+from IN to VSS gives NF 4.241 dB and S11 -9.84 dB at ff_hot, and 0.75 pF from
+S to VSS 4.288 dB and -9.57 dB, so the two plates lie 0.05 dB apart in noise
+figure. 53 fF from IN to OUT costs S11 (-10.43 dB) without noise. The 0.5 dB
+between the last two rows of the table is therefore not the cost of the plate
+side.
+
+At 0.3 GHz the cap-low corners are held by the reactance of Cin. With 16
+stacked plates the extracted low edge is -11.09 dB at ff_hot, the worst corner
+there (Band edges, under Revision after extraction).
 
 Crossings
 ---------
 
-The shortest benches ran once on the extracted cell at the crossings of the
-specification's ranges (`make crossings` at commit 552e871, whose cell is that
-of the run above). The two crossings of passives against transistors hold
-every binding row and are corners of signoff/lna.toml. The other three miss
-and stay in signoff/lna.crossings.toml.
+The shortest benches were run once on the extracted cell of commit 24da5a3 at
+the crossings of the specification's ranges (`make crossings`, op, ac, noise and
+sp at the twelve corners of signoff/lna.toml and signoff/lna.crossings.toml).
+The two crossings of passives against transistors hold every binding row and
+are corners of signoff/lna.toml, where run R-full measures them. The two
+crossings at 1.62 V miss and stay in signoff/lna.crossings.toml. At 1.98 V the
+supply-current row, which is specified at 1.8 V, is measured and not judged.
 
 .. list-table::
    :header-rows: 1
@@ -496,38 +742,637 @@ and stay in signoff/lna.crossings.toml.
      - NF (dB)
      - State
    * - ss, -40 C, 1.62 V, res and cap high
-     - 1.62
-     - 12.56
-     - -10.47
-     - 7.07
-     - misses gain and NF
+     - 1.61
+     - 14.01
+     - -10.79
+     - 6.66
+     - misses NF
    * - ff, 100 C, 1.62 V, res and cap low
-     - 4.56
-     - 14.77
-     - -8.05
-     - 5.21
+     - 4.36
+     - 15.38
+     - -9.50
+     - 5.06
      - misses S11 and NF
    * - ss, 100 C, 1.8 V, res and cap low
-     - 5.31
-     - 17.16
-     - -10.42
-     - 4.83
+     - 5.11
+     - 17.99
+     - -13.13
+     - 4.67
      - holds, corner ss_hot_passives_low
    * - ff, -40 C, 1.8 V, res and cap high
-     - 3.97
-     - 19.01
-     - -10.20
-     - 2.97
+     - 3.81
+     - 19.85
+     - -12.37
+     - 2.84
      - holds, corner ff_cold_passives_high
    * - ff, -40 C, 1.98 V, res and cap low
-     - 6.28
-     - 20.38
-     - -9.16
-     - 2.73
-     - misses Idd and S11
+     - 5.99
+     - 21.12
+     - -11.88
+     - 2.63
+     - holds the gain, NF and S11 rows
+
+The cell of commit c209f03 gave, at the same crossings (`make crossings` at
+commit 552e871), 1.62 mA and 7.07 dB at ss, -40 C and 1.62 V, S11 of -8.05 dB
+at ff, 100 C and 1.62 V, and 6.28 mA with S11 of -9.16 dB at ff, -40 C and
+1.98 V.
 
 At ss, -40 C and 1.62 V, VB1 needs 1.57 V, so the mirror output MP3 has 50 mV
 and starves, and the supply current falls to 1.6 mA. The supply current rises
 by about a fifth from 1.8 to 1.98 V at ff, -40 C, so the bias is not
 independent of the supply. The cause was not isolated.
 
+Revision after extraction
+=========================
+
+Commit 24da5a3 revises the floor plan so that the extracted cell meets S11 and
+holds its noise figure with margin. It answers findings 19 to 21 of *Design
+review of the lansize plan*, section Review of the revision after extraction,
+under the rules of *lansize architecture*, section Revision of the cell after
+extraction. The per-corner figures of this section come from three runs on
+commit 24da5a3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command
+   * - R-full
+     - `signoff run signoff/lna.toml`
+   * - R-ext
+     - `signoff sim signoff/lna.toml noise ac --corner C --samples 0` at each
+       of the nine corners, on the extracted cell (the same figures as R-full)
+   * - R-sch
+     - the same with `--schematic`, on the schematic with the engine's ad, as,
+       pd and ps
+
+Schematic against extracted
+---------------------------
+
+Gain is the least over 0.3 to 1.0 GHz, NF is at 0.9 GHz and S11 is the
+greatest over the band. A negative S11 loss means that the extracted S11 is
+the better one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain, R-sch (dB)
+     - Gain, R-ext (dB)
+     - Gain lost (dB)
+     - NF, R-sch (dB)
+     - NF, R-ext (dB)
+     - NF added (dB)
+     - S11, R-sch (dB)
+     - S11, R-ext (dB)
+     - S11 lost (dB)
+   * - tt
+     - 21.32
+     - 18.97
+     - 2.35
+     - 3.160
+     - 3.691
+     - 0.53
+     - -13.21
+     - -13.06
+     - 0.15
+   * - tt_cold
+     - 22.57
+     - 20.02
+     - 2.55
+     - 2.455
+     - 2.900
+     - 0.44
+     - -12.88
+     - -13.70
+     - -0.82
+   * - tt_hot
+     - 19.91
+     - 17.76
+     - 2.15
+     - 3.989
+     - 4.589
+     - 0.60
+     - -12.54
+     - -11.05
+     - 1.49
+   * - ss_cold
+     - 22.62
+     - 19.55
+     - 3.07
+     - 2.758
+     - 3.218
+     - 0.46
+     - -14.38
+     - -13.75
+     - 0.63
+   * - ss_hot
+     - 20.57
+     - 17.91
+     - 2.66
+     - 4.067
+     - 4.701
+     - 0.63
+     - -13.62
+     - -10.72
+     - 2.90
+   * - ff_cold
+     - 21.76
+     - 19.78
+     - 1.98
+     - 2.380
+     - 2.837
+     - 0.46
+     - -11.47
+     - -12.26
+     - -0.80
+   * - ff_hot
+     - 18.62
+     - 16.83
+     - 1.79
+     - 4.071
+     - 4.659
+     - 0.59
+     - -11.43
+     - -10.91
+     - 0.52
+   * - ss_hot_passives_low
+     - 20.16
+     - 17.99
+     - 2.18
+     - 4.080
+     - 4.671
+     - 0.59
+     - -12.42
+     - -13.13
+     - -0.71
+   * - ff_cold_passives_high
+     - 22.51
+     - 19.85
+     - 2.66
+     - 2.369
+     - 2.841
+     - 0.47
+     - -13.73
+     - -12.38
+     - 1.35
+
+The plan asks the extracted cell to lose at most 0.3 dB of noise figure,
+1.5 dB of gain and 1 dB of S11 against this schematic at every corner. The
+noise-figure aim is missed at every corner (0.44 to 0.63 dB), and so is the
+gain aim (1.79 to 3.07 dB). The S11 aim is met at six corners and missed at
+tt_hot (1.49 dB), ss_hot (2.90 dB) and ff_cold_passives_high (1.35 dB). The
+binding rows hold all the same, the noise figure by 0.30 dB at ss_hot.
+
+Band edges
+----------
+
+S11 at the two band edges comes from the ac bench's decks of R-sch and R-ext,
+run again by ngspice with two added measurements.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0.3 GHz, R-sch (dB)
+     - 0.3 GHz, R-ext (dB)
+     - 1.0 GHz, R-sch (dB)
+     - 1.0 GHz, R-ext (dB)
+   * - tt
+     - -13.20
+     - -13.45
+     - -16.46
+     - -13.06
+   * - tt_cold
+     - -12.88
+     - -13.70
+     - -18.61
+     - -14.85
+   * - tt_hot
+     - -12.54
+     - -12.30
+     - -13.56
+     - -11.05
+   * - ss_cold
+     - -14.38
+     - -15.30
+     - -18.94
+     - -13.66
+   * - ss_hot
+     - -13.61
+     - -13.23
+     - -13.62
+     - -10.70
+   * - ff_cold
+     - -11.46
+     - -12.26
+     - -16.99
+     - -15.16
+   * - ff_hot
+     - -11.40
+     - -11.09
+     - -12.94
+     - -10.86
+   * - ss_hot_passives_low
+     - -12.42
+     - -13.12
+     - -17.99
+     - -14.38
+   * - ff_cold_passives_high
+     - -13.74
+     - -13.55
+     - -15.85
+     - -12.40
+
+On the schematic the worst S11 lies at 0.3 GHz at every corner but ss_hot,
+where the two edges are equal. After extraction the worst lies at 1.0 GHz at
+the hot corners. The extracted gain at ss_hot falls by 3.5 dB from 0.3 to
+1.0 GHz (21.40 to 17.90 dB), against 1.6 dB on the schematic (22.10 to
+20.51 dB), because the wiring capacitance of X, G3, OUT and S lowers the poles
+at X and OUT.
+
+Wiring cost
+-----------
+
+Runs of the ac bench's deck at ss_hot, outside the project's commands, took
+the wiring of one net out of a copy of the extracted netlist with a script, its
+resistance and capacitance together. The reference row is of the floor plan of
+attempt 3 below, and the netlist of commit 24da5a3 gives the same within
+0.2 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wiring removed
+     - Least gain (dB)
+     - Worst S11 (dB)
+   * - none
+     - 17.91
+     - -10.49
+   * - every net
+     - 20.50
+     - -13.41
+   * - VSS
+     - 19.29
+     - -12.16
+   * - S
+     - 18.30
+     - -11.75
+   * - X
+     - 18.51
+     - -11.04
+   * - G3
+     - 18.55
+     - -10.60
+   * - OUT
+     - 18.52
+     - -10.30
+
+The capacitance dominates. Removing every wiring capacitor gives 19.98 dB and
+-12.42 dB, and every wiring resistor 18.43 dB and -11.22 dB. Of single pairs
+of nets, S to VSS costs 0.40 dB of S11, IN to VSS 0.31 dB and S to X 0.30 dB,
+and G3 to OUT 0.35 dB of gain, as a Miller capacitance across M3.
+
+Wiring of each net
+------------------
+
+`bin/lansize wiring signoff/lna.toml` on commit 24da5a3 extracted the cell
+again at each of the nine corners and ran the noise and ac benches with the
+wiring of one net, or of all nets, taken out of the extracted netlist (README,
+Wiring). The table gives the change of the noise figure at 0.9 GHz, the
+stripped netlist's figure less the extracted one, so a negative change is what
+that wiring costs. The extracted figures of the study are those of R-ext.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - tt
+     - tt_cold
+     - tt_hot
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - ss_hot_passives_low
+     - ff_cold_passives_high
+   * - IN
+     - -0.019
+     - -0.017
+     - -0.021
+     - -0.018
+     - -0.020
+     - -0.017
+     - -0.023
+     - -0.021
+     - -0.016
+   * - S
+     - -0.233
+     - -0.205
+     - -0.250
+     - -0.189
+     - -0.234
+     - -0.219
+     - -0.259
+     - -0.251
+     - -0.200
+   * - X
+     - -0.069
+     - -0.049
+     - -0.089
+     - -0.049
+     - -0.118
+     - -0.038
+     - -0.058
+     - -0.071
+     - -0.063
+   * - G3
+     - -0.090
+     - -0.061
+     - -0.117
+     - -0.049
+     - -0.132
+     - -0.067
+     - -0.102
+     - -0.107
+     - -0.075
+   * - D2
+     - -0.006
+     - -0.009
+     - -0.005
+     - -0.008
+     - +0.002
+     - -0.011
+     - -0.012
+     - -0.007
+     - -0.007
+   * - OUT
+     - -0.041
+     - -0.027
+     - -0.056
+     - -0.021
+     - -0.062
+     - -0.031
+     - -0.052
+     - -0.047
+     - -0.035
+   * - VB1
+     - -0.062
+     - -0.068
+     - -0.061
+     - -0.113
+     - -0.085
+     - -0.044
+     - -0.042
+     - -0.061
+     - -0.072
+   * - VB3
+     - -0.000
+     - -0.000
+     - -0.000
+     - -0.001
+     - -0.001
+     - +0.000
+     - +0.000
+     - +0.000
+     - -0.001
+   * - VDD
+     - -0.046
+     - -0.046
+     - -0.048
+     - -0.058
+     - -0.048
+     - -0.043
+     - -0.053
+     - -0.056
+     - -0.038
+   * - VSS
+     - -0.181
+     - -0.126
+     - -0.222
+     - -0.106
+     - -0.231
+     - -0.148
+     - -0.217
+     - -0.216
+     - -0.150
+   * - P
+     - -0.000
+     - -0.000
+     - -0.000
+     - -0.000
+     - -0.000
+     - -0.000
+     - -0.000
+     - -0.000
+     - -0.000
+   * - Q
+     - -0.000
+     - -0.000
+     - -0.001
+     - -0.000
+     - -0.001
+     - -0.000
+     - -0.000
+     - -0.001
+     - -0.000
+   * - F
+     - -0.003
+     - -0.003
+     - -0.003
+     - -0.005
+     - -0.004
+     - -0.002
+     - -0.003
+     - -0.003
+     - -0.003
+   * - SB
+     - +0.024
+     - +0.029
+     - +0.021
+     - +0.032
+     - +0.019
+     - +0.027
+     - +0.025
+     - +0.028
+     - +0.020
+   * - all nets
+     - -0.527
+     - -0.442
+     - -0.595
+     - -0.458
+     - -0.625
+     - -0.456
+     - -0.585
+     - -0.587
+     - -0.469
+
+No single net's wiring costs more than 0.3 dB of noise figure at any corner.
+The largest are S (0.259 dB at ff_hot), VSS (0.231 dB at ss_hot), G3 (0.132 dB
+at ss_hot), X (0.118 dB at ss_hot) and VB1 (0.113 dB at ss_cold). The wiring of
+all nets together costs 0.44 to 0.63 dB (0.625 dB at ss_hot), more than 0.3 dB
+at every corner. Rule 3 of *lansize architecture*, section Revision of the cell
+after extraction, is therefore met net by net and missed for the whole cell. In
+the study as well, VSS costs the most gain and S11, up to 1.52 dB of gain and
+2.20 dB of S11 at ss_cold.
+
+Attempts
+--------
+
+The floor plan and the match were taken through the attempts below. The
+figures are the worst over the nine corners on the extracted cell, except in
+the last four rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Resistors
+     - Area (um2)
+     - Least gain (dB)
+     - Worst NF (dB)
+     - Worst S11 (dB)
+     - Idd
+     - Commit
+   * - 1
+     - stacked input plates (8 positions of cap_mim_m3_1 under cap_mim_m3_2,
+       S on the shared met4) in a block south of the rows, and no plate over
+       the rows; MOS decoupling and a cap_mim_m3_1 Cc3 in the rows
+     - 17,278
+     - 23,888, over the area row
+     - 16.84, ff_hot
+     - 4.71, ss_hot
+     - -10.55, ff_hot
+     - 4.54 mA at tt
+     - not committed
+   * - 2
+     - Cc3 and the bias decoupling as cap_mim_m3_2 plates over the rows;
+       tracks 0.2 um apart, channel gap 1.4 um, bias tracks 0.4 um; RR turned
+       on its side; MST and RST moved to the middle row
+     - 17,902
+     - 19,463
+     - 16.66, ff_hot
+     - 4.71, ss_hot
+     - -10.28, ss_hot
+     - not measured, op bench not run
+     - not committed
+   * - 3
+     - met3 VSS rail over the first channel with met3 risers at both sides;
+       source and drain bars fill every finger; every gate bar doubled on
+       met2; full-width gate straps
+     - 19,542
+     - 19,463
+     - 16.84, ff_hot
+     - 4.66, ss_hot
+     - -10.50, ss_hot
+     - not measured
+     - not committed
+   * - 4
+     - narrow gate straps of M2, whose gate is S, again; VSS rail broken over
+       the drops of S (S to VSS from 128 to 104 fF)
+     - 16,716
+     - 19,463
+     - 16.86, ff_hot
+     - 4.68, ss_hot
+     - -10.61, ss_hot
+     - not measured
+     - not committed
+   * - 5
+     - the engine's netlist with junction areas and MIM decoupling (RF L 4.4
+       to 4.2 um, Rb 5.1 to 5.0 um) on the floor plan of 4
+     - 16,718 to 16,731
+     - 19,463
+     - 16.83, ff_hot
+     - 4.70, ss_hot
+     - -10.72, ss_hot
+     - 5.41 mA at ff_hot, 4.47 mA at tt
+     - 24da5a3
+   * - match
+     - feedback share raised from 0.29 to 0.33 and 0.36 in the engine, to
+       centre the match higher, toward 1.0 GHz
+     - 
+     - 
+     - 
+     - 
+     - 
+     - refused by the engine: the least current that holds the NF is 5.97 mA
+       at ff_hot, above 5.80 mA (6 mA less the margin)
+     - not committed
+   * - RF -20 %
+     - schematic study, `signoff sim --schematic` at the nine corners in a
+       copy of the project
+     - 
+     - 
+     - 
+     - 0.01 dB worse
+     - 0.84 dB better at 1.0 GHz, 0.3 GHz kept
+     - 0.12 mA more at tt
+     - not committed
+   * - RF -40 %
+     - as above
+     - 
+     - 
+     - 
+     - 
+     - 2.1 dB better at 1.0 GHz, 0.3 dB worse at 0.3 GHz
+     - 5.95 mA worst
+     - not committed
+   * - M2 at L 0.25 um
+     - as above
+     - 
+     - 
+     - 
+     - 4.57 at the same current
+     - -10.7 at 1.0 GHz, worse
+     - 
+     - not committed
+
+The resistor counts are those of the attempts' own extractions. Magic's
+count moves by a few resistors from one extraction of the same layout to the
+next (16,716 to 16,731 over the extractions of 24da5a3 in its runs). The larger gate of M2 at L 0.25 um adds capacitance at S, so the
+length of M2 is not a candidate, and the feedback share costs current that the
+engine's margin does not allow.
+
+Centring of the match
+---------------------
+
+The plan centres S11 to -12 dB or better at 1.0 GHz on the schematic. R-sch
+holds -12.94 dB or better there at every corner (ff_hot the worst), so that
+aim is met without a change. The two candidates that the plan names for the
+top of the band were tried all the same. A smaller RF raises the feedback
+share, and RF 20 percent smaller buys 0.84 dB at 1.0 GHz for 0.12 mA more at
+tt. The engine refused a share of 0.33 or 0.36, because the least current that
+then holds the noise figure, 5.97 mA at ff_hot, lies above its limit of
+5.80 mA (6 mA less its margin). A longer M2 worsens both S11 and the noise
+figure. Nothing was changed. The extracted cell thus gives up S11 margin at
+1.0 GHz (0.72 dB at ss_hot) and keeps the supply-current margin (0.59 mA at
+ff_hot) and the noise figure's 0.30 dB.
+
+Review findings
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Answer in commit 24da5a3
+     - Result
+   * - 19, S11 at 0.3 GHz cannot be centred to -12 dB
+     - 16 stacked plates, more than the 15 single plates that the area row
+       allowed; the low edge held by keeping the parasitics of IN and S small,
+       with the plates south of the rows over the substrate alone; centring
+       to -12 dB applied at 1.0 GHz
+     - s11 met at the nine corners, -10.72 dB at ss_hot; extracted 0.3 GHz
+       edge -11.09 dB at ff_hot
+   * - 20, extraction windows and junction areas
+     - the engine writes ad, as, pd and ps of the drawn fingers; one window
+       for all the wiring of every net, measured by the per-corner table
+     - the junctions cost the schematic 0.38 dB of gain at tt (21.70 to
+       21.32 dB), 0.48 dB at ss_cold and 0.30 dB at ff_hot (*Sizing engine*,
+       section Junctions); the window is missed, with 0.44 to 0.63 dB of NF
+       added and 1.79 to 3.07 dB of gain lost
+   * - 21, CI budget
+     - half the extracted netlist of commit c2d3786
+     - 16,728 resistors against 33,077; R-full took 28.6 CPU-minutes against
+       79

@@ -121,7 +121,7 @@ The package `lansize::tables` reads the tables in tables/, which hold the device
 | pfet_01v8_lvt | W 5 um with L 1 um | Vsg 0.20 to 1.40 V in 50 mV steps, Vsd 0.05, 0.1, 0.2, 0.3, 0.5, 0.7, 0.9, 1.2 and 1.5 V, Vbs 0 |
 | nfet_01v8 enable switch | W 5 um with L 0.15 um | Vgs 0.8 to 1.8 V in 0.1 V steps, Vsb 0, 0.35, 0.7 and 1.05 V, at Vds 20 mV |
 | res_high_po | widths 0p35, 0p69, 1p41, 2p85 and 5p73 | L 0.5, 1, 2, 4, 8 and 16 um, at 0.1 V |
-| cap_mim_m3_1 | square plates | side 10, 16, 20 and 30 um, at 0.3 GHz |
+| cap_mim_m3_1, cap_mim_m3_2 | square plates | side 10, 16, 20 and 30 um, at 0.3 GHz |
 
 The drain current is taken from the operating point. gm, gds and gmbs are the real parts of the Y matrix at 1 MHz, and cgg, cgd, cgs, cdd and cdb its imaginary parts at 1 GHz, so overlap and junction capacitances are included. The drain noise current is taken with every terminal held by an ideal source. gamma is the noise of every part other than 1overf at 0.9 GHz over 4kT gm, at the corner's temperature. The flicker part is the 1overf noise over that sum at 0.3, 0.5, 0.9 and 1.0 GHz. It is tabled at Vsb 0 only, and at another Vsb it is taken from the finger at Vsb 0 with the same Vds and drain current (from the lowest Vgs when the current lies below that range).
 
@@ -134,7 +134,8 @@ The pfet table has the same fields as the nfet tables. Its bias is given as magn
 | `vgs TABLE ID VDS VSB` | the Vgs at which one finger carries ID |
 | `ron MODEL W L CORNER VGS VSB ?DIR?` | on-resistance of one finger of the enable switch, ohm |
 | `resistor MODEL L CORNER ?DIR?` | ohms, MODEL such as res_high_po_2p85 |
-| `capacitor W L CORNER ?DIR?` | farads of a square plate |
+| `capacitor W L CORNER ?DIR?` | farads of a square cap_mim_m3_1 plate |
+| `mim MODEL W L CORNER ?DIR?` | farads of a square plate of MODEL, cap_mim_m3_1 or cap_mim_m3_2 |
 | `corner NAME ?DIR?` | process, temp, res and cap of a corner |
 
 For the pfet, `at` and `vgs` take Vsg, Vsd and Vbs (which must be 0). id, gm, gds and gmbs are interpolated in their logarithm along Vgs, and linearly between two grid values of which either is not positive. Every other value, and every value along Vds and Vsb, is interpolated linearly (fT is gm over 2 pi cgg at the interpolated point). `vgs` inverts the interpolated id, so that `at` at the Vgs it returns gives back the current. ron is interpolated linearly, and the capacitance of a plate per area in its side length. A bias, length or side outside the grid, a current outside the range of id, a kind or corner that has no table, and a table with a missing field or a garbled number raise an error.
