@@ -257,7 +257,7 @@ foreach {edge direction} {0.5 -1 16 1} {
 foreach {edge direction} {10 -1 30 1} {
     test tables-2.[incr number] "MIM plate just past the edge at $edge um" -body {
         set side [expr {$edge + $direction * 1e-6}]
-        capacitor $side $side tt
+        mim cap_mim_m3_1 $side $side tt
     } -returnCodes error -match glob -result "side * um is outside the table's 10 to 30 um"
 
     test tables-2.[incr number] "cap_mim_m3_2 plate on the edge at $edge um" -body {
@@ -271,7 +271,7 @@ foreach {edge direction} {10 -1 30 1} {
 }
 
 test tables-2.[incr number] {a MIM plate that is not square} -body {
-    capacitor 20 30 tt
+    mim cap_mim_m3_1 20 30 tt
 } -returnCodes error -result {MIM plates are tabled square only, not W 20 um by L 30 um}
 
 # the Vgs of a current
@@ -323,15 +323,15 @@ test tables-3.8 {vgs on the small case, where id is exponential along Vgs} -body
 # passives and corners
 # the small case's cap_mim_m3_2 holds 3.0 fF/um2 at 10 um and 2.5 fF/um2 at 20 um
 test tables-4.1 {resistors and MIM plates of the small case} -body {
-    list [near [resistor res_high_po_2p85 3 tt $small] 485 1e-12] [near [capacitor 15 15 tt $small] 450e-15 1e-12] \
-        [near [mim cap_mim_m3_1 15 15 tt $small] 450e-15 1e-12] [near [mim cap_mim_m3_2 15 15 tt $small] 618.75e-15 1e-12]
-} -result {1 1 1 1}
+    list [near [resistor res_high_po_2p85 3 tt $small] 485 1e-12] [near [mim cap_mim_m3_1 15 15 tt $small] 450e-15 1e-12] \
+        [near [mim cap_mim_m3_2 15 15 tt $small] 618.75e-15 1e-12]
+} -result {1 1 1}
 
 test tables-4.2 {a written resistance and plate of each kind} -body {
     set file [file join $tables tt passives.tcl]
     set data [lansize::spec::evaluate $file]
     list [near [resistor res_high_po_2p85 4 tt] [lindex [dict get $data resistors res_high_po_2p85] 3] 1e-12] \
-        [near [capacitor 30 30 tt] [expr {[lindex [dict get $data capacitors cap_mim_m3_1] 3] * 1e-15}] 1e-12] \
+        [near [mim cap_mim_m3_1 30 30 tt] [expr {[lindex [dict get $data capacitors cap_mim_m3_1] 3] * 1e-15}] 1e-12] \
         [near [mim cap_mim_m3_2 16 16 tt] [expr {[lindex [dict get $data capacitors cap_mim_m3_2] 1] * 1e-15}] 1e-12]
 } -result {1 1 1}
 
@@ -407,7 +407,7 @@ test tables-5.8 {a garbled number in a passive table} -body {
 } -returnCodes error -match glob -result {*tables_garbled/tt/passives.tcl: resistors res_high_po_2p85: '6OO' is not a number}
 
 test tables-5.9 {a missing field in a passive table} -body {
-    capacitor 10 10 tt [file join $cases tables_nofield]
+    mim cap_mim_m3_1 10 10 tt [file join $cases tables_nofield]
 } -returnCodes error -match glob -result {*tables_nofield/tt/passives.tcl: field sides is missing}
 
 test tables-5.14 {a kind of MIM plate with no table} -body {
@@ -427,7 +427,7 @@ test tables-5.17 {a cap_mim_m3_2 row shorter than the sides} -body {
 } -returnCodes error -match glob -result {*/tt/passives.tcl: capacitors cap_mim_m3_2 holds 1 values, not 2}
 
 test tables-5.18 {capacitors written as a list rather than by kind} -body {
-    capacitor 15 15 tt [altered $small passives.tcl [list "cap_mim_m3_1 {200 800}\n        cap_mim_m3_2 {300 1000}" "200 800 300"]]
+    mim cap_mim_m3_1 15 15 tt [altered $small passives.tcl [list "cap_mim_m3_1 {200 800}\n        cap_mim_m3_2 {300 1000}" "200 800 300"]]
 } -returnCodes error -match glob -result {*/tt/passives.tcl: field capacitors is not a dict}
 
 test tables-5.10 {a Vsb axis longer than the rows} -body {

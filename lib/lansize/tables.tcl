@@ -4,7 +4,7 @@ package require lansize::spec 0.1
 package provide lansize::tables 0.1
 
 namespace eval lansize::tables {
-    namespace export device at vgs ron resistor capacitor mim corner
+    namespace export device at vgs ron resistor mim corner
 
     variable folder [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tables]
     variable cache [dict create]
@@ -504,10 +504,6 @@ proc lansize::tables::resistor {model length corner {folder ""}} {
     }
     set position [Position [dict get $table lengths] $length L um]
     Blend [dict get $table resistors $model] [llength [dict get $table lengths]] [list $position]
-}
-
-proc lansize::tables::capacitor {width length corner {folder ""}} {
-    mim cap_mim_m3_1 $width $length $corner $folder
 }
 
 # the capacitance per area is interpolated, which holds the area term exactly

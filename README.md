@@ -134,7 +134,6 @@ The pfet table has the same fields as the nfet tables. Its bias is given as magn
 | `vgs TABLE ID VDS VSB` | the Vgs at which one finger carries ID |
 | `ron MODEL W L CORNER VGS VSB ?DIR?` | on-resistance of one finger of the enable switch, ohm |
 | `resistor MODEL L CORNER ?DIR?` | ohms, MODEL such as res_high_po_2p85 |
-| `capacitor W L CORNER ?DIR?` | farads of a square cap_mim_m3_1 plate |
 | `mim MODEL W L CORNER ?DIR?` | farads of a square plate of MODEL, cap_mim_m3_1 or cap_mim_m3_2 |
 | `corner NAME ?DIR?` | process, temp, res and cap of a corner |
 
