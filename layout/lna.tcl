@@ -768,7 +768,7 @@ proc route {tracks pins reach {drops {}} {fixed {}}} {
             set low [expr {max($ay1, $by1)}]
             set high [expr {min($ay2, $by2)}]
             if {$low >= $high || $bx1 - $ax2 >= 0.3} continue
-            if {$net_a ne $net_b} { error "straps of $net_a and $net_b meet near x = $bx1" }
+            if {$net_a ne $net_b} { error "straps of $net_a and $net_b meet near x = $bx1 ($a and $b)" }
             if {$bx1 > $ax2} { rect m2 $ax2 $low $bx1 $high }
         }
     }
@@ -923,7 +923,6 @@ set rows {
     {
         XMCS  {gate_strap 1.5}
         XRST  {}
-        XMST  {}
         XMNE1 {}
         XMB1  {}
         XMB2  {}
@@ -931,6 +930,7 @@ set rows {
         XMP4  {}
         XMNE3 {}
         XMB3  {}
+        XMST  {}
     }
     {
         XMSN  {}

@@ -33,6 +33,7 @@ namespace eval generate {
     # model, finger width and length in um
     variable devices {
         nfet_01v8     5   0.15
+        nfet_01v8_lvt 5   0.15
         nfet_01v8     5   0.25
         nfet_01v8     2.5 0.15
         nfet_01v8_lvt 2.5 0.15
@@ -311,12 +312,13 @@ proc generate::switchDeck {job corner points instances {cells ""}} {
 # ngspice output
 
 # Every line of the log must be one of these, and the analysis temperature must be the corner's.
-# Some bins of the ff models come out with a negative Eta0 at -40 C, which BSIM4 warns about and
-# runs on, so that one warning is let through.
+# Some bins of the ff models come out with a negative Eta0 or Pdibl2 at -40 C, which BSIM4 warns
+# about and runs on, so those two warnings are let through.
 proc generate::checkLog {log temp raws} {
     set allowed {
         {^Checking parameters for BSIM 4\.5 model \S+$}
         {^Warning: Eta0 = -\S+ is negative\.$}
+        {^Warning: Pdibl2 = -\S+ is negative\.$}
         {^$}
         {^Note: No compatibility mode selected!$}
         {^Circuit: .*$}

@@ -361,7 +361,7 @@ test tables-4.5 {every table file says it is generated} -body {
         }
     }]
     list [llength $files] [lsearch -all -inline -not $marked {}]
-} -result {64 {}}
+} -result {71 {}}
 
 test tables-4.6 {the tables stay under 2.3 MB} -body {
     set bytes 0
@@ -465,6 +465,18 @@ test tables-6.3 {a log at another temperature than the corner's} -body {
 test tables-6.4 {a log without the raw file} -body {
     generate::checkLog $log 27 {a.op.raw a.g_low.raw}
 } -returnCodes error -result {the log reports the raw files {a.op.raw}, not {a.op.raw a.g_low.raw}}
+
+test tables-6.4a {the negative Pdibl2 warning of an ff bin at -40 C} -body {
+    generate::checkLog "Warning: Pdibl2 = -0.000698486 is negative.\n$log" 27 a.op.raw
+} -result {}
+
+test tables-6.4b {a positive Pdibl2 in the same warning} -body {
+    generate::checkLog "Warning: Pdibl2 = 0.000698486 is negative.\n$log" 27 a.op.raw
+} -returnCodes error -result {log line 1 is not understood: Warning: Pdibl2 = 0.000698486 is negative.}
+
+test tables-6.4c {a negative Pdibl1, which is not let through} -body {
+    generate::checkLog "Warning: Pdibl1 = -0.000698486 is negative.\n$log" 27 a.op.raw
+} -returnCodes error -result {log line 1 is not understood: Warning: Pdibl1 = -0.000698486 is negative.}
 
 test tables-6.5 {a clean raw file} -body {
     dict get [generate::raw [file join $cases tables_op.raw]] values

@@ -13,6 +13,7 @@ namespace eval lansize::engine {
     # ss_hot with the margins below.
     variable choices {
         length           0.15
+        model_m1         nfet_01v8_lvt
         finger_m1        5
         finger_m2        2.5
         finger_m2c       5
@@ -23,8 +24,8 @@ namespace eval lansize::engine {
         gm_id_m3         12.6
         headroom_x       0.49
         headroom_out     0.55
-        share_m1         0.37
-        share_rf         0.29
+        share_m1         0.40
+        share_rf         0.33
         iref             52e-6
         replica_m1       2
         replica_m2       2
@@ -185,7 +186,7 @@ proc lansize::engine::operating_point {design corner vdd} {
         set ib1 [expr {[dict get $design mp3] * [Mirror $pmos $vsg [expr {$vdd - $vb1}]]}]
         set ib3 [expr {[dict get $design mp4] * [Mirror $pmos $vsg [expr {$vdd - $vb3}]]}]
         set mid [Diode nfet_01v8_lvt $finger_m2 $l $corner [expr {$ib1 / $replica_m2}] 0]
-        set vb1 [expr {$mid + [Diode nfet_01v8 $finger_m1 $l $corner [expr {$ib1 / $replica_m1}] $mid]}]
+        set vb1 [expr {$mid + [Diode $model_m1 $finger_m1 $l $corner [expr {$ib1 / $replica_m1}] $mid]}]
         set vb3 [Diode nfet_01v8 $finger_m3 $l $corner [expr {$ib3 / $replica_m3}] 0]
     }
     set ib2 [expr {[dict get $design mp2] * [Mirror $pmos $vsg [expr {$vdd - [dict get $levels b]}]]}]
@@ -236,7 +237,7 @@ proc lansize::engine::operating_point {design corner vdd} {
     set rf [expr {$rfBody + [Switch [dict get $design msf] $corner [expr {$vdd - $vs}] $vs]}]
 
     set bias [dict create \
-        m1 [list nfet_01v8 $finger_m1 [dict get $design m1] [expr {$vb1 - $vs}] [expr {$vx - $vs}] $vs] \
+        m1 [list $model_m1 $finger_m1 [dict get $design m1] [expr {$vb1 - $vs}] [expr {$vx - $vs}] $vs] \
         m2 [list nfet_01v8_lvt $finger_m2 [dict get $design m2] $vs $vd2 0.0] \
         m2c [list nfet_01v8 $finger_m2c [dict get $design m2c] [expr {$vb1 - $vd2}] [expr {$vout - $vd2}] $vd2] \
         m3 [list nfet_01v8 $finger_m3 [dict get $design m3] $vb3 $vout 0.0]]
@@ -264,7 +265,7 @@ proc lansize::engine::Residual {design corner vdd vb1 vb3 r1 rl rb rfBody levels
     set l $length
     set rf [expr {$rfBody + [Switch [dict get $design msf] $corner [Clamp [expr {$vdd - $vs}] 0.8 1.8] \
         [Clamp $vs 0 1.05]]}]
-    set i1 [expr {[dict get $design m1] * [Current nfet_01v8 $finger_m1 $l $corner \
+    set i1 [expr {[dict get $design m1] * [Current $model_m1 $finger_m1 $l $corner \
         [expr {$vb1 - $vs}] [expr {$vx - $vs}] $vs]}]
     set i2 [expr {[dict get $design m2] * [Current nfet_01v8_lvt $finger_m2 $l $corner $vs $vd2 0]}]
     set i2c [expr {[dict get $design m2c] * [Current nfet_01v8 $finger_m2c $l $corner \
@@ -382,7 +383,7 @@ proc lansize::engine::Replica {op corner} {
     dict with choices {}
     set vb1 [dict get $op vb1]
     set mid [dict get $op mid]
-    set top [Finger nfet_01v8 $finger_m1 $length $corner [expr {$vb1 - $mid}] [expr {$vb1 - $mid}] $mid]
+    set top [Finger $model_m1 $finger_m1 $length $corner [expr {$vb1 - $mid}] [expr {$vb1 - $mid}] $mid]
     set bottom [Finger nfet_01v8_lvt $finger_m2 $length $corner $mid $mid 0]
     set g1 [expr {$replica_m1 * ([dict get $top gm] + [dict get $top gmbs] + [dict get $top gds])}]
     set g2 [expr {$replica_m2 * ([dict get $bottom gm] + [dict get $bottom gds])}]
@@ -502,7 +503,7 @@ proc lansize::engine::Derive {spec m2 m3} {
     set point2 [Efficiency nfet_01v8_lvt $finger_m2 $tt $gm_id_m2 0.6 0]
     set vs [dict get $point2 vgs]
     set vx [expr {$vs + $headroom_x}]
-    set point1 [Efficiency nfet_01v8 $finger_m1 $tt $gm_id_m1 $headroom_x [Clamp $vs 0 1.05]]
+    set point1 [Efficiency $model_m1 $finger_m1 $tt $gm_id_m1 $headroom_x [Clamp $vs 0 1.05]]
     set vb1 [expr {$vs + [dict get $point1 vgs]}]
     set i2 [expr {$m2 * [dict get $point2 id]}]
     set point2c [Efficiency nfet_01v8 $finger_m2c $tt $gm_id_m2c $headroom_out [Clamp $vs 0 1.05]]
@@ -512,10 +513,11 @@ proc lansize::engine::Derive {spec m2 m3} {
     set vout [expr {$vd2 + $headroom_out}]
 
     # M1 carries its share of the match; R1 loses part of it through the output
-    # conductance of M1, so the count is raised by that loss
+    # conductance of M1, so the count is raised by that loss. The count is even,
+    # because the drawn rows of M1 end on its drain strips only for an even count.
     set g1 [expr {[dict get $point1 gm] + [dict get $point1 gmbs] + [dict get $point1 gds]}]
     set loss [expr {1 + [dict get $point1 gds] * ($vdd - $vx) / [dict get $point1 id]}]
-    set m1 [expr {max(1, int(round($share_m1 * $loss / ($rs * $g1))))}]
+    set m1 [expr {max(2, 2 * int(round($share_m1 * $loss / ($rs * $g1) / 2.0)))}]
     dict set design m1 $m1
     set i1 [expr {$m1 * [dict get $point1 id]}]
     dict set design r1 [Length res_high_po_2p85 [expr {($vdd - $vx) / $i1}] $tt 0.1]
@@ -585,7 +587,7 @@ proc lansize::engine::Bias {designVar spec vb1 vb3} {
     for {set i 0} {$i < 40} {incr i} {
         set ib1 [expr {($low + $high) / 2.0}]
         set mid [Diode nfet_01v8_lvt $finger_m2 $length $tt [expr {$ib1 / $replica_m2}] 0]
-        set top [expr {$mid + [Diode nfet_01v8 $finger_m1 $length $tt [expr {$ib1 / $replica_m1}] [Clamp $mid 0 1.05]]}]
+        set top [expr {$mid + [Diode $model_m1 $finger_m1 $length $tt [expr {$ib1 / $replica_m1}] [Clamp $mid 0 1.05]]}]
         if {$top > $vb1} {
             set high $ib1
         } else {
@@ -705,7 +707,7 @@ proc lansize::engine::netlist {design command} {
     set l $length
     lappend lines "" \
         "* common-gate matching device and its load" \
-        [Mos XM1 {X VB1 S VSS} nfet_01v8 $l $finger_m1 $m1] \
+        [Mos XM1 {X VB1 S VSS} $model_m1 $l $finger_m1 $m1] \
         "XR1 VDD X VSS sky130_fd_pr__res_high_po_2p85 L=$r1" \
         "XRB S SB VSS sky130_fd_pr__res_high_po_2p85 L=$rb" \
         [Mos XMSB {SB EN VSS VSS} nfet_01v8 0.15 5 $msb] \
@@ -741,7 +743,7 @@ proc lansize::engine::netlist {design command} {
         [Mos XMP4 {VB3 C VDD VDD} pfet_01v8_lvt 1 5 $mp4] \
         "" \
         "* replicas of M1 over M2, and of M3" \
-        [Mos XMB1 {VB1 VB1 MID VSS} nfet_01v8 $l $finger_m1 $replica_m1] \
+        [Mos XMB1 {VB1 VB1 MID VSS} $model_m1 $l $finger_m1 $replica_m1] \
         [Mos XMB2 {MID MID VSS VSS} nfet_01v8_lvt $l $finger_m2 $replica_m2] \
         [Mos XMB3 {VB3 VB3 VSS VSS} nfet_01v8 $l $finger_m3 $replica_m3] \
         "" \

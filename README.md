@@ -22,7 +22,7 @@ The first cell is `lna`. A common-gate device sets the input match, and a common
 | specs/tag_receiver.tcl | stages of a sub-GHz tag receiver around the lna cell |
 | cells/lna.spice | schematic netlist of the cell, written by `bin/lansize size specs/lna.tcl` |
 | layout/lna.tcl | Magic script that draws the layout |
-| benches/ | ngspice testbenches (operating point, gain and match, noise figure, input with the supply off, two-port parameters with noise) |
+| benches/ | ngspice testbenches (operating point, gain and match, noise figure, input with the supply off, two-port parameters with noise, supply current over 1.62 to 1.98 V) |
 | signoff/lna.toml | signoff configuration of the cell |
 | signoff/lna.crossings.toml | corners at the crossings of the specification's ranges, run by `make crossings` |
 | signoff/pending | items that are not met yet, one a line |
@@ -117,7 +117,7 @@ The package `lansize::tables` reads the tables in tables/, which hold the device
 | Kind | Sizes | Grid |
 | --- | --- | --- |
 | nfet_01v8 | W 5 um with L 0.15 and 0.25 um, W 2.5 um with L 0.15 um | Vgs 0.20 to 1.30 V in 50 mV steps, Vds 0.3, 0.6, 0.9, 1.2 and 1.5 V, Vsb 0, 0.35, 0.7 and 1.05 V |
-| nfet_01v8_lvt | W 2.5 um with L 0.15 and 0.25 um, W 2 um with L 0.15 um | as nfet_01v8 |
+| nfet_01v8_lvt | W 5 um and W 2.5 um with L 0.15 um, W 2.5 um with L 0.25 um, W 2 um with L 0.15 um | as nfet_01v8 |
 | pfet_01v8_lvt | W 5 um with L 1 um | Vsg 0.20 to 1.40 V in 50 mV steps, Vsd 0.05, 0.1, 0.2, 0.3, 0.5, 0.7, 0.9, 1.2 and 1.5 V, Vbs 0 |
 | nfet_01v8 enable switch | W 5 um with L 0.15 um | Vgs 0.8 to 1.8 V in 0.1 V steps, Vsb 0, 0.35, 0.7 and 1.05 V, at Vds 20 mV |
 | res_high_po | widths 0p35, 0p69, 1p41, 2p85 and 5p73 | L 0.5, 1, 2, 4, 8 and 16 um, at 0.1 V |
