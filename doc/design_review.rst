@@ -7,7 +7,9 @@ Cases raised against the plan and how the project answers each. Findings 1 to
 from its section Review of the cell as built, under Cell as built, and findings
 17 to 21, from its section Review of the revision after extraction, under
 Revision after extraction, together with the project's own case of S11 lost
-after extraction.
+after extraction. Findings 19 to 21 are answered by the revised cell of commit
+24da5a3, and findings 17 and 18 by commit 7e98712, which takes M1 and its
+replica as lvt devices.
 
 First review
 ============
@@ -28,15 +30,18 @@ bench reports as idd_ma the greater supply current of the two GS settings and
 prints idd_off_ua with EN low. The ac bench prints gain_step_db and
 s11_low_max_db beside the figures of the full setting. The design note of the
 lna cell gives the figures of the signoff run of commit c209f03, and those of
-the revised cell of commit 24da5a3 are under Revision after extraction.
+the revised cells of commits 24da5a3 and 7e98712 are under Revision after
+extraction.
 
 Where a row covers a finding, the table names the row and its bench. The rows
 are those of the lna configuration, whose limits are the specification's. The
-binding rows gain, nf, s11 and idd are judged at nine corners, tt, tt_cold,
-tt_hot, ss_cold, ss_hot, ff_cold, ff_hot and the two crossings of passives
-against transistors (ss_hot_passives_low and ff_cold_passives_high). Runs
-before those crossings became corners judged the first seven only. The mismatch
-rows gain_mc, nf_mc, s11_mc, idd_mc and mu_mc are judged over 40 samples at tt.
+binding rows gain, nf, s11 and idd are judged at ten corners, tt, tt_cold,
+tt_hot, ss_cold, ss_hot, ff_cold, ff_hot, the two crossings of passives
+against transistors (ss_hot_passives_low and ff_cold_passives_high) and, since
+commit 7e98712, ff_hot_low_supply (ff, 100 C, 1.62 V). Runs before those
+crossings became corners judged the first seven only, and runs before commit
+7e98712 the first nine. The mismatch rows gain_mc, nf_mc, s11_mc, idd_mc and
+mu_mc are judged over 40 samples at tt.
 A finding with nothing built to cover it is open, and the table names the row
 of the pending list that holds it.
 
@@ -252,7 +257,8 @@ its own bias, extracted, in the signoff run of commit c209f03 and in
      - Fixed at 1.8 V. M2 and its replica are nfet_01v8_lvt, which lowers
        V(S), and VB1 is 1.65 V at ss_cold, fed by an lvt pfet mirror. At
        1.62 V and ss, -40 C the mirror still starves (VB1 1.57 V) and the
-       crossing misses gain and NF.
+       crossing misses gain and NF. With the lvt M1 of commit 7e98712 that
+       crossing misses NF alone (finding 18).
      - Rows idd, nf and s11 at ss_cold, met. The 1.62 V crossing is listed
        under lansize:crossings:run.
    * - 16
@@ -266,7 +272,9 @@ its own bias, extracted, in the signoff run of commit c209f03 and in
        seven corners, because the wiring under the input plates gave IN
        755 fF to other nets, and it still missed at commit c2d3786 (-8.70 dB
        at ff_hot). The revised cell of commit 24da5a3 meets the s11 row (case
-       S11 lost after extraction).
+       S11 lost after extraction). Since commit 7e98712 the ff, 100 C, 1.62 V
+       crossing holds every binding row and is a corner of the configuration
+       (finding 17).
      - Corners ss_hot_passives_low and ff_cold_passives_high of the lna
        configuration. The crossings that miss are listed as
        lansize:crossings:run. The s11 misses were listed as lna:spec:s11 and
@@ -321,6 +329,15 @@ signoff/lna.toml` of that commit on 2026-12-25, unless another run is named.
 That run met every row of the spec group and ended in SIGNOFF FAIL only
 because the pending rows lna:spec:s11 and lna:spec:s11_mc had nothing failing
 under them. Both rows have been removed from signoff/pending since.
+
+Findings 17 and 18 are answered in commit 7e98712, which takes M1 and its
+replica MB1 as nfet_01v8_lvt and resizes the core with the engine (*Sizing
+engine*, Results). Their figures are from run R-supply, the whole signoff run
+of commit 12cf21b, whose cell is that of commit 7e98712 (*lna cell*, Figures),
+and from `make crossings` on the cell of commit 7e98712, unless another run is
+named. In run R-supply the spec group met every binding row at the ten corners
+and missed the rows idd_supply and vb1_headroom alone, both held on
+signoff/pending, and the run ended in SIGNOFF OPEN.
 
 S11 lost after extraction
 -------------------------
@@ -385,27 +402,66 @@ Findings 17 to 21
      - The supply sensitivity lies in the core, not in the reference. In the
        review's schematic runs at ff, -40 C, Idd rose from 5.14 to 6.27 mA
        between 1.8 and 1.98 V while the reference moved from 56.8 to
-       58.8 uA. R1 and RL hang
-       from VDD, so X and OUT follow it, and RF carries more current into S,
-       the gate of M2. At ff, 100 C and 1.62 V, I(M2) fell from 4.16 to
-       3.12 mA and the noise figure rose from 4.04 to 4.44 dB.
+       58.8 uA. R1 and RL hang from VDD, so X and OUT follow it, and RF
+       carries more current into S, the gate of M2. At ff, 100 C and 1.62 V,
+       I(M2) fell from 4.16 to 3.12 mA and the noise figure rose from 4.04 to
+       4.44 dB. The case was confirmed on the schematic of commit 3b67efa. At
+       ff_hot, I(M2) is 3.10, 4.14 and 5.00 mA at 1.62, 1.8 and 1.98 V, and
+       V(S) rises 36.7 mV over the range. With VB1 and VB3 held by ideal
+       sources, then R1 and then RL also fed from a fixed 1.8 V rail, the
+       spread of I(M2) fell from 46 to 35, 17 and 0.2 percent. The bias (VB1)
+       thus takes 24 percent of the spread, X through R1 and the drain
+       conductance of M1 39 percent, and OUT through RL and RF 37 percent. A
+       hand calculation gives a rise of V(S) of 36.9 mV against the 36.7 mV
+       simulated (*lna cell*, Supply).
      - high
-     - None in this revision. The plan asks the core to hold V(S) and I(M2)
-       within 5 percent over 1.62 to 1.98 V, and that is left to the next
-       revision.
-     - Open, as lansize:crossings:run. The ff, 100 C, 1.62 V crossing is not
-       a corner of the lna configuration, and no test of the supply
-       sensitivity is built.
+     - Partly fixed. Commit 7e98712 takes M1 and MB1 as nfet_01v8_lvt, which
+       leaves the mirror output MP3 more headroom, and the spread of the
+       supply current over 1.62 to 1.98 V is 29.6 percent (ff_hot) to
+       71.9 percent (ss_cold) on the extracted cell, against 35.9 to
+       91.5 percent on the schematic of commit 3b67efa. Three servos that
+       hold V(S) to a replica were built on the schematic. The best reached
+       7.8 percent at ff_hot, but it moved the current at 1.8 V with the
+       process trend of the reference, and the servos broke the idd row at
+       ss_hot_passives_low or the nf row at ff_hot, so none was kept. The row
+       idd_supply (at most 5 percent, supply bench) stays unmet, with the
+       three attempts recorded, as lna:spec:idd_supply on signoff/pending.
+       The ff, 100 C, 1.62 V crossing is now the corner ff_hot_low_supply of
+       the lna configuration, where every binding row holds on the extracted
+       cell, with gain 16.75 dB, NF 4.89 dB, S11 -12.18 dB and Idd 4.71 mA.
+       It is the worst corner of the run for gain and NF.
+     - The supply bench, which solves the operating point at 1.62, 1.8 and
+       1.98 V, and its rows idd_supply and vb1_headroom at every corner. The
+       corner ff_hot_low_supply. tests/supply.test runs the bench on a
+       resistor stand-in, on currents that rise and fall with the supply, on
+       cases just past and just inside both bounds, and on a cell without
+       node S and one that draws no current at 1.8 V.
    * - 18
      - At ss, -40 C the cell needs VB1 = V(S) + VGS1, 1.651 V at 1.8 V,
        which leaves the feed MP3 0.15 V. At 1.62 V, I(MR1) falls to 11 uA
-       and Idd to 1.66 mA. Only a lower V(S), with the gate of M2
-       AC-coupled through Cc2, or a lower VGS1 gives VB1 headroom.
+       and Idd to 1.66 mA. 0.2 V of headroom at 1.62 V needs VB1 at 1.42 V or
+       less. Only a lower V(S), with the gate of M2 AC-coupled through Cc2,
+       or a lower VGS1 gives VB1 headroom, and the review found no room for
+       Cc2.
      - high
-     - None in this revision. The three recorded attempts that the plan asks
-       for on this crossing are not made.
-     - Open, as lansize:crossings:run, with the best figures of case 16
-       (commit 552e871).
+     - Partly fixed. With the lvt M1 and MB1 of commit 7e98712, VB1 leaves
+       MP3 0.099 V at ss_cold and 1.62 V on the extracted cell, against
+       0.052 V on the schematic of commit 3b67efa. Further steps were tried
+       on the schematic at that crossing (*lna cell*, Supply). M1's body tied
+       to S in deep n-well gave 0.158 V for about 190 um2 of ring and 0.1 pF
+       more at S. M2 at 200 or 240 fingers gave 0.114 and 0.120 V, with S11
+       at ff_cold of -10.54 and -9.86 dB. Cc2 with a bias of its own gave
+       0.313 V, but needs a 5.7 pF plate of 2,809 um2 against 537 um2 free,
+       and a plate that fits loses about 4 dB of gain. M1 at 40 fingers gave
+       0.125 V, and the body tie with 60 fingers 0.194 V, with S11 of
+       -8.72 dB at the crossing and 6.07 mA at 1.8 V. None was kept. The
+       row vb1_headroom (at least 0.2 V, supply bench) stays unmet, with
+       three recorded attempts, as lna:spec:vb1_headroom on signoff/pending.
+       The crossing ss, -40 C, 1.62 V misses the nf row with 5.33 dB at
+       2.07 mA (`make crossings` on commit 7e98712) and stays listed under
+       lansize:crossings:run.
+     - Row vb1_headroom at every corner, which misses at ss_cold, tt_cold
+       (0.165 V) and ss_hot_passives_low (0.182 V), and `make crossings`.
    * - 19
      - On the schematic of commit c2d3786 the worst S11 lay at 0.3 GHz at
        every corner. At ff_hot, Cin at cap-low was 22.0 ohm of the 29.6 ohm
@@ -420,11 +476,12 @@ Findings 17 to 21
        holds -12.94 dB or better at every corner (worst at ff_hot) without a
        change. The engine refused a feedback share of 0.33 or 0.36 (against
        0.29), because the least current that then holds the noise figure is
-       5.97 mA at ff_hot, over the 5.80 mA it allows. In a schematic study in
-       a copy of the project (`signoff sim --schematic` at the nine corners),
-       M2 at L = 0.25 um gave -10.7 dB at 1.0 GHz and 4.57 dB of noise
-       figure at the same current, because its larger gate adds capacitance
-       at S.
+       5.97 mA at ff_hot, over the 5.80 mA it allows. Commit 7e98712 sizes RF
+       at a share of 0.33, with the lvt M1 at a share of 0.40 (*Sizing
+       engine*, Procedure). In a schematic study in a copy of the project
+       (`signoff sim --schematic` at the nine corners), M2 at L = 0.25 um gave
+       -10.7 dB at 1.0 GHz and 4.57 dB of noise figure at the same current,
+       because its larger gate adds capacitance at S.
      - Row s11 at the nine corners (-10.72 dB at ss_hot), and the tables of
        *lna cell*, Schematic against extracted and Band edges. After
        extraction the worst S11 lies at 1.0 GHz at the hot corners, and the

@@ -47,8 +47,10 @@ OUT then follow from Newton steps on the current balance of those four nodes.
 
 VB1 does not stay quiet. The swing of OUT reaches it through the gate-drain
 capacitance of M2C, and that of D2 through the gate-source capacitance, against
-the 1.82 pF of CB1 at tt. At tt and 0.3 GHz the engine puts VB1 at 0.48 of the
-swing of S (-6.4 dB), and the gain from S to X at 19.4 dB. With the 1.45 pF of
+the 1.82 pF of CB1 at tt. At tt and 0.3 GHz the engine's network puts VB1 at
+0.63 of the swing of S (-4.1 dB) and the gain from S to X at 19.9 dB for the
+cell of commit 7e98712, against 0.48 (-6.4 dB) and 19.4 dB for that of commit
+24da5a3. With the 1.45 pF of
 the nfet decoupling of the first cell, the engine gave 0.59 (-4.6 dB), a
 simulation of that cell gave -5.1 dB in antiphase, and the gain from S to X rose
 from the 17 dB of a quiet VB1 to 20 dB. A network with VB1 at AC ground read the
@@ -58,23 +60,32 @@ Procedure
 ---------
 
 The engine follows the six steps of the plan. Its choices are written at the
-top of lib/lansize/engine.tcl. The densities, headroom and shares of the match
-are those of the first cell, as solved by the engine at tt.
+top of lib/lansize/engine.tcl. The densities and headroom are those of the
+first cell, as solved by the engine at tt. The shares of the match were those
+of the first cell, 0.37 for M1 and 0.29 for RF, up to commit 3b67efa, and are
+0.40 and 0.33 since commit 7e98712.
 
 1. Each device of the signal path takes L = 0.15 um, the tabulated length with
-   the greatest fT, at a chosen gm/Id: 15.6 1/V for M1, 17.1 for M2 (lvt), 14.0
-   for the cascode M2C and 12.6 for M3.
+   the greatest fT, at a chosen gm/Id: 15.6 1/V for M1 (lvt), 17.1 for M2
+   (lvt), 14.0 for the cascode M2C and 12.6 for M3. M1 and its replica MB1 are
+   nfet_01v8_lvt since commit 7e98712. The lower threshold lowers
+   VB1 = V(S) + VGS1 by about 0.1 V, which leaves the mirror output MP3 that
+   feeds VB1 more headroom at 1.62 V (*lna cell*, section Supply).
 2. S lies at the gate-source voltage of M2 at its density. X lies 0.49 V above S
    and OUT 0.55 V above D2, which keeps M1, M2C and M3 in saturation at ss_hot.
-   M1 carries 0.37 of the source conductance through the middle term of G_in,
-   and R1 carries the current of M1 from VDD to X.
+   M1 carries 0.40 of the source conductance through the middle term of G_in,
+   and R1 carries the current of M1 from VDD to X. The count of M1 is rounded
+   to an even number, because the layout ends the rows of M1 on its drain
+   strips only for an even count. An odd count of 15 fingers, tried once, put
+   a 1.2 um met2 strap 0.16 um from a wide met2 bar of M1, which broke the
+   kit's wide-metal spacing rule (met2.3b, m2.3ab).
 3. The count of M2 is the least, in steps of 8 fingers, whose noise figure at
    the hot corners, with the wiring allowance, is at most the NF row less a
    margin of 0.3 dB. The count is bracketed by doubling and then halved. M3
    keeps the ratio to M2 that gives the least noise figure at 128 fingers of M2,
    and is searched again at the count found. Because the minimum over M3 is
    flat, the least count within 0.03 dB of it is taken.
-4. RF takes 0.29 of the source conductance through (1 + A2)/RF, with A2 from
+4. RF takes 0.33 of the source conductance through (1 + A2)/RF, with A2 from
    the network, refined four times with RL. RL carries the currents of M2, M3
    and RF at the level of OUT, and Rb those of M1 and RF at the level of S. The
    enable switches take at most 2.5 percent of Rb and 4 percent of RF.
@@ -96,9 +107,10 @@ rounded to 0.1 um.
 
 A spec that cannot be met stops the engine with the row that fails and the best
 figure reached, and no netlist is written. With a current cap of 1 mA, for
-example, the engine stops at 128 fingers of M2, which already draw 4.64 mA at
-the hot corners with a noise figure of 5.16 dB, against the 4.70 dB that the
-row less the margin allows (`bin/lansize size` on commit 24da5a3).
+example, the engine stops at 128 fingers of M2, which already draw 4.50 mA at
+the hot corners with a noise figure of 5.28 dB, against the 4.70 dB that the
+row less the margin allows (`bin/lansize size` on commit 7e98712, with
+idd_max set to 1e-3 in a copy of specs/lna.tcl).
 
 Wiring allowances
 -----------------
@@ -110,7 +122,11 @@ lib/lansize/engine.tcl. The allowances come from the cell of commit 24da5a3,
 run at every corner on its schematic with the engine's junction parameters
 (`signoff sim signoff/lna.toml noise ac --corner CORNER --samples 0
 --schematic`) and on its extracted netlist (the same without `--schematic`,
-whose figures equal those of the whole signoff run of that commit).
+whose figures equal those of the whole signoff run of that commit). They were
+not taken again for the cell of commit 7e98712. Against the engine's own
+schematic figures, that cell adds 0.40 to 0.55 dB of noise figure and loses
+1.55 to 3.18 dB of gain after extraction (Predictions against the extracted
+cell).
 
 .. list-table::
    :header-rows: 1
@@ -131,10 +147,11 @@ whose figures equal those of the whole signoff run of that commit).
    * - nf_margin
      - 0.3 dB
      - Kept under the nf row, so that the extracted cell holds its noise
-       figure with margin (4.70 dB against 5 dB at ss_hot). With the
-       allowance of 0.63 dB and the former margin of 0.05 dB, the search for
-       the least current took M2 down to 144 fingers, with RL of 2.1 um and
-       11 fingers of M3. The margin is what keeps the 168 fingers.
+       figure with margin (4.70 dB against 5 dB at ss_hot at commit 24da5a3,
+       4.60 dB at ff_hot at commit 7e98712). For the cell of commit 24da5a3,
+       with the allowance of 0.63 dB and the former margin of 0.05 dB, the
+       search for the least current took M2 down to 144 fingers, with RL of
+       2.1 um and 11 fingers of M3, and the margin kept its 168 fingers.
    * - idd_margin
      - 0.2 mA
      - Kept under the idd row, so a design draws at most 5.80 mA.
@@ -148,9 +165,9 @@ whose figures equal those of the whole signoff run of that commit).
        66.8 um of the plate block (Other specs).
 
 With these values `bin/lansize size specs/lna.tcl` writes exactly the
-cells/lna.spice of commit 24da5a3. It was run on that commit for this note and
-wrote an identical netlist, and test engine-1.2 compares the two on every test
-run.
+cells/lna.spice of commit 7e98712. It was run on a clean export of that commit
+and wrote an identical netlist, and test engine-1.2 compares the two on every
+test run.
 
 Before commit 24da5a3 the allowances were 0.88 dB and 3.5 dB, the differences
 between the extracted and schematic figures of the first cell at its worst
@@ -191,10 +208,12 @@ Each further row adds two end strips.
 
 The table below compares the engine's totals with the sums over the extracted
 fingers of each device, drain then source, in um2 and um. The extraction is that
-of the layout and netlist of commit 51f0ca4, whose transistors are those of the
-present netlist but for the nfet decoupling, with the engine's parameters added
-to the netlist (`make layout`, then `signoff run signoff/lna.toml --only
-drc,lvs,pex`). The revised layout with stacked plates did not build at the time.
+of the layout and netlist of commit 51f0ca4, whose transistors were those of
+the netlist of commit 24da5a3 but for the nfet decoupling, with the engine's
+parameters added to the netlist (`make layout`, then `signoff run
+signoff/lna.toml --only drc,lvs,pex`). The revised layout with stacked plates
+did not build at the time. M1 was then a regular nfet_01v8 of 20 fingers. The
+comparison has not been repeated on the netlist of commit 7e98712.
 
 .. list-table::
    :header-rows: 1
@@ -240,9 +259,9 @@ Where both terminals are one net (MCS), Magic gives each finger half of its
 strip and no source, so its sum is about half of the drawn area. The junctions
 of MCS lie between P and its own well, which is also P, and carry no signal.
 
-At tt and 27 C a schematic simulation of the engine's netlist (the tt deck of
-tests/engine.test) gives a least gain of 21.32 dB with the junctions and
-21.70 dB without, against 21.58 dB predicted, and a noise figure of 3.16 dB
+At tt and 27 C a schematic simulation of the netlist of commit 24da5a3 (the
+tt deck of tests/engine.test) gave a least gain of 21.32 dB with the junctions
+and 21.70 dB without, against 21.58 dB predicted, and a noise figure of 3.16 dB
 against 3.14 dB. The network holds no junction capacitance, because the kit
 tables were made without junction parameters.
 
@@ -253,10 +272,16 @@ so netgen does not compare them, and the layout generator ignores them.
 Results
 -------
 
-The default spec gives the cell below, with 168 fingers of M2 and 12 of M3
-against the 176 and 12 of the first cell. The input takes 16 plates in 8
-stacked positions, the least count that holds S11 at 0.3 GHz 1 dB under the row
-at ff_cold and ff_hot (-11.29 dB, against -10.59 dB with 14 plates).
+The default spec gives the cell below, that of commit 7e98712, with 184 fingers
+of M2 and 14 of M3 against the 168 and 12 of commit 24da5a3 and the 176 and 12
+of the first cell. The input takes 16 plates in 8 stacked positions, the most
+that the area row allows, because 18 plates take a third row of positions
+(23,758 um2 estimated). No count within the area row holds S11 at 0.3 GHz 1 dB
+under the row at ff_cold, so the engine takes the most plates that fit
+(step 5). They give -10.19 dB at ff_cold and -12.08 dB at ff_hot on the
+engine's network, and 14 plates give -9.48 dB at ff_cold (the engine's network
+on commit 7e98712). For the cell of commit 24da5a3 the same 16 plates held
+-11.29 dB, 1 dB under the row.
 
 .. list-table::
    :header-rows: 1
@@ -265,43 +290,49 @@ at ff_cold and ff_hot (-11.29 dB, against -10.59 dB with 14 plates).
      - Size
      - Device
      - Size
-   * - M1
-     - 20 x 5 um
+   * - M1 (lvt)
+     - 16 x 5 um
      - R1
-     - 2p85, L 6.9 um
+     - 2p85, L 5.8 um
    * - M2 (lvt)
-     - 168 x 2.5 um
+     - 184 x 2.5 um
      - Rb
-     - 2p85, L 5.0 um
+     - 2p85, L 4.6 um
    * - M2C
-     - 57 x 5 um
+     - 62 x 5 um
      - RF
      - 0p69, L 4.2 um
    * - M3
-     - 12 x 2.5 um
+     - 14 x 2.5 um
      - RL
-     - 5p73, L 1.7 um
+     - 5p73, L 1.9 um
    * - Cin
      - 8 pairs of 30 um plates
      - RR
-     - 0p35, L 12 um
+     - 0p35, L 13 um
+   * - Cc3
+     - one 16 um plate
+     - Rg3
+     - 0p35, L 8 um
    * - MSB, MSF
-     - 9 and 4 x 5 um
+     - 10 and 4 x 5 um
      - MP3, MP4
-     - 5 and 2 x 5 um
+     - 6 and 2 x 5 um
 
 Predictions against the extracted cell
 --------------------------------------
 
-The tables set the engine's figures for the cell of commit 24da5a3
-(`bin/lansize size specs/lna.tcl`, gain and NF with the allowances) beside the
-extracted cell in the whole signoff run of that commit (`signoff run
-signoff/lna.toml`, whose ac and noise figures the runs of `signoff sim
-signoff/lna.toml noise ac --corner CORNER --samples 0` repeat exactly). The
+The tables set the engine's figures for the cell of commit 7e98712
+(`bin/lansize size specs/lna.tcl` on that commit, gain and NF with the
+allowances, the columns gain_ext and nf_ext of its report) beside the extracted
+cell in run R-supply, the whole `signoff run signoff/lna.toml` of commit
+12cf21b, whose cell is that of commit 7e98712 (*lna cell*, Figures). The
 supply current is the op bench's. Each difference is the extracted figure less
 the prediction. Gain is the least over the band, S11 the greatest, and NF is
-taken at 0.9 GHz. The engine does not predict the two corners of crossed
-passives, ss_hot_passives_low and ff_cold_passives_high.
+taken at 0.9 GHz. The engine does not predict the three corners that the
+configuration adds to its seven, ss_hot_passives_low, ff_cold_passives_high and
+ff_hot_low_supply. The last is the worst corner of the run for gain and noise
+figure, with 16.75 dB and 4.89 dB.
 
 .. list-table::
    :header-rows: 1
@@ -314,54 +345,54 @@ passives, ss_hot_passives_low and ff_cold_passives_high.
      - NF, extracted (dB)
      - Difference
    * - tt
-     - 18.88
-     - 18.97
-     - +0.09
-     - 3.76
-     - 3.69
-     - -0.07
-   * - tt_cold
-     - 19.99
-     - 20.02
-     - +0.03
-     - 3.10
-     - 2.90
-     - -0.20
-   * - tt_hot
-     - 17.50
-     - 17.76
-     - +0.26
-     - 4.60
-     - 4.59
-     - -0.01
-   * - ss_cold
-     - 20.04
-     - 19.55
-     - -0.49
-     - 3.45
-     - 3.22
-     - -0.23
-   * - ss_hot
-     - 18.23
-     - 17.91
-     - -0.32
-     - 4.67
-     - 4.70
-     - +0.03
-   * - ff_cold
-     - 18.93
-     - 19.78
-     - +0.85
-     - 3.01
-     - 2.84
+     - 19.91
+     - 20.10
+     - +0.19
+     - 3.74
+     - 3.57
      - -0.17
+   * - tt_cold
+     - 21.49
+     - 21.42
+     - -0.07
+     - 2.99
+     - 2.76
+     - -0.23
+   * - tt_hot
+     - 18.49
+     - 18.71
+     - +0.22
+     - 4.55
+     - 4.47
+     - -0.08
+   * - ss_cold
+     - 21.63
+     - 21.16
+     - -0.47
+     - 3.10
+     - 2.88
+     - -0.22
+   * - ss_hot
+     - 18.91
+     - 18.81
+     - -0.10
+     - 4.61
+     - 4.52
+     - -0.09
+   * - ff_cold
+     - 19.86
+     - 21.01
+     - +1.15
+     - 3.03
+     - 2.81
+     - -0.22
    * - ff_hot
-     - 16.07
-     - 16.83
-     - +0.76
-     - 4.67
-     - 4.66
-     - -0.01
+     - 17.15
+     - 17.83
+     - +0.68
+     - 4.68
+     - 4.60
+     - -0.08
 
 .. list-table::
    :header-rows: 1
@@ -374,69 +405,79 @@ passives, ss_hot_passives_low and ff_cold_passives_high.
      - Idd, extracted (mA)
      - Difference
    * - tt
-     - -13.03
-     - -13.06
-     - -0.03
-     - 4.612
-     - 4.465
-     - -0.147
+     - -12.86
+     - -14.09
+     - -1.23
+     - 4.800
+     - 4.765
+     - -0.035
    * - tt_cold
-     - -12.81
-     - -13.70
-     - -0.89
-     - 4.108
-     - 4.034
-     - -0.074
+     - -11.54
+     - -13.02
+     - -1.48
+     - 4.432
+     - 4.396
+     - -0.036
    * - tt_hot
-     - -12.36
-     - -11.05
-     - +1.31
-     - 4.831
-     - 4.742
-     - -0.089
+     - -13.19
+     - -12.92
+     - +0.27
+     - 5.126
+     - 4.990
+     - -0.136
    * - ss_cold
-     - -14.28
-     - -13.75
-     - +0.53
-     - 3.201
-     - 3.210
-     - +0.009
+     - -13.33
+     - -15.14
+     - -1.81
+     - 3.771
+     - 3.746
+     - -0.025
    * - ss_hot
-     - -13.26
-     - -10.72
-     - +2.54
-     - 4.251
-     - 4.166
-     - -0.085
+     - -13.88
+     - -11.62
+     - +2.26
+     - 4.499
+     - 4.464
+     - -0.035
    * - ff_cold
-     - -11.41
-     - -12.26
-     - -0.85
-     - 5.113
-     - 4.939
-     - -0.174
+     - -10.19
+     - -11.43
+     - -1.24
+     - 5.193
+     - 5.090
+     - -0.103
    * - ff_hot
-     - -11.29
-     - -10.91
-     - +0.38
-     - 5.662
-     - 5.406
-     - -0.256
+     - -12.08
+     - -12.64
+     - -0.56
+     - 5.786
+     - 5.556
+     - -0.230
 
-The engine lies within 1 dB of the extracted gain and within 0.3 dB of the
-extracted noise figure at every corner that it predicts. It reads the gain up
-to 0.85 dB low at the ff corners and 0.49 dB high at ss_cold, because one
-allowance of 2.7 dB stands for a loss that runs from 1.79 dB (ff_hot) to
-3.07 dB (ss_cold). S11 is off by more than 1 dB at tt_hot (1.31 dB) and ss_hot
-(2.54 dB), in both cases optimistic, because it is predicted without the wiring
-at IN and S. The supply current is predicted 0.07 to 0.26 mA high at every
-corner but ss_cold, where it is 0.01 mA low.
+The engine reads the extracted noise figure 0.08 to 0.23 dB high at every corner
+that it predicts. The extracted cell adds 0.40 to 0.55 dB to the engine's
+schematic figure, less than the allowance of 0.63 dB, which was taken from
+ss_hot of commit 24da5a3. The gain lies within 0.5 dB at five corners, and is
+read 0.68 dB low at ff_hot and 1.15 dB low at ff_cold, because one allowance of
+2.7 dB stands for a loss against the engine's schematic figure that runs from
+1.55 dB (ff_cold) to 3.18 dB (ss_cold). S11 is off by more than 1 dB at five
+corners, and in both directions. At ss_hot the extracted cell is 2.26 dB worse
+than predicted, as at commit 24da5a3 (2.54 dB), and at tt, tt_cold, ss_cold and
+ff_cold it is 1.23 to 1.81 dB better. The network holds neither the wiring nor
+the junctions at IN and S, and the causes at each corner were not isolated. The
+supply current is predicted 0.025 to 0.230 mA high at every corner.
 
-Against the schematic simulation of the same netlist (`--schematic`, with the
-engine's junction parameters), the engine's schematic figures lie 0.12 to
-0.36 dB higher in gain at every corner but ff_cold (0.13 dB lower), within
-0.06 dB in noise figure and 0.06 to 0.36 dB worse in S11. The network holds no
-junction capacitance (Junctions).
+For the cell of commit 24da5a3 the same comparison (the engine on that commit
+and the whole signoff run of that commit) gave the gain within 1 dB and the
+noise figure within 0.3 dB at every corner, S11 optimistic by 1.31 dB at tt_hot
+and 2.54 dB at ss_hot, and the supply current 0.07 to 0.26 mA high at every
+corner but ss_cold. Against the schematic simulation of that netlist
+(`signoff sim signoff/lna.toml noise ac --corner CORNER --samples 0
+--schematic`, with the engine's junction parameters), the engine's schematic
+figures lay 0.12 to 0.36 dB higher in gain at every corner but ff_cold
+(0.13 dB lower), within 0.06 dB in noise figure and 0.06 to 0.36 dB worse in
+S11. The network holds no junction capacitance (Junctions). No schematic run
+of the netlist of commit 7e98712 is tabled here.
 
 The first sized cell, of commit 294cc57, had 15 single plates, Rb of 5.1 um and
 RF of 4.4 um, no junction parameters and the allowances of 0.88 and 3.5 dB. Its
@@ -509,7 +550,7 @@ Common-gate floor and the cost of RF
 
 Without cancellation, a common-gate stage with gm1 = 1/Rs has F = 1 + gamma1,
 with gamma1 and its flicker part taken at the bias of M1. The figures of this
-section were computed for the netlist of commit 294cc57. At the hot corners
+paragraph were computed for the netlist of commit 294cc57. At the hot corners
 that floor is 4.15 dB (tt_hot), 4.34 dB (ss_hot) and 3.92 dB (ff_hot), against
 a cancelled figure of 3.96, 4.03 and 4.02 dB. Cancellation therefore buys only
 0.2 to 0.3 dB at tt_hot and ss_hot, and at ff_hot the cell lies 0.1 dB above the
@@ -523,19 +564,29 @@ M1 would otherwise have to carry with more current. The noise cost is
 held against a second simulation in tests/engine.test, in which RF is an ideal
 resistor of the same value, with and without its noise.
 
-For the cell of commit 24da5a3, `bin/lansize size specs/lna.tcl` gives floors
-of 4.15, 4.35 and 3.92 dB against cancelled figures of 3.97, 4.04 and 4.04 dB,
-and RF costs 0.08 dB of noise figure and 0.44 dB of gain at a share of 0.28.
-Cancellation buys 0.18 dB at tt_hot and 0.31 dB at ss_hot, and at ff_hot the
-cell lies 0.12 dB above the floor. The shares of the excess noise factor were
-not computed again.
+For the cell of commit 24da5a3, `bin/lansize size specs/lna.tcl` gave floors of
+4.15, 4.35 and 3.92 dB against cancelled figures of 3.97, 4.04 and 4.04 dB, and
+RF cost 0.08 dB of noise figure and 0.44 dB of gain at a share of 0.28.
+Cancellation bought 0.18 dB at tt_hot and 0.31 dB at ss_hot, and at ff_hot that
+cell lay 0.12 dB above the floor. The shares of the excess noise factor were not
+computed again.
+
+For the cell of commit 7e98712, with its lvt M1, `bin/lansize size
+specs/lna.tcl` gives floors of 4.41, 4.51 and 4.24 dB against cancelled
+figures of 3.92, 3.98 and 4.05 dB, and RF costs 0.08 dB of noise figure and
+0.46 dB of gain at a share of 0.32. Cancellation buys 0.49 dB at tt_hot,
+0.53 dB at ss_hot and 0.19 dB at ff_hot, so the cell now lies under the floor
+at all three hot corners. The floors lie 0.16 to 0.32 dB above those of commit
+24da5a3, because gamma1 with its flicker part is greater at the bias of the
+lvt M1 (F - 1 of 1.76 against 1.60 at tt_hot). The shares of the excess noise
+factor were not computed for this cell.
 
 Planted faults
 --------------
 
 The engine predicts each planted fault on the schematic network before the
 fault is built. The figures below are those of `bin/lansize size
-specs/lna.tcl` on commit 24da5a3, each the worst over the corners.
+specs/lna.tcl` on commit 7e98712, each the worst over the corners.
 
 .. list-table::
    :header-rows: 1
@@ -545,33 +596,36 @@ specs/lna.tcl` on commit 24da5a3, each the worst over the corners.
      - NF (dB)
      - S11 (dB)
    * - none
-     - 18.77 (ff_hot)
-     - 4.04 (ff_hot)
-     - -11.29 (ff_hot)
-   * - rf_halved
-     - 18.49 (ff_hot)
-     - 4.09 (ff_hot)
+     - 19.85 (ff_hot)
+     - 4.05 (ff_hot)
      - -10.19 (ff_cold)
+   * - rf_halved
+     - 19.19 (ff_hot)
+     - 4.14 (ff_hot)
+     - -8.97 (ff_cold)
    * - cg_quarter
-     - 15.20 (ff_hot)
-     - 6.51 (ss_hot)
-     - -8.05 (ss_hot)
+     - 15.68 (ff_hot)
+     - 6.50 (ss_hot)
+     - -7.94 (ss_hot)
 
-Halving RF leaves the gain 0.28 dB lower, which is 15.79 dB at ff_hot with the
-wiring allowance, so the gain row holds. S11 at ff_cold rises from -11.41 to
--10.19 dB, which still meets the S11 row on the schematic network. The plan
-expects this fault to fail S11, and the prediction does not settle whether it
-will, because S11 is predicted without the wiring at IN and S, which costs up
-to 2.5 dB after extraction (Predictions against the extracted cell). For the
-netlist of commit 294cc57 the engine gave -9.73 dB at ff_cold, which failed the
-row.
+Halving RF leaves the gain 0.66 dB lower, which is 16.49 dB at ff_hot with the
+wiring allowance, so the gain row holds. S11 at ff_cold rises from -10.19 to
+-8.97 dB, which fails the S11 row on the schematic network, as the plan
+expects. The prediction does not settle that the built fault will fail,
+because S11 is predicted without the wiring at IN and S. At ff_cold the
+extracted cell of commit 7e98712 lies 1.24 dB under the prediction
+(Predictions against the extracted cell), about as much as the 1.03 dB by which
+the faulted prediction misses the row. For the netlist of commit 24da5a3 the
+engine gave -10.19 dB at ff_cold with RF halved, which met the row, and for
+that of commit 294cc57 -9.73 dB, which failed it.
 
 A quarter of M1 drops the current of M1, the level of S and with it the current
-of M2, so the noise figure rises to 6.51 dB at ss_hot, the gain falls by 3.6 dB
-and S11 reaches -8.05 dB. This differs from the plan, which expected the noise
-figure to fall slightly with M1 alone changed. At tt_cold and ss_cold the
-faulted cell leaves the tables, and it is not predicted there. The lvs, drc and
-guard-ring faults are not predicted by the equations.
+of M2, so the noise figure rises to 6.50 dB at ss_hot, the gain falls by
+4.2 dB and S11 reaches -7.94 dB. This differs from the plan, which expected the
+noise figure to fall slightly with M1 alone changed. At ss_cold the faulted
+cell leaves the tables, and it is not predicted there. At commit 24da5a3 it
+left them at tt_cold as well. The lvs, drc and guard-ring faults are not
+predicted by the equations.
 
 Other specs
 -----------
@@ -589,7 +643,8 @@ The engine's area estimate puts the stacked positions in four columns of slots
 of 31.86 by 30.40 um, with 1.2 um between them and a 4.8 um bus over them, and
 the devices in a region 82.9 um high north of the plates, across the full
 width. The table compares the estimate with the drawn cells, whose outlines are
-those that Magic prints when it draws them (width 131.04 um in each case).
+those that Magic prints when it draws them (width 131.04 um in each case). The
+row of cells/lna.spice is the layout of commit 7e98712.
 
 .. list-table::
    :header-rows: 1
@@ -616,8 +671,8 @@ those that Magic prints when it draws them (width 131.04 um in each case).
      - +0.24 percent
 
 Twelve plates take the same two rows of positions as sixteen, so the smaller
-netlist gives the same cell outline. The area row of the signoff run of commit
-24da5a3 measures the bounding box of the GDS, 19,463 um2 (130.74 by 148.87 um),
-which is 150 um2 less than Magic's outline, and the estimate lies 0.8 percent
-over it. Tests engine-2.5, engine-2.7 and engine-2.8 hold the estimate to
-5 percent of Magic's outlines.
+netlist gives the same cell outline. The area row of run R-supply, on the cell
+of commit 7e98712, measures the bounding box of the GDS, 19,463 um2 as at commit 24da5a3
+(130.74 by 148.87 um there), which is 150 um2 less than Magic's outline, and the
+estimate lies 0.8 percent over it. Tests engine-2.5, engine-2.7 and engine-2.8
+hold the estimate to 5 percent of Magic's outlines.

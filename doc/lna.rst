@@ -18,13 +18,14 @@ nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt, res_high_po, cap_mim_m3_1 and
 cap_mim_m3_2. Resistor lengths are those of the kit's generator classes, whose
 values include the contact heads. The sizes are written by the sizing engine
 from specs/lna.tcl (*Sizing engine*), and the table below gives them as of
-commit 24da5a3.
+commit 7e98712.
 
-The figures of this page are from commit 24da5a3 unless a section names
-another commit. Three parts still carry figures of older commits. The currents
-and hand checks under Bias were taken on the first cell, commit c209f03. The
-crossings under Figures were run at commit 552e871 on the cell of c209f03. The
-table under Input match compares the extracted netlists of commits 305070a and
+The figures under Supply, Figures and Crossings are from the cell of commit
+7e98712, which differs from that of commit 24da5a3 in its devices only (the
+floor plan is the same). The section Revision after extraction holds the
+figures of commit 24da5a3. The currents and hand checks under Bias, other than
+those under Supply, were taken on the first cell, commit c209f03. The table
+under Input match compares the extracted netlists of commits 305070a and
 c209f03, whose input plates lay over the rows. The first cell differed from the
 present one in M2 (176 fingers), M2C (60 fingers), R1 (L 7 um), MSB (8
 fingers), RF (L 4 um), RL (L 1.6 um) and RR (L 12.5 um), and it had 15 single
@@ -43,23 +44,23 @@ input plates, a cap_mim_m3_1 Cc3 and nfet decoupling capacitors.
      - S on the shared met4, IN on met3 and met5
      - input coupling, sets S11 at 0.3 GHz
    * - M1
-     - nfet_01v8, 20 fingers of 5 um, L 0.15 um
+     - nfet_01v8_lvt, 16 fingers of 5 um, L 0.15 um
      - drain X, gate VB1, source S
      - common-gate matching device
    * - R1
-     - res_high_po_2p85, L 6.9 um
+     - res_high_po_2p85, L 5.8 um
      - VDD to X
      - common-gate load
    * - Rb, MSB
-     - res_high_po_2p85, L 5.0 um, and nfet_01v8, 9 fingers of 5 um
+     - res_high_po_2p85, L 4.6 um, and nfet_01v8, 10 fingers of 5 um
      - S to SB, SB to VSS with gate EN
      - DC path of M1, opened by EN low
    * - M2
-     - nfet_01v8_lvt, 168 fingers of 2.5 um, L 0.15 um
+     - nfet_01v8_lvt, 184 fingers of 2.5 um, L 0.15 um
      - drain D2, gate S
      - common-source path
    * - M2C
-     - nfet_01v8, 57 fingers of 5 um, L 0.15 um
+     - nfet_01v8, 62 fingers of 5 um, L 0.15 um
      - drain OUT, gate VB1, source D2
      - cascode of M2
    * - RF, MSF
@@ -71,11 +72,11 @@ input plates, a cap_mim_m3_1 Cc3 and nfet decoupling capacitors.
      - X to G3, VB3 to G3
      - coupling and gate bias of M3
    * - M3
-     - nfet_01v8, 12 fingers of 2.5 um, L 0.15 um
+     - nfet_01v8, 14 fingers of 2.5 um, L 0.15 um
      - drain OUT, gate G3
      - cancelling transconductor
    * - RL
-     - res_high_po_5p73, L 1.7 um
+     - res_high_po_5p73, L 1.9 um
      - VDD to OUT
      - output load
    * - CB1, CB3
@@ -112,10 +113,17 @@ cell and are kept.
 M2 and its replica are nfet_01v8_lvt, where the plan names nfet_01v8. The gate
 of M1 sits at VB1 = V(S) + VGS1, and with a regular M2 the review found VB1
 30 mV under VDD at ss, -40 C, so no current source could feed it. The low
-threshold device lowers V(S) by about 0.1 V. M1 stays a regular device,
-because an lvt M1 at its low current density runs near weak inversion, and its
-transconductance, and with it the input resistance, then moved from 33 to 63
-ohm between -40 and 100 C in the schematic.
+threshold device lowers V(S) by about 0.1 V.
+
+Since commit 7e98712 M1 and its replica MB1 are nfet_01v8_lvt as well, which
+lowers VGS1 and VB1 by about 0.1 V more and leaves the mirror output MP3 that
+feeds VB1 room at 1.62 V (Supply, under Bias). An lvt M1 was first refused,
+because at the low current density of the first sizing its input resistance
+moved from 33 to 63 ohm between -40 and 100 C on the schematic. Sized by the
+engine at the same gm/Id as the regular device, with 0.40 of the source
+conductance in M1 and 0.33 in RF, the schematic of commit 7e98712 gives 37 to
+59 ohm at 0.3 GHz over the nine corners at 1.8 V, and S11 holds with 1.4 dB of
+margin after extraction.
 
 The bias mirror, the start-up and the two inverters use pfets, which the plan
 does not list. A current must be sourced into VB1 from VDD, and the inverse of
@@ -189,6 +197,193 @@ about 1.2 V.
 
 VB1 and VB3 are decoupled to VSS by the cap_mim_m3_2 plates CB1 (30 um) and
 CB3 (18 um), which lie over the rows.
+
+Supply
+------
+
+A tag runs its receiver from a storage capacitor that sags toward the
+power-good threshold, so 1.62 V is an operating point of the cell. The supply
+bench runs the operating point at 1.62, 1.8 and 1.98 V at every corner and
+prints the spread of the supply current against its value at 1.8 V, the spread
+of V(S), and the headroom that VB1 leaves its feed MP3 at 1.62 V (VDD less
+VB1). The project's rows idd_supply (at most 5 percent) and vb1_headroom (at
+least 0.2 V) judge the first and the last, and neither is met.
+
+M2's gate is S, so its current follows V(S) = VB1 - VGS1. At ff_hot M2 runs at
+a gm/Id of 13.7 1/V, and V(S) rises 36.7 mV from 1.62 to 1.98 V, so I(M2) moves
+46 percent and the supply current 36 percent (schematic of commit 3b67efa).
+The supply reaches S by three routes:
+
+- the bias, because MP3 sources more current into the replica stack as its
+  source-drain voltage rises, and VB1 rises with it
+- X, which rises with VDD through R1 and lowers VGS1 through the drain
+  conductance of M1
+- OUT, which RL lifts with VDD, so that RF carries more current into S
+
+Each route was removed in turn on the schematic of commit 3b67efa, with VB1
+and VB3 held by ideal sources at their 1.8 V values, then R1 and then RL fed
+from a fixed 1.8 V rail (`signoff sim signoff/lna.toml supply --corner C
+--schematic --samples 0` in a copy of the project with the netlist edited).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - As drawn
+     - Bias held
+     - R1 on a rail too
+     - RL on a rail too
+     - Shares of bias, X and OUT
+   * - ff_hot
+     - 3.10 / 4.14 / 5.00 mA, 46 percent
+     - 35 percent
+     - 17 percent
+     - 0.2 percent
+     - 24, 39 and 37 percent
+   * - ff_cold
+     - 2.00 / 3.36 / 4.43 mA, 72 percent
+     - 51 percent
+     - 23 percent
+     - 0.9 percent
+     - 29, 40 and 30 percent
+   * - tt
+     - 1.69 / 3.07 / 4.03 mA, 76 percent
+     - 39 percent
+     - 18 percent
+     - 1.1 percent
+     - 49, 27 and 23 percent
+
+The columns give I(M2) at 1.62, 1.8 and 1.98 V and its spread against the
+1.8 V value. The rest with all three routes held comes from the gates of MSB
+and MSF, which follow EN. At tt the bias route acts mostly at the low end,
+where MP3 keeps only 0.16 V and its current falls from 60 to 44 uA.
+
+As a hand check at ff_hot, M1 has gm 9.18 mS, gds 0.817 mS and gmbs 0.846 mS at
+1.8 V. Over the range its drain-source voltage rises 289 mV, its current 41 uA
+and VB1 19.2 mV. The drain term gives -25.7 mV of VGS1, the current term
++4.5 mV and the body term +3.4 mV, so VGS1 falls 17.8 mV and V(S) rises
+36.9 mV, against 17.6 and 36.7 mV simulated. With gm2 of 56.5 mS, I(M2) rises
+2.00 mA against 1.90 mA simulated, and 1.93 mA with gm2 taken over each half of
+the range.
+
+A servo that holds V(S) to a replica of M2 removes the routes through X and
+OUT. Three were built on the schematic, and none was kept (the records are in
+doc/attempts, named by the row idd_supply):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Servo
+     - Supply current spread
+     - Rows at 1.8 V
+   * - amplifier holding V(S) at an M2 replica fed at a low node
+     - 7.8 percent at ff_hot, 14 at tt, 54 at ss_cold (lvt M1)
+     - 6.84 mA at ss_hot_passives_low while NF is 4.22 dB at ff_hot
+   * - amplifier holding V(S) at the MID of the replica stack
+     - 12 to 15 percent at ff_hot, 37 to 42 at tt
+     - NF 4.38 to 4.53 dB at ff_hot once the current is scaled under the idd row
+   * - the gate of MB2 on S
+     - 17 percent at ff_hot, 41 at tt
+     - MP3 still moves the target with the supply
+
+The first servo holds the supply wherever VB1 leaves its amplifier room, but
+it copies the reference current into M2 exactly. The reference is a
+gate-source voltage across RR, which is 27 percent higher at
+ss_hot_passives_low than at ff_hot (V(A) 0.772 against 0.608 V). The cell as
+drawn has the opposite trend, because MP3 starves at the ss corners, which is
+the bias route itself. A servo therefore needs a reference whose current does
+not rise at ss, and its mirrors must hold their ratio at 1.62 V without the
+headroom for cascodes. None was found within this revision.
+
+The cell of commit 7e98712 keeps the replica bias and takes M1 and MB1 as lvt
+devices instead, which lowers VB1 by about 0.1 V. The table gives the supply
+bench on the extracted cell in run R-supply (Figures), with the schematic of
+commit 3b67efa before it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Spread, commit 3b67efa, schematic
+     - Spread, commit 7e98712, extracted
+     - VB1 headroom, commit 3b67efa, schematic
+     - VB1 headroom, commit 7e98712, extracted
+   * - tt
+     - 53.3 percent
+     - 40.8 percent
+     - 0.157 V
+     - 0.228 V
+   * - tt_cold
+     - 66.9 percent
+     - 51.0 percent
+     - 0.103 V
+     - 0.165 V
+   * - tt_hot
+     - 42.5 percent
+     - 33.7 percent
+     - 0.217 V
+     - 0.293 V
+   * - ss_cold
+     - 91.5 percent
+     - 71.9 percent
+     - 0.052 V
+     - 0.099 V
+   * - ss_hot
+     - 54.9 percent
+     - 42.4 percent
+     - 0.144 V
+     - 0.206 V
+   * - ff_cold
+     - 49.8 percent
+     - 40.4 percent
+     - 0.196 V
+     - 0.263 V
+   * - ff_hot
+     - 35.9 percent
+     - 29.6 percent
+     - 0.318 V
+     - 0.403 V
+   * - ss_hot_passives_low
+     - 66.5 percent
+     - 51.8 percent
+     - 0.126 V
+     - 0.182 V
+   * - ff_cold_passives_high
+     - 45.7 percent
+     - 39.1 percent
+     - 0.218 V
+     - 0.290 V
+
+The schematic of commit 7e98712 gives the same spreads within 1.6 percent and
+the same headroom within 7 mV. The headroom still misses 0.2 V at ss_cold,
+tt_cold and ss_hot_passives_low. VB1 can be lowered only by a lower V(S) or a
+lower VGS1, and three further steps were tried on the schematic at ss, -40 C
+and 1.62 V (records in doc/attempts, named by the row vb1_headroom):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step on top of the lvt M1
+     - Headroom
+     - Cost
+   * - M1's body tied to S in an isolated p-well
+     - 0.158 V
+     - about 190 um2 of deep n-well ring, estimated from the kit's rules and
+       not drawn; 0.10 to 0.12 pF of junction at S, 0.1 to 0.4 dB of S11
+   * - M2 at 200 or 240 fingers, the current kept
+     - 0.114 and 0.120 V
+     - S11 at ff_cold -10.54 and -9.86 dB on the schematic
+   * - Cc2 from S to M2's gate, which takes a bias of its own
+     - 0.313 V
+     - a 5.7 pF plate (2,809 um2) against 537 um2 free; a plate that fits
+       loses about 4 dB of gain
+   * - M1 at 40 fingers, and with the body tie at 60 fingers
+     - 0.125 and 0.194 V
+     - S11 -8.72 dB at the crossing and 6.07 mA at 1.8 V with the body tie
+
+The body tie is the best step that fits the area row and still leaves
+0.04 V missing. At ss_cold and 1.62 V MP3 runs in triode in every attempt but
+the Cc2 one, so part of the lower VB1 there comes from the starving itself.
 
 Enable
 ======
@@ -265,9 +460,11 @@ Rows and channels
 The transistors and resistors sit in three rows north of the plate block,
 with a routing channel under each row and one over the last, so neighbouring
 rows share the channel between them. The south row holds the RF devices with
-the enable switches MSB and MSF. The middle row holds MCS, RST and MST of the
-gain step, the enable pulls MNE1 and MNE3, the replicas and the mirror outputs
-MP3 and MP4. The north row holds the reference, the start-up, the enable and
+the enable switches MSB and MSF. The middle row holds MCS and RST of the gain
+step, the enable pulls MNE1 and MNE3, the replicas and the mirror outputs MP3
+and MP4, and MST at its east end. MST stands there, away from MNE1, because the
+wide gate strap of MST, which rises to GSB, would otherwise pass within 0.3 um
+of an ENB strap that comes down from the north row over the GSB track. The north row holds the reference, the start-up, the enable and
 gain-step inverters and the mirror MP1, MP2, with RR turned on its side.
 
 The channel tracks are met1, 0.2 um apart, with 1.4 um between a channel and
@@ -458,6 +655,11 @@ extracted cell. The source is 50 ohm and OUT is loaded with 200 fF.
    * - off
      - .ac at 0.9 GHz with VDD, EN and GS at 0 V
      - rin_off_kohm
+   * - supply
+     - .op at VDD 1.62, 1.8 and 1.98 V, with EN and GS at VDD
+     - idd_low_ma, idd_nominal_ma and idd_high_ma; idd_spread_pct, the
+       greatest less the least current against the current at 1.8 V;
+       vs_spread_mv; vb1_headroom_v, 1.62 V less VB1 at 1.62 V
 
 The noise figure is referred to a source at 290 K at every corner. The source
 resistor has `noisy=0`, so the output noise leaves it out, and
@@ -469,7 +671,12 @@ which must read 3.59 dB (F = 1 + 373.15/290) within 0.02 dB.
 tests/bench.test runs the control blocks of the ac and off benches on known
 loads in the same way: a 100 ohm input must read an S11 of -9.542 dB, an
 output of twice the input a gain of 6.021 dB, and 500 ohm with 1 pF across it
-an off-state resistance of 0.5 kohm.
+an off-state resistance of 0.5 kohm. tests/supply.test runs the supply bench's
+control block on stand-ins of known current: a 1 kohm resistor must read a
+spread of 20 percent, currents that rise and fall between the same ends must
+read the same 30 percent, spreads of 5.1 and 4.9 percent and headroom of 0.19
+and 0.21 V must fall on either side of the rows' bounds, and a cell without S or
+without any supply current must fail the run.
 
 The configuration selects ngspice's KLU solver, which runs the extracted cell
 about four times faster than the sparse solver. ngspice has no noise analysis
@@ -481,15 +688,16 @@ Figures
 =======
 
 Every figure below is from one whole `signoff run signoff/lna.toml` of commit
-24da5a3 on 2026-12-25 (run R-full), on the netlist that Magic extracted with
-wiring resistance and capacitance and with the cell's own bias. drc, lvs (55
-devices and 6 ports), pex and lock passed, the planted fault sp_port2_dc was
-caught, and every spec row was met. The run still ended in SIGNOFF FAIL,
-because the pending rows lna:spec:s11 and lna:spec:s11_mc had nothing failing
-under them. Both rows have been removed from signoff/pending since, and the run
-was not repeated. It took
-4 min 48 s of wall time and 28.6 CPU-minutes on 8 cores, against 79
-CPU-minutes for the run of commit c2d3786.
+12cf21b (run R-supply), whose cell is that of commit 7e98712, on the netlist
+that Magic extracted with wiring resistance and capacitance and with the cell's
+own bias. drc, lvs (55 devices and 6 ports), pex and lock passed, and the
+planted fault sp_port2_dc was caught. Every binding row was met at the ten
+corners, which now include ff_hot_low_supply (ff, 100 C, 1.62 V, resistors and
+capacitors low), and over the 40 mismatch samples. The project's rows
+idd_supply and vb1_headroom were missed as listed on signoff/pending (Supply,
+under Bias). The extracted netlist held 16,350 wiring resistors and 2,742 fF of
+wiring capacitance. It took 3 min 13 s of wall time and
+21.2 CPU-minutes (user 20 min 15 s and sys 56 s) on 8 cores.
 
 Margins
 -------
@@ -504,29 +712,29 @@ Margins
      - Margin
    * - gain
      - at least 14 dB
-     - ff_hot
-     - 16.83 dB
-     - 2.83 dB
+     - ff_hot_low_supply
+     - 16.75 dB
+     - 2.75 dB
    * - nf
      - at most 5.0 dB
-     - ss_hot
-     - 4.70 dB
-     - 0.30 dB
+     - ff_hot_low_supply
+     - 4.89 dB
+     - 0.11 dB
    * - s11
      - at most -10 dB
-     - ss_hot
-     - -10.72 dB
-     - 0.72 dB
+     - ff_cold
+     - -11.43 dB
+     - 1.43 dB
    * - idd
      - at most 6 mA
-     - ff_hot
-     - 5.41 mA
-     - 0.59 mA
+     - ss_hot_passives_low
+     - 5.68 mA
+     - 0.32 mA
    * - mu
      - at least 1
      - ss_hot
-     - 1.361
-     - 0.361
+     - 1.358
+     - 0.358
    * - area
      - at most 20,000 um2
      - the cell
@@ -534,39 +742,54 @@ Margins
      - 537 um2
    * - gain_mc
      - at least 14 dB
-     - tt, sample 3
-     - 18.47 dB
-     - 4.47 dB
+     - tt, sample 8
+     - 19.44 dB
+     - 5.44 dB
    * - nf_mc
      - at most 5.0 dB
-     - tt, sample 3
-     - 3.84 dB
-     - 1.16 dB
+     - tt, sample 19
+     - 3.79 dB
+     - 1.21 dB
    * - s11_mc
      - at most -10 dB
-     - tt, sample 24
-     - -12.57 dB
-     - 2.57 dB
+     - tt, sample 5
+     - -13.84 dB
+     - 3.84 dB
    * - idd_mc
      - at most 6 mA
-     - tt, sample 14
-     - 4.77 mA
-     - 1.23 mA
+     - tt, sample 5
+     - 5.39 mA
+     - 0.61 mA
    * - mu_mc
      - at least 1
-     - tt, sample 33
-     - 1.383
-     - 0.383
+     - tt, sample 5
+     - 1.377
+     - 0.377
    * - rin_off
      - at least 2 kohm
      - ss_hot
-     - 7.69 kohm
-     - 5.69 kohm
+     - 6.76 kohm
+     - 4.76 kohm
    * - sp_port_bias
      - at most 10 mV
      - every corner
      - 0 mV
      - 10 mV
+   * - idd_supply
+     - at most 5 percent
+     - ss_cold
+     - 71.9 percent
+     - missed
+   * - vb1_headroom
+     - at least 0.2 V
+     - ss_cold
+     - 0.099 V
+     - missed
+
+The off bench holds VDD at 0 V, so the row rin_off carries a reason for the
+corner ff_hot_low_supply, whose supply does not apply to it. The margin of the
+noise figure at 1.8 V is 0.40 dB (4.60 dB at ff_hot), and the 0.11 dB above is
+that of the low supply at 100 C.
 
 Corners
 -------
@@ -583,95 +806,104 @@ Corners
      - S11, low gain (dB)
      - Idd with EN low (uA)
    * - tt
-     - 18.97
-     - 3.69
-     - -13.06
-     - 4.46
-     - 4.64
-     - -10.48
+     - 20.10
+     - 3.57
+     - -14.09
+     - 4.77
+     - 4.51
+     - -12.21
      - 0.001
    * - tt_cold
-     - 20.02
-     - 2.90
-     - -13.70
-     - 4.03
-     - 4.81
-     - -11.42
+     - 21.42
+     - 2.76
+     - -13.02
+     - 4.40
+     - 4.74
+     - -13.73
      - 0.0002
    * - tt_hot
-     - 17.76
-     - 4.59
-     - -11.05
-     - 4.74
-     - 4.31
-     - -9.27
-     - 0.055
+     - 18.71
+     - 4.47
+     - -12.92
+     - 4.99
+     - 4.10
+     - -10.59
+     - 0.059
    * - ss_cold
-     - 19.55
-     - 3.22
-     - -13.75
-     - 3.21
-     - 4.78
-     - -11.19
+     - 21.16
+     - 2.88
+     - -15.14
+     - 3.75
+     - 4.65
+     - -12.70
      - 0.0002
    * - ss_hot
-     - 17.91
-     - 4.70
-     - -10.72
-     - 4.17
-     - 4.47
-     - -9.26
-     - 0.014
+     - 18.81
+     - 4.52
+     - -11.62
+     - 4.46
+     - 4.24
+     - -9.86
+     - 0.016
    * - ff_cold
-     - 19.78
-     - 2.84
-     - -12.26
-     - 4.94
-     - 4.61
-     - -11.85
+     - 21.01
+     - 2.81
+     - -11.43
+     - 5.09
+     - 4.60
+     - -14.24
      - 0.0003
    * - ff_hot
-     - 16.83
-     - 4.66
-     - -10.91
-     - 5.41
-     - 3.83
-     - -9.20
-     - 0.25
+     - 17.83
+     - 4.60
+     - -12.64
+     - 5.56
+     - 3.71
+     - -11.22
+     - 0.27
    * - ss_hot_passives_low
-     - 17.99
-     - 4.67
-     - -13.13
-     - 5.11
-     - 4.54
-     - -11.66
-     - 0.014
+     - 19.04
+     - 4.51
+     - -13.00
+     - 5.68
+     - 4.32
+     - -12.43
+     - 0.016
    * - ff_cold_passives_high
-     - 19.85
-     - 2.84
-     - -12.38
-     - 3.81
-     - 4.65
-     - -9.85
+     - 20.76
+     - 2.82
+     - -15.02
+     - 3.86
+     - 4.56
+     - -11.49
      - 0.0003
+   * - ff_hot_low_supply
+     - 16.75
+     - 4.89
+     - -12.18
+     - 4.71
+     - 3.64
+     - -10.47
+     - 0.24
 
 Gain is the least value of v(OUT)/v(IN) and S11 the greatest value, both over
 0.3 to 1.0 GHz. The noise figure is at 0.9 GHz. The mismatch rows ran 40
-samples at tt with signoff's fixed seeds, from 4.10 to 4.77 mA, 18.47 to
-19.49 dB, 3.62 to 3.84 dB, -13.53 to -12.57 dB and mu 1.383 to 1.390. The
-noise measure, a stretch row without a limit, reads 2.88 to 4.95 dB.
+samples at tt with signoff's fixed seeds, from 4.32 to 5.39 mA, 19.44 to
+20.79 dB, 3.45 to 3.79 dB, -14.32 to -13.84 dB and mu 1.377 to 1.386. The
+noise measure, a stretch row without a limit, reads 2.82 to 5.23 dB.
 
-The stretch rows gain_step (3.83 to 4.81 dB against 5.5 to 6.5 dB) and
-s11_low_gain (-11.85 to -9.20 dB against -10 dB, missed at tt_hot, ss_hot,
-ff_hot and ff_cold_passives_high) are missed, as listed under
-lansize:bench:gain_step on signoff/pending. The causes are given under Gain
-step.
+The stretch rows gain_step (3.64 to 4.74 dB against 5.5 to 6.5 dB) and
+s11_low_gain (-14.24 to -9.86 dB against -10 dB, missed at ss_hot) are missed,
+as listed under lansize:bench:gain_step on signoff/pending. The causes are
+given under Gain step.
 
 Input match
 -----------
 
-S11 meets its row at every corner and in every mismatch sample, and the worst
-figure, -10.72 dB at ss_hot, lies at the top of the band. Since the input
+S11 meets its row at every corner and in every mismatch sample. In run
+R-supply the worst figure, -11.43 dB at ff_cold, lies at the band's low edge,
+and ss_hot gives -11.62 dB at the top of the band (in commit 24da5a3 the worst
+was -10.72 dB at ss_hot, at the top). Since the input
 plates stand over the substrate alone, IN and S carry about 0.30 pF to other
 nets (Extracted netlist, under Layout). In the first cell IN alone carried 755
 fF to nets other than S (324 fF of it to VSS, 66 fF to VDD, 53 fF to OUT and 48
@@ -718,19 +950,21 @@ between the last two rows of the table is therefore not the cost of the plate
 side.
 
 At 0.3 GHz the cap-low corners are held by the reactance of Cin. With 16
-stacked plates the extracted low edge is -11.09 dB at ff_hot, the worst corner
-there (Band edges, under Revision after extraction).
+stacked plates the extracted low edge of commit 24da5a3 is -11.09 dB at ff_hot,
+the worst corner there (Band edges, under Revision after extraction).
 
 Crossings
 ---------
 
-The shortest benches were run once on the extracted cell of commit 24da5a3 at
-the crossings of the specification's ranges (`make crossings`, op, ac, noise and
-sp at the twelve corners of signoff/lna.toml and signoff/lna.crossings.toml).
-The two crossings of passives against transistors hold every binding row and
-are corners of signoff/lna.toml, where run R-full measures them. The two
-crossings at 1.62 V miss and stay in signoff/lna.crossings.toml. At 1.98 V the
-supply-current row, which is specified at 1.8 V, is measured and not judged.
+The shortest benches were run once on the extracted cell of commit 7e98712 at
+the crossings of the specification's ranges (`make crossings` on the
+cell and layout of commit 7e98712, op, ac, noise and sp at the twelve corners of signoff/lna.toml and
+signoff/lna.crossings.toml). ff, 100 C and 1.62 V now holds every binding row
+and is the corner ff_hot_low_supply of signoff/lna.toml, where run R-supply
+measures it, as it does the two crossings of passives against transistors.
+ss, -40 C and 1.62 V still misses the noise figure and stays in
+signoff/lna.crossings.toml. At 1.98 V the supply-current row, which is
+specified at 1.8 V, is measured and not judged.
 
 .. list-table::
    :header-rows: 1
@@ -742,45 +976,44 @@ supply-current row, which is specified at 1.8 V, is measured and not judged.
      - NF (dB)
      - State
    * - ss, -40 C, 1.62 V, res and cap high
-     - 1.61
-     - 14.01
-     - -10.79
-     - 6.66
+     - 2.07
+     - 16.80
+     - -12.01
+     - 5.33
      - misses NF
    * - ff, 100 C, 1.62 V, res and cap low
-     - 4.36
-     - 15.38
-     - -9.50
-     - 5.06
-     - misses S11 and NF
+     - 4.71
+     - 16.75
+     - -12.18
+     - 4.89
+     - holds, corner ff_hot_low_supply
    * - ss, 100 C, 1.8 V, res and cap low
-     - 5.11
-     - 17.99
-     - -13.13
-     - 4.67
+     - 5.68
+     - 19.04
+     - -13.00
+     - 4.51
      - holds, corner ss_hot_passives_low
    * - ff, -40 C, 1.8 V, res and cap high
-     - 3.81
-     - 19.85
-     - -12.37
-     - 2.84
+     - 3.86
+     - 20.76
+     - -15.03
+     - 2.82
      - holds, corner ff_cold_passives_high
    * - ff, -40 C, 1.98 V, res and cap low
-     - 5.99
-     - 21.12
-     - -11.88
+     - 6.05
+     - 21.98
+     - -10.83
      - 2.63
      - holds the gain, NF and S11 rows
 
-The cell of commit c209f03 gave, at the same crossings (`make crossings` at
-commit 552e871), 1.62 mA and 7.07 dB at ss, -40 C and 1.62 V, S11 of -8.05 dB
-at ff, 100 C and 1.62 V, and 6.28 mA with S11 of -9.16 dB at ff, -40 C and
-1.98 V.
+The cell of commit 24da5a3 gave, at the same crossings (`make crossings` on
+that commit), 1.61 mA and 6.66 dB at ss, -40 C and 1.62 V, S11 of -9.50 dB and
+NF of 5.06 dB at ff, 100 C and 1.62 V, and 5.99 mA at ff, -40 C and 1.98 V.
 
-At ss, -40 C and 1.62 V, VB1 needs 1.57 V, so the mirror output MP3 has 50 mV
-and starves, and the supply current falls to 1.6 mA. The supply current rises
-by about a fifth from 1.8 to 1.98 V at ff, -40 C, so the bias is not
-independent of the supply. The cause was not isolated.
+At ss, -40 C and 1.62 V, VB1 needs 1.52 V, so MP3 is left 0.10 V and runs in
+triode, and the supply current falls to 2.07 mA against 3.75 mA at 1.8 V. The
+noise figure then misses by 0.33 dB. The causes and the attempts at more
+headroom are given under Supply.
 
 Revision after extraction
 =========================
