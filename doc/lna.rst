@@ -407,8 +407,12 @@ the small capacitance of P.
 
 The step misses its stretch row of 5.5 to 6.5 dB. At 0.9 GHz it is 4.52 dB
 (ff_hot) to 6.70 dB (ss_cold) on the schematic and 3.83 dB (ff_hot) to 4.81 dB
-on the extracted cell (runs R-sch and R-ext, under Revision after extraction).
-Three causes hold it back:
+on the extracted cell of commit 24da5a3 (runs R-sch and R-ext, under Revision
+after extraction). On the extracted cell of commit 7e98712 it is 3.64 dB
+(ff_hot_low_supply) to 4.74 dB (tt_cold) in run R-supply, and s11_low_gain
+reaches -9.86 dB at ss_hot, where it alone misses. The causes below were
+found on the cell of commit 24da5a3 and were not studied again. Three causes
+hold it back:
 
 1. On the schematic the shunt's step spreads by 2.2 dB over the corners, more
    than the 1 dB window of the row, so no single size of RST and MCS holds 5.5

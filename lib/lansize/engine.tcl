@@ -513,8 +513,9 @@ proc lansize::engine::Derive {spec m2 m3} {
     set vout [expr {$vd2 + $headroom_out}]
 
     # M1 carries its share of the match; R1 loses part of it through the output
-    # conductance of M1, so the count is raised by that loss. The count is even,
-    # because the drawn rows of M1 end on its drain strips only for an even count.
+    # conductance of M1, so the count is raised by that loss. The count is kept even,
+    # because the layout generator drew 15 fingers with a met2 strap of M1 0.16 um
+    # from its own wide bar, under the wide-metal spacing of met2.3b.
     set g1 [expr {[dict get $point1 gm] + [dict get $point1 gmbs] + [dict get $point1 gds]}]
     set loss [expr {1 + [dict get $point1 gds] * ($vdd - $vx) / [dict get $point1 id]}]
     set m1 [expr {max(2, 2 * int(round($share_m1 * $loss / ($rs * $g1) / 2.0)))}]
