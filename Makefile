@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 BUILD := build
 JOBS ?= 4
 
-.PHONY: all size layout tests signoff test crossings tables wiring clean
+.PHONY: all size layout guard tests signoff test crossings tables wiring clean
 
 all: size layout signoff
 
@@ -21,6 +21,12 @@ $(BUILD)/layout/lna.gds: layout/lna.tcl cells/lna.spice
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lna.tcl < /dev/null > magic.log 2>&1 || { tail -40 magic.log; exit 1; }
 	test -s $@
 
+# the substrate ring round M1 and M2, which extraction cannot see
+guard: layout
+	mkdir -p $(BUILD)/guard
+	cd $(BUILD)/guard && GUARD_LAYOUT=../layout/lna.gds magic -dnull -noconsole -rcfile $(MAGICRC) \
+		../../layout/guard_check.tcl < /dev/null > magic.log 2>&1; status=$$?; tail -1 magic.log; exit $$status
+
 tests:
 	tclsh tests/all.tcl
 
@@ -28,7 +34,7 @@ signoff: layout
 	signoff run signoff/lna.toml
 
 # the engine's tests compare its area estimate with the drawn cell, so the layout comes first
-test: layout tests signoff
+test: layout tests guard signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

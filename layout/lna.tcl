@@ -159,9 +159,11 @@ proc pad_around {shapes contact} {
     return [span $pieces]
 }
 
-proc place {cell x y {orient 0}} {
+# Each use takes its device's name, so that checks of the drawn cell can find it.
+proc place {name cell x y {orient 0}} {
     box values 0 0 0 0
     getcell $cell $orient child 0 0 parent [grid $x]um [grid $y]um
+    identify $name
 }
 
 # transistor block
@@ -299,7 +301,7 @@ proc spine_width {block net} {
 # Each pin is a net, the side of its channel (n or s) and a met2 box.
 proc mos_draw {block x y channel_of} {
     dict with block {}
-    place $cell $x $y
+    place $name $cell $x $y
     set pins {}
 
     lassign [dict get $spines left] left_x1 left_x2
@@ -421,7 +423,7 @@ proc res_layout {block channel_of} {
 
 proc res_draw {block x y channel_of} {
     dict with block {}
-    place $cell $x $y [expr {$turn ? 90 : 0}]
+    place $name $cell $x $y [expr {$turn ? 90 : 0}]
     set pins {}
     foreach pad $pads net $nets {
         lassign $pad x1 y1 x2 y2
@@ -555,7 +557,7 @@ proc cap_layout {block channel_of} {
 
 proc cap_draw {block x y channel_of} {
     dict with block {}
-    place $cell $x $y
+    place $name $cell $x $y
     lassign [shift $tab $x $y] ax1 ay1 ax2 ay2
     rect m3 $ax1 $ay1 $ax2 $ay2
     set tab_via [list [expr {$ax1 + 0.5}] [expr {$ay1 + 0.5}] [expr {$ax2 - 0.5}] [expr {$ay2 - 0.5}]]
