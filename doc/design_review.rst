@@ -176,12 +176,16 @@ of the pending list that holds it.
        a quarter width lowered the noise figure slightly, because the noise of
        M1 cancels whatever gm1 is. S11 did fail with M1 at a quarter width.
      - high
-     - None yet. Neither fault is built. The engine predicts each faulted
-       figure on its schematic network (*Sizing engine*, Planted faults). The
-       plan makes each pair of fault and row its own entry and keeps an entry
-       that cannot fail on the pending list with its derivation (*lansize
-       architecture*, section Planted faults).
-     - Open, as lansize:fault:rf_halved and lansize:fault:cg_quarter.
+     - Both faults are patches of the netlist, with an entry for each pair of
+       fault and row in signoff/lna.toml. The engine predicts each faulted
+       figure on its schematic network, and the faulted cell is drawn again,
+       extracted and run at the ten corners (*Sizing engine*, Planted faults).
+       The design is not moved toward a limit to catch either fault.
+     - Partly fixed in run R-faults (commit 9fd7711). M1 at a quarter fails
+       the nf row (7.13 dB at ss_hot) and the S11 row (-6.30 dB at ss_hot),
+       so the noise figure rises, against the finding. RF halved fails
+       neither row (gain 16.58 dB, S11 -10.42 dB), and its entries stay open
+       as lna:faults:rf_halved_gain and lna:faults:rf_halved_s11.
    * - 10
      - A transient that charges a storage capacitor from a 4-stage Dickson
        rectifier at 0.9 GHz costs 1.5 to 3.2 s per simulated us. A 1 nF store

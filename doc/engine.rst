@@ -585,8 +585,10 @@ Planted faults
 --------------
 
 The engine predicts each planted fault on the schematic network before the
-fault is built. The figures below are those of `bin/lansize size
-specs/lna.tcl` on commit 7e98712, each the worst over the corners.
+fault is built. rf_halved draws RF at 1.54 um in place of 4.2 um, which is half
+its resistance at tt (1.25 against 2.50 kohm), and cg_quarter gives M1 4 of its
+16 fingers. The figures below are those of `bin/lansize size specs/lna.tcl` on
+commit 7e98712, each the worst over the corners.
 
 .. list-table::
    :header-rows: 1
@@ -608,24 +610,168 @@ specs/lna.tcl` on commit 7e98712, each the worst over the corners.
      - 6.50 (ss_hot)
      - -7.94 (ss_hot)
 
-Halving RF leaves the gain 0.66 dB lower, which is 16.49 dB at ff_hot with the
+Halving RF leaves the gain 0.66 dB lower at ff_hot, which is 16.49 dB with the
 wiring allowance, so the gain row holds. S11 at ff_cold rises from -10.19 to
--8.97 dB, which fails the S11 row on the schematic network, as the plan
-expects. The prediction does not settle that the built fault will fail,
-because S11 is predicted without the wiring at IN and S. At ff_cold the
-extracted cell of commit 7e98712 lies 1.24 dB under the prediction
-(Predictions against the extracted cell), about as much as the 1.03 dB by which
-the faulted prediction misses the row. For the netlist of commit 24da5a3 the
-engine gave -10.19 dB at ff_cold with RF halved, which met the row, and for
-that of commit 294cc57 -9.73 dB, which failed it.
+-8.97 dB, which fails the S11 row on the schematic network. A quarter of M1
+drops the current of M1, the level of S and with it the current of M2, so the
+noise figure rises to 6.50 dB at ss_hot, the gain falls by 4.2 dB and S11
+reaches -7.94 dB. This differs from the plan, which expected the noise figure to
+fall slightly with M1 alone changed. At ss_cold the faulted cell leaves the
+tables, and it is not predicted there. The lvs, drc and guard-ring faults are
+not predicted by the equations.
 
-A quarter of M1 drops the current of M1, the level of S and with it the current
-of M2, so the noise figure rises to 6.50 dB at ss_hot, the gain falls by
-4.2 dB and S11 reaches -7.94 dB. This differs from the plan, which expected the
-noise figure to fall slightly with M1 alone changed. At ss_cold the faulted
-cell leaves the tables, and it is not predicted there. At commit 24da5a3 it
-left them at tt_cold as well. The lvs, drc and guard-ring faults are not
-predicted by the equations.
+Each fault is a patch in tests/faults, and signoff/lna.toml holds an entry for
+each pair of fault and row. signoff applies the patch to a copy of the
+project, draws the layout again with `make -B layout`, extracts it and runs the
+row at the ten corners. In run R-faults, the whole `signoff run
+signoff/lna.toml` of commit 9fd7711, the faults check caught six of its eight
+entries. rf_halved failed neither of its rows, and both entries stay open on
+signoff/pending. The table gives the worst corner of each faulted row beside
+the engine's prediction and the unfaulted cell of the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Entry
+     - Row
+     - Engine, schematic
+     - Faulted, extracted
+     - Unfaulted, extracted
+     - Caught
+   * - rf_halved_gain
+     - gain at least 14 dB
+     - 19.19 dB at ff_hot (16.49 with the allowance)
+     - 16.58 dB at ff_hot_low_supply, 17.59 at ff_hot
+     - 16.75 dB at ff_hot_low_supply, 17.83 at ff_hot
+     - no
+   * - rf_halved_s11
+     - S11 at most -10 dB
+     - -8.97 dB at ff_cold
+     - -10.42 dB at ff_cold
+     - -11.43 dB at ff_cold
+     - no
+   * - cg_quarter_nf
+     - NF at most 5.0 dB
+     - 6.50 dB at ss_hot
+     - 7.13 dB at ss_hot
+     - 4.89 dB at ff_hot_low_supply, 4.52 at ss_hot
+     - yes
+   * - cg_quarter_s11
+     - S11 at most -10 dB
+     - -7.94 dB at ss_hot
+     - -6.30 dB at ss_hot
+     - -11.43 dB at ff_cold, -11.62 at ss_hot
+     - yes
+   * - out_in_short
+     - lvs
+     -
+     - the ports IN and OUT are shorted
+     - clean
+     - yes
+   * - cap_gate_spacing
+     - drc
+     -
+     - capm.2b_a (KLayout, 4 places) and capm.11 (Magic, 6 places)
+     - clean
+     - yes
+   * - guard_ring
+     - `make guard`
+     -
+     - no ptap under li and met1
+     - pass
+     - yes
+
+The other faulted figures of the two spec faults were taken from their runs'
+folders. With M1 at a quarter, the faulted cell also misses the gain row at
+five corners, the least being 12.23 dB at ff_hot_low_supply, and its noise
+figure exceeds 5.0 dB at nine of the ten corners.
+
+To separate the engine from the wiring, `signoff sim signoff/lna.toml ac noise
+--schematic --samples 0` was run on three copies of commit 9fd7711, unfaulted
+and with each patch applied. The schematic simulation agrees with the engine
+where the extracted cell does not. With RF halved the engine and the schematic
+both put S11 at ff_cold over the row (-8.97 and -9.02 dB). The extracted cell
+starts 1.24 dB under the schematic there and ends at -10.42 dB, inside it. With
+M1 at a quarter the schematic gives 6.50 dB of noise figure and -7.72 dB of S11
+at ss_hot, and 15.40 dB of gain at ff_hot.
+
+The changes that halving RF makes are compared below at the engine's corners,
+in dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain, engine
+     - Gain, schematic
+     - Gain, extracted
+     - S11, engine
+     - S11, schematic
+     - S11, extracted
+   * - tt
+     - -0.35
+     - -0.20
+     - -0.09
+     - +0.98
+     - +1.13
+     - +0.49
+   * - tt_cold
+     - -0.64
+     - -0.33
+     - -0.06
+     - +1.56
+     - +1.54
+     - +1.36
+   * - tt_hot
+     - -0.25
+     - -0.21
+     - -0.12
+     - -0.21
+     - -0.27
+     - -2.18
+   * - ss_cold
+     - -0.12
+     - -0.06
+     - +0.04
+     - +1.64
+     - +1.77
+     - +1.37
+   * - ss_hot
+     - -0.16
+     - -0.16
+     - -0.08
+     - -1.16
+     - -1.15
+     - -2.98
+   * - ff_cold
+     - -0.92
+     - -0.96
+     - -0.26
+     - +1.22
+     - +1.17
+     - +1.01
+   * - ff_hot
+     - -0.66
+     - -0.40
+     - -0.24
+     - -0.02
+     - -0.08
+     - -0.72
+
+The S11 changes of the engine lie within 0.15 dB of the schematic's at every
+corner and share their sense. The engine's gain changes have the schematic's
+sense and are 1.0 to 2.0 times as large. On the extracted cell the gain moves
+by 0.26 dB or less at every corner, and the S11 changes share the engine's
+sense. Between the schematic and the extracted cell the unfaulted gain falls
+by 1.7 to 2.9 dB at the ten corners, and the faulted change of gain shrinks
+with it. Halving RF raises S11 at the cold corners and tt, and lowers it at the
+hot corners.
+
+The gain row keeps 2.75 dB at its worst corner and halving RF takes 0.17 dB
+of it, so only a cell within 0.17 dB of the row would fail. S11 keeps 1.43 dB at
+ff_cold and the fault takes 1.01 dB. Neither entry can fail without a cell
+moved toward its limit, which is not done, so lna:faults:rf_halved_gain and
+lna:faults:rf_halved_s11 stay on signoff/pending with these figures.
 
 Other specs
 -----------

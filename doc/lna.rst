@@ -550,6 +550,33 @@ attempt 4, with all terminals of a device joined) gave an effective resistance
 from the VSS port of 1.1 ohm to the sources of M2, 8.2 ohm to those of M3 and
 8.3 ohm to the bottom plate of CB1.
 
+Guard ring
+----------
+
+The ptap ring round the rows is drawn by the kit's guard-ring generator with
+full met1, and every VSS track of the channels runs into it at both ends.
+Extraction joins the ring to VSS whether it is closed or not, so signoff cannot
+see an open or missing ring. layout/guard_check.tcl checks it in Magic, and
+`make guard` runs it on build/layout/lna.gds. `make test` calls it.
+
+The generator names every use after its device, so the check finds M1 and M2
+as the uses XM1 and XM2. It flattens the cell, and takes the ptap that li
+covers and met1 covers in turn, each joined into strips by Magic. A grid cut
+at every edge of these strips and of the two devices is filled from a frame
+round the cell, and a device that the fill reaches is not enclosed. For each
+device the check then selects the net of the ring beside the region that holds
+it, which must carry the VSS label. The last line of its output says pass or
+fail with the reason, and its exit status is 0 or 1. A missing or unreadable
+layout, a missing use and an empty ring fail. On the cell of this revision it
+passes in about 7 s.
+
+tests/guard.test draws small cases with tests/cases/guard_draw.tcl and checks
+each one. These are a closed ring, the ring removed, a 1 um gap in its met1, li
+or tap, a 10 nm slit in its met1, a ring that holds M1 but not M2 and the
+reverse, a closed ring on another net, a ring with no label in a p-well whose
+only VSS label is on a ptap outside it, a missing use, a missing file and a
+garbled one. The test also runs the check on the drawn cell.
+
 Devices
 -------
 
@@ -702,6 +729,14 @@ idd_supply and vb1_headroom were missed as listed on signoff/pending (Supply,
 under Bias). The extracted netlist held 16,350 wiring resistors and 2,742 fF of
 wiring capacitance. It took 3 min 13 s of wall time and
 21.2 CPU-minutes (user 20 min 15 s and sys 56 s) on 8 cores.
+
+Run R-faults, the whole `signoff run signoff/lna.toml` of commit 9fd7711, drew
+the same cell with every use named after its device. Its figures agree with
+those below to the digits printed, except mu (1.357) and rin_off (7.74 kohm),
+from an extraction with 16,392 wiring resistors. Its faults check caught six of
+the eight entries (*Sizing engine*, Planted faults). The run took 4 min 53 s of
+wall time and 29.7 CPU-minutes (user 28 min 24 s and sys 1 min 18 s) on
+8 cores, and its faults check 108 s of wall time.
 
 Margins
 -------

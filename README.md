@@ -22,6 +22,7 @@ The first cell is `lna`. A common-gate device sets the input match, and a common
 | specs/tag_receiver.tcl | stages of a sub-GHz tag receiver around the lna cell |
 | cells/lna.spice | schematic netlist of the cell, written by `bin/lansize size specs/lna.tcl` |
 | layout/lna.tcl | Magic script that draws the layout |
+| layout/guard_check.tcl | Magic script that checks the closed ptap ring round M1 and M2 in the drawn cell (*lna cell*, Guard ring) |
 | benches/ | ngspice testbenches (operating point, gain and match, noise figure, input with the supply off, two-port parameters with noise, supply current over 1.62 to 1.98 V) |
 | signoff/lna.toml | signoff configuration of the cell |
 | signoff/lna.crossings.toml | corners at the crossings of the specification's ranges, run by `make crossings` |
@@ -29,7 +30,7 @@ The first cell is `lna`. A common-gate device sets the input match, and a common
 | tables/ | kit tables of the transistors, the enable switch, resistors and MIM plates at each corner, written by `make tables` |
 | lib/lansize/ | Tcl packages (spec reader, cascade arithmetic, bench figures, kit tables, complex arithmetic, small-signal network, sizing engine, stability, wiring study) |
 | tests/ | the test runner, its test files and the scikit-rf recomputation of the stability figures (tests/skrf_stability.py) |
-| tests/faults/ | planted faults, each a patch that signoff applies to a copy of the project |
+| tests/faults/ | planted faults, each a patch that signoff applies to a copy of the project and that a [[fault]] entry of signoff/lna.toml names with the check it must fail |
 | doc/ | the design as built, its signed-off figures, the design review, the cascade arithmetic and the sizing engine |
 
 ## Requirements
@@ -43,7 +44,8 @@ The commands are run from the root of the repository.
 | Command | Action |
 | --- | --- |
 | `make` | builds the layout and characterises the default design through signoff |
-| `make test` | builds every layout and netlist from source, runs the tests, then `signoff run signoff/lna.toml`, and prints signoff/pending |
+| `make test` | builds every layout and netlist from source, runs the tests and the guard-ring check, then `signoff run signoff/lna.toml`, and prints signoff/pending |
+| `make guard` | runs layout/guard_check.tcl on build/layout/lna.gds in Magic, and fails unless XM1 and XM2 lie inside a closed ptap ring on li and met1 tied to VSS |
 | `make crossings` | runs the op, ac, noise and sp benches on the extracted cell at the corners of signoff/lna.crossings.toml, outside CI, and writes build/crossings/report.txt |
 | `make tables` | runs `tclsh tables/generate.tcl`, which takes the kit tables by ngspice at the corners of signoff/lna.limits.toml, outside CI, and writes tables/ (`-jobs N` sets the parallel runs, 1 to 4 and 4 by default) |
 | `bin/lansize check SPEC ?-limits LIMITS?` | reads a spec dict, prints its keys, and with `-limits` compares it with a limits file such as signoff/lna.limits.toml |
