@@ -85,7 +85,7 @@ proc use_box {use} {
 
 # Cells of a grid cut at every edge of the ring and the devices are filled from
 # the frame round the layout. A device inside a closed ring is never reached.
-proc enclosure {mask boxes frame} {
+proc grid_of {mask boxes frame} {
     set xs {}; set ys {}
     foreach rect [concat $mask $boxes [list $frame]] {
         lassign $rect x1 y1 x2 y2
@@ -94,8 +94,6 @@ proc enclosure {mask boxes frame} {
     }
     set xs [lsort -integer -unique $xs]
     set ys [lsort -integer -unique $ys]
-    set nx [expr {[llength $xs] - 1}]
-    set ny [expr {[llength $ys] - 1}]
     set solid {}
     foreach rect $mask {
         lassign $rect x1 y1 x2 y2
@@ -107,8 +105,17 @@ proc enclosure {mask boxes frame} {
             for {set j $j1} {$j < $j2} {incr j} { dict set solid $i,$j 1 }
         }
     }
-    set outside [dict create 0,0 1]
-    set queue {{0 0}}
+    return [list $xs $ys $solid]
+}
+
+# open cells reached from a start, and the ring cells met on the way
+proc fill {grid start} {
+    lassign $grid xs ys solid
+    set nx [expr {[llength $xs] - 1}]
+    set ny [expr {[llength $ys] - 1}]
+    set reached [dict create [join $start ,] 1]
+    set walls {}
+    set queue [list $start]
     while {[llength $queue]} {
         set next {}
         foreach cell $queue {
@@ -116,18 +123,20 @@ proc enclosure {mask boxes frame} {
             foreach {di dj} {1 0 -1 0 0 1 0 -1} {
                 set a [expr {$i + $di}]
                 set b [expr {$j + $dj}]
-                if {$a < 0 || $b < 0 || $a >= $nx || $b >= $ny} continue
-                if {[dict exists $solid $a,$b] || [dict exists $outside $a,$b]} continue
-                dict set outside $a,$b 1
+                if {$a < 0 || $b < 0 || $a >= $nx || $b >= $ny || [dict exists $reached $a,$b]} continue
+                if {[dict exists $solid $a,$b]} {
+                    dict set walls $a,$b [list $a $b]
+                    continue
+                }
+                dict set reached $a,$b 1
                 lappend next [list $a $b]
             }
         }
         set queue $next
     }
-    return [list $xs $ys $solid $outside]
+    return [list $reached [dict values $walls]]
 }
 
-# cells of a box, and the ring cells that bound the region holding it
 proc box_cells {grid box} {
     lassign $grid xs ys
     lassign $box x1 y1 x2 y2
@@ -140,31 +149,10 @@ proc box_cells {grid box} {
     return $cells
 }
 
-proc bounding_ring {grid start} {
-    lassign $grid xs ys solid
-    set nx [expr {[llength $xs] - 1}]
-    set ny [expr {[llength $ys] - 1}]
-    set seen [dict create [join $start ,] 1]
-    set queue [list $start]
-    while {[llength $queue]} {
-        set next {}
-        foreach cell $queue {
-            lassign $cell i j
-            foreach {di dj} {1 0 -1 0 0 1 0 -1} {
-                set a [expr {$i + $di}]
-                set b [expr {$j + $dj}]
-                if {$a < 0 || $b < 0 || $a >= $nx || $b >= $ny || [dict exists $seen $a,$b]} continue
-                if {[dict exists $solid $a,$b]} {
-                    return [list [expr {([lindex $xs $a] + [lindex $xs $a+1]) / 2}] \
-                        [expr {([lindex $ys $b] + [lindex $ys $b+1]) / 2}]]
-                }
-                dict set seen $a,$b 1
-                lappend next [list $a $b]
-            }
-        }
-        set queue $next
-    }
-    return {}
+proc centre {grid cell} {
+    lassign $grid xs ys
+    lassign $cell i j
+    return [list [expr {([lindex $xs $i] + [lindex $xs $i+1]) / 2}] [expr {([lindex $ys $j] + [lindex $ys $j+1]) / 2}]]
 }
 
 proc net_labels {cell point} {
@@ -215,22 +203,24 @@ proc check {} {
     if {[llength $mask] == 0} { error "no ptap under li and met1 in $cell" }
 
     set frame [list [expr {$cx1 - 1000}] [expr {$cy1 - 1000}] [expr {$cx2 + 1000}] [expr {$cy2 + 1000}]]
-    set grid [enclosure $mask [dict values $boxes] $frame]
-    set outside [lindex $grid 3]
+    set grid [grid_of $mask [dict values $boxes] $frame]
+    set outside [lindex [fill $grid {0 0}] 0]
     dict for {device box} $boxes {
-        set cells [box_cells $grid $box]
-        foreach c $cells {
-            if {[dict exists $outside [join $c ,]]} {
+        set squares [box_cells $grid $box]
+        foreach square $squares {
+            if {[dict exists $outside [join $square ,]]} {
                 error "$device is not enclosed by a closed ptap ring on li and met1"
             }
         }
+
+        # the ring beside the region that holds the device
         set open {}
-        foreach c $cells {
-            if {![dict exists [lindex $grid 2] [join $c ,]]} { set open $c; break }
+        foreach square $squares {
+            if {![dict exists [lindex $grid 2] [join $square ,]]} { set open $square; break }
         }
         if {$open eq ""} { error "$device lies under the ring" }
-        set point [bounding_ring $grid $open]
-        set labels [net_labels $cell $point]
+        set walls [lindex [fill $grid $open] 1]
+        set labels [net_labels $cell [centre $grid [lindex $walls 0]]]
         if {$net ni $labels} {
             error "the ring round $device is not tied to $net (its net carries [expr {[llength $labels] ? [join $labels {, }] : {no label}}])"
         }

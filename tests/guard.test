@@ -108,8 +108,8 @@ test guard-2.1 {a missing layout file} -body {
 test guard-2.2 {a garbled layout file} -setup {
     set garbled [makeFile "not a stream file\n" garbled.gds]
 } -body {
-    lindex [guardCheck $garbled] 0
-} -result 1
+    guardCheck $garbled
+} -match glob -result {1 {guard ring: fail, *garbled.gds holds no cell garbled}}
 
 # make layout draws it before the tests run
 test guard-3.1 {the drawn lna cell} -body {
