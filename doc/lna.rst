@@ -555,9 +555,8 @@ Guard ring
 
 The ptap ring round the rows is drawn by the kit's guard-ring generator with
 full met1, and every VSS track of the channels runs into it at both ends.
-Extraction joins the ring to VSS whether it is closed or not, so signoff cannot
-see an open or missing ring. layout/guard_check.tcl checks it in Magic, and
-`make guard` runs it on build/layout/lna.gds. `make test` calls it.
+layout/guard_check.tcl checks the ring in Magic, and `make guard` runs it on
+build/layout/lna.gds. `make test` calls it.
 
 The generator names every use after its device, so the check finds M1 and M2
 as the uses XM1 and XM2. It flattens the cell, and takes the ptap that li
@@ -576,6 +575,16 @@ or tap, a 10 nm slit in its met1, a ring that holds M1 but not M2 and the
 reverse, a closed ring on another net, a ring with no label in a p-well whose
 only VSS label is on a ptap outside it, a missing use, a missing file and a
 garbled one. The test also runs the check on the drawn cell.
+
+signoff sees a missing ring only through its side effects. On a copy with the
+ring and its rungs left out (the patch of the fault guard_ring), lvs found the
+bodies of the nfets on an untied substrate and drc found 361 places of LU.2.
+A gap in the ring leaves the substrate tied and every device within 15 um
+of a tap, so neither check can see it. On a copy with a 1 um gap cut through
+the east side of the ring beside the south row, lvs passed, drc failed only at
+the contacts of the ring that the cut left partial, and the guard-ring check
+found XM1 not enclosed. Both copies were trials outside the project's
+commands.
 
 Devices
 -------
