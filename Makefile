@@ -16,7 +16,7 @@ size:
 
 layout: $(BUILD)/layout/lna.gds
 
-$(BUILD)/layout/lna.gds: layout/lna.tcl cells/lna.spice
+$(BUILD)/layout/lna.gds: layout/lna.tcl layout/shapes.tcl cells/lna.spice
 	mkdir -p $(BUILD)/layout
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lna.tcl < /dev/null > magic.log 2>&1 || { tail -40 magic.log; exit 1; }
 	test -s $@

@@ -3,6 +3,8 @@
 # (default XM1 XM2) and GUARD_NET the net that the ring must be tied to (default VSS).
 # Scratch cells are saved in the current folder. The last line says pass or fail.
 
+source [file join [file dirname [file normalize [info script]]] shapes.tcl]
+
 set tap_types {psubdiff psubdiffcont}
 set li_types {locali viali psubdiffcont nsubdiffcont ndiffc pdiffc polycont xpolycontact}
 set m1_types {metal1 viali via1}
@@ -24,20 +26,11 @@ proc clip {a b} {
     return [list [expr {max($ax1, $bx1)}] [expr {max($ay1, $by1)}] [expr {min($ax2, $bx2)}] [expr {min($ay2, $by2)}]]
 }
 
-# rectangles of a saved cell by layer, in nm
-proc mag_shapes {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set units 100.0
+# rectangles of a saved cell by layer, in whole nm
+proc nm_shapes {path} {
     set shapes {}
-    set layer ""
-    foreach line [split $text \n] {
-        if {[regexp {^magscale (\d+) (\d+)} $line -> up down]} { set units [expr {100.0 * $down / $up}] }
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            dict lappend shapes $layer [lmap value [list $x1 $y1 $x2 $y2] {expr {round($value * 1000.0 / $units)}}]
-        }
+    dict for {layer rects} [mag_shapes $path] {
+        dict set shapes $layer [lmap rect $rects {lmap value $rect {expr {round($value * 1000)}}}]
     }
     return $shapes
 }
@@ -61,7 +54,7 @@ proc merged {name rects} {
         paint metal5
     }
     save [file join [pwd] $name]
-    set shapes [mag_shapes [file join [pwd] $name.mag]]
+    set shapes [nm_shapes [file join [pwd] $name.mag]]
     if {![dict exists $shapes metal5]} { return {} }
     return [dict get $shapes metal5]
 }
@@ -196,7 +189,7 @@ proc check {} {
     flatten ${cell}_flat
     load ${cell}_flat
     save [file join [pwd] ${cell}_flat]
-    set shapes [mag_shapes [file join [pwd] ${cell}_flat.mag]]
+    set shapes [nm_shapes [file join [pwd] ${cell}_flat.mag]]
     set tap [merged ${cell}_tap [rects_of $shapes $tap_types]]
     set li [merged ${cell}_tap_li [on_strips [rects_of $shapes $li_types] $tap]]
     set mask [merged ${cell}_ring [on_strips [rects_of $shapes $m1_types] $li]]

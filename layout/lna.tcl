@@ -1,5 +1,6 @@
 set layout_dir [file dirname [file normalize [info script]]]
 set root [file dirname $layout_dir]
+source [file join $layout_dir shapes.tcl]
 
 # geometry helpers
 
@@ -122,26 +123,6 @@ proc make_cell {device args} {
     return [dict get $made_cells $key]
 }
 
-proc cell_shapes {cell} {
-    set handle [open $cell.mag]
-    set text [read $handle]
-    close $handle
-    set shapes {}
-    set layer ""
-    # Magic writes a cell without magscale, in units of 10 nm rather than 5 nm, when every
-    # edge lies on the 10 nm grid.
-    set units 100.0
-    foreach line [split $text \n] {
-        if {[regexp {^magscale (\d+) (\d+)} $line -> up down]} { set units [expr {100.0 * $down / $up}] }
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            dict lappend shapes $layer [list [expr {$x1 / $units}] [expr {$y1 / $units}] \
-                [expr {$x2 / $units}] [expr {$y2 / $units}]]
-        }
-    }
-    return $shapes
-}
-
 proc cell_outline {shapes} {
     set boxes {}
     dict for {layer list} $shapes {
@@ -177,7 +158,7 @@ proc mos_layout {block} {
     set block [dict merge [mos_defaults] $block]
     dict with block {}
     set cell [make_cell $model w $w l $l nf [expr {$fingers / $rows}] m $rows guard 0]
-    set shapes [cell_shapes $cell]
+    set shapes [mag_shapes $cell.mag]
 
     # contact columns of each row, and the gate pads in the gaps between rows
     set columns {}
@@ -386,7 +367,7 @@ proc res_layout {block channel_of} {
     set block [dict merge [res_defaults] $block]
     dict with block {}
     set cell [make_cell $model l $l guard 0]
-    set shapes [cell_shapes $cell]
+    set shapes [mag_shapes $cell.mag]
     set pads {}
     foreach contact [dict get $shapes viali] {
         lappend pads [pad_around $shapes $contact]
@@ -516,63 +497,6 @@ proc stack_draw {block} {
     dict set block strip $strip
     dict set block bus_y2 $bus_y2
     return $block
-}
-
-# coupling plate in a row
-# The bottom plate comes out on a met3 tab and the top plate through a met3 island,
-# both on the north side, and the island keeps clear of the bottom plate (capm.2b_a, capm.11).
-
-proc cap_layout {block channel_of} {
-    dict with block {}
-    set cell [make_cell sky130_fd_pr__cap_mim_m3_1 w $w l $l]
-    set shapes [cell_shapes $cell]
-    set m3 [span [dict get $shapes metal3]]
-    set capm [span [dict get $shapes mimcap]]
-    set top {}
-    foreach box [dict get $shapes metal4] {
-        if {[touches $box $capm]} { lappend top $box }
-    }
-    set top [span $top]
-    lassign $m3 mx1 my1 mx2 my2
-    lassign $capm - - - capm_y2
-    lassign $top tx1 - - ty2
-    lassign $nets top_net bottom_net
-    foreach net $nets {
-        if {[dict get $channel_of $net] ne "n"} { error "$name: the plate's nets must lie in the channel north of it" }
-    }
-    set tab [list $mx1 $my2 [expr {$mx1 + 2.0}] [expr {$my2 + 4.0}]]
-    set island_y1 [expr {$capm_y2 + 0.14 + 1.3}]
-    set island_x1 [expr {max($mx1 + 2.0 + 1.5, $tx1)}]
-    set island [list $island_x1 $island_y1 [expr {$island_x1 + 2.5}] [expr {$island_y1 + 4.0}]]
-    dict set block cell $cell
-    dict set block tab $tab
-    dict set block island $island
-    dict set block top $top
-    dict set block extent [span [list $m3 $tab $island]]
-    dict set block left_net ""
-    dict set block right_net ""
-    dict set block well ""
-    return $block
-}
-
-proc cap_draw {block x y channel_of} {
-    dict with block {}
-    place $name $cell $x $y
-    lassign [shift $tab $x $y] ax1 ay1 ax2 ay2
-    rect m3 $ax1 $ay1 $ax2 $ay2
-    set tab_via [list [expr {$ax1 + 0.5}] [expr {$ay1 + 0.5}] [expr {$ax2 - 0.5}] [expr {$ay2 - 0.5}]]
-    via2 {*}$tab_via
-
-    lassign [shift $island $x $y] ix1 iy1 ix2 iy2
-    lassign [shift $top $x $y] - - - ty2
-    rect m3 $ix1 $iy1 $ix2 $iy2
-    rect m4 $ix1 [expr {$ty2 - 2.0}] $ix2 $iy2
-    via3 [expr {$ix1 + 0.15}] [expr {$iy2 - 1.8}] [expr {$ix2 - 0.15}] [expr {$iy2 - 0.15}]
-    set island_via [list [expr {$ix1 + 0.5}] [expr {$iy1 + 0.15}] [expr {$ix2 - 0.5}] [expr {$iy1 + 1.6}]]
-    via2 {*}$island_via
-
-    lassign $nets top_net bottom_net
-    return [list [list $bottom_net n [grow $tab_via 0.05]] [list $top_net n [grow $island_via 0.05]]]
 }
 
 # plates over the rows
@@ -886,11 +810,6 @@ proc device_block {name options device channel_of} {
             nets [lrange [dict get $device nets] 0 1]]]
         return [res_layout $block $channel_of]
     }
-    if {$model eq "cap_mim_m3_1"} {
-        set block [dict merge $options [dict create name $name w [grid [dict get $params w]] \
-            l [grid [dict get $params l]] nets [lrange [dict get $device nets] 0 1]]]
-        return [cap_layout $block $channel_of]
-    }
     error "$name: no block draws $model"
 }
 
@@ -1085,8 +1004,6 @@ for {set index 0} {$index < [llength $rows]} {incr index} {
     foreach block $blocks origin $origins {
         if {[dict exists $block fingers]} {
             lappend row_pins {*}[mos_draw $block $origin $row_y $channel_of]
-        } elseif {[dict exists $block tab]} {
-            lappend row_pins {*}[cap_draw $block $origin $row_y $channel_of]
         } else {
             lappend row_pins {*}[res_draw $block $origin $row_y $channel_of]
         }

@@ -4,10 +4,13 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set magicrc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 
-proc magicRun {script environment} {
+# runs a Magic script in a folder of its own with the GUARD_ variables given
+proc magicRun {folder script environment} {
     set saved [array get ::env GUARD_*]
     array unset ::env GUARD_*
     array set ::env $environment
+    set here [pwd]
+    cd $folder
     try {
         set status [catch {exec magic -dnull -noconsole -rcfile $::magicrc $script < /dev/null 2>@1} output options]
         if {$status} {
@@ -17,6 +20,7 @@ proc magicRun {script environment} {
             regsub {\nchild process exited abnormally$} $output {} output
         }
     } finally {
+        cd $here
         array unset ::env GUARD_*
         array set ::env $saved
     }
@@ -25,29 +29,15 @@ proc magicRun {script environment} {
 
 # runs the check on a layout and returns its exit status and last line
 proc guardCheck {layout args} {
-    set folder [makeDirectory guard-run-[incr ::runs]]
-    set here [pwd]
-    cd $folder
-    try {
-        lassign [magicRun [file join $::root layout guard_check.tcl] \
-            [list GUARD_LAYOUT $layout {*}$args]] status output
-    } finally {
-        cd $here
-    }
+    lassign [magicRun [makeDirectory guard-run-[incr ::runs]] [file join $::root layout guard_check.tcl] \
+        [list GUARD_LAYOUT $layout {*}$args]] status output
     return [list $status [lindex [split [string trimright $output] \n] end]]
 }
 
 # draws a case of tests/cases/guard_draw.tcl and returns its layout
 proc guardCase {name} {
     set folder [makeDirectory guard-case-$name]
-    set here [pwd]
-    cd $folder
-    try {
-        lassign [magicRun [file join $::root tests cases guard_draw.tcl] \
-            [list GUARD_CASE $name]] status output
-    } finally {
-        cd $here
-    }
+    lassign [magicRun $folder [file join $::root tests cases guard_draw.tcl] [list GUARD_CASE $name]] status output
     if {$status || ![file exists [file join $folder guard.gds]]} {
         error "case $name was not drawn: $output"
     }

@@ -22,6 +22,7 @@ The first cell is `lna`. A common-gate device sets the input match, and a common
 | specs/tag_receiver.tcl | stages of a sub-GHz tag receiver around the lna cell |
 | cells/lna.spice | schematic netlist of the cell, written by `bin/lansize size specs/lna.tcl` |
 | layout/lna.tcl | Magic script that draws the layout |
+| layout/shapes.tcl | reader of the rectangles of a saved Magic cell, sourced by both Magic scripts |
 | layout/guard_check.tcl | Magic script that checks the closed ptap ring round M1 and M2 in the drawn cell (*lna cell*, Guard ring) |
 | benches/ | ngspice testbenches (operating point, gain and match, noise figure, input with the supply off, two-port parameters with noise, supply current over 1.62 to 1.98 V) |
 | signoff/lna.toml | signoff configuration of the cell |
