@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 BUILD := build
 JOBS ?= 4
 
-.PHONY: all size layout guard tests signoff test crossings tables wiring clean
+.PHONY: all size layout guard tests signoff test crossings tables wiring wiring-table clean
 
 all: size layout signoff
 
@@ -50,6 +50,10 @@ crossings: layout
 # kit tables of the transistors and passives, outside CI
 tables:
 	tclsh tables/generate.tcl
+
+# lumped wiring of drawn variants of the cell, outside CI
+wiring-table:
+	tclsh drawn/generate.tcl
 
 # cost of each net's drawn wiring on the extracted cell, outside CI
 wiring: layout

@@ -194,36 +194,37 @@ proc lansize::network::response {network input output source_ohm frequency} {
     set in [dict get $index $input]
     set out [dict get $index $output]
 
-    # unit current into the input node, then one unit current per noise source
-    set columns {}
+    # unit current into the input node, and the transposed network driven at the output,
+    # whose node voltages are the transimpedances from every node to the output
     set column [lrepeat $size {0.0 0.0}]
     lset column $in {1.0 0.0}
-    lappend columns $column
-    foreach source [dict get $network sources] {
-        lassign $source name a b density
-        set column [lrepeat $size {0.0 0.0}]
-        if {$a ne "0"} { lset column [dict get $index $a] {-1.0 0.0} }
-        if {$b ne "0"} { lset column [dict get $index $b] {1.0 0.0} }
-        lappend columns $column
+    set forward [lindex [solve $matrix [list $column]] 0]
+    set transposed {}
+    for {set c 0} {$c < $size} {incr c} {
+        lappend transposed [lmap row $matrix {lindex $row $c}]
     }
-    set answers [solve $matrix $columns]
+    set column [lrepeat $size {0.0 0.0}]
+    lset column $out {1.0 0.0}
+    set reverse [lindex [solve $transposed [list $column]] 0]
 
     # the drive is a source of 1 V behind source_ohm, so the unit current is 1/source_ohm of it
     set scale [list [expr {1.0 / $source_ohm}] 0.0]
-    set vin [Mul [lindex $answers 0 $in] $scale]
-    set vout [Mul [lindex $answers 0 $out] $scale]
+    set vin [Mul [lindex $forward $in] $scale]
+    set vout [Mul [lindex $forward $out] $scale]
     set gain [Div $vout $vin]
     set gamma [Sub [Mul {2.0 0.0} $vin] {1.0 0.0}]
 
-    set sourceNoise [expr {4 * $boltzmann * 290.0 / $source_ohm * [Abs2 [lindex $answers 0 $out]]}]
+    set sourceNoise [expr {4 * $boltzmann * 290.0 / $source_ohm * [Abs2 [lindex $forward $out]]}]
     set shares {}
     set total 0.0
-    set i 1
     foreach source [dict get $network sources] {
-        set part [expr {[lindex $source 3] * [Abs2 [lindex $answers $i $out]]}]
-        dict set shares [lindex $source 0] [expr {$part / $sourceNoise}]
+        lassign $source name a b density
+        set transfer {0.0 0.0}
+        if {$a ne "0"} { set transfer [Sub $transfer [lindex $reverse [dict get $index $a]]] }
+        if {$b ne "0"} { set transfer [Add $transfer [lindex $reverse [dict get $index $b]]] }
+        set part [expr {$density * [Abs2 $transfer]}]
+        dict set shares $name [expr {$part / $sourceNoise}]
         set total [expr {$total + $part}]
-        incr i
     }
     dict create \
         gain_db [expr {10 * log10([Abs2 $gain])}] \

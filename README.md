@@ -29,7 +29,8 @@ The first cell is `lna`. A common-gate device sets the input match, and a common
 | signoff/lna.crossings.toml | corners at the crossings of the specification's ranges, run by `make crossings` |
 | signoff/pending | items that are not met yet, one a line |
 | tables/ | kit tables of the transistors, the enable switch, resistors and MIM plates at each corner, written by `make tables` |
-| lib/lansize/ | Tcl packages (spec reader, cascade arithmetic, bench figures, kit tables, complex arithmetic, small-signal network, sizing engine, stability, wiring study) |
+| drawn/ | the lumped wiring of drawn variants of the lna cell and the kit's junction parameters, written by `make wiring-table`, with the variants' base netlist |
+| lib/lansize/ | Tcl packages (spec reader, cascade arithmetic, bench figures, kit tables, complex arithmetic, small-signal network, sizing engine, stability, wiring study, lumped wiring of an extracted cell) |
 | tests/ | the test runner, its test files and the scikit-rf recomputation of the stability figures (tests/skrf_stability.py) |
 | tests/faults/ | planted faults, each a patch that signoff applies to a copy of the project and that a [[fault]] entry of signoff/lna.toml names with the check it must fail |
 | doc/ | the design as built, its signed-off figures, the design review, the cascade arithmetic and the sizing engine |
@@ -51,8 +52,10 @@ The commands are run from the root of the repository.
 | `make tables` | runs `tclsh tables/generate.tcl`, which takes the kit tables by ngspice at the corners of signoff/lna.limits.toml, outside CI, and writes tables/ (`-jobs N` sets the parallel runs, 1 to 4 and 4 by default) |
 | `bin/lansize check SPEC ?-limits LIMITS?` | reads a spec dict, prints its keys, and with `-limits` compares it with a limits file such as signoff/lna.limits.toml |
 | `bin/lansize cascade STAGES ?-bandwidth HZ? ?-snr DB?` | prints the budget of a chain of stages (doc/cascade.rst) |
-| `bin/lansize size SPEC ?-netlist PATH?` | sizes the lna cell for a spec, prints the predicted figures at each corner, and writes the netlist, cells/lna.spice unless `-netlist` names another file (doc/engine.rst) |
+| `bin/lansize size SPEC ?-netlist PATH?` | sizes the lna cell for a spec, prints the predicted figures of the drawn cell at each corner, and writes the netlist, cells/lna.spice unless `-netlist` names another file; each step of the search is printed on standard error (*Sizing engine*) |
 | `make size` | runs `bin/lansize size specs/lna.tcl` |
+| `make wiring-table` | draws and extracts the variants of the lna cell and writes drawn/, outside CI (`tclsh drawn/generate.tcl`, about 3 minutes) |
+| `tclsh doc/study.tcl FOLDER ?-jobs N? ?-nf LIST? ?-loads LIST?` | sizes the cell for each pair of noise-figure row and load, and writes FOLDER/study.txt and FOLDER/study.svg (*Sizing engine*, Design space) |
 | `bin/lansize stability RUN` | joins the sp bench's output in the folder RUN into RUN/lna.s2p, writes RUN/stability.txt and prints the stability figures (*Stability and two-port noise*) |
 | `tclsh doc/plot.tcl FOLDER OUTPUT.svg ?-key mu?` | draws mu (or `k`, `mu_prime`) against frequency at the nine corners and the mismatch samples from the sp bench's stability.txt files in FOLDER, and marks the least value; doc/stability_mu.svg is drawn from build/signoff/lna/spec/sp |
 | `bin/lansize unwire EXTRACTED OUTPUT ?-resistance 0\|1? ?-capacitance 0\|1? NET ...` | writes a copy of an extracted netlist without the wiring of the named nets (or `all`), and prints what was removed from each (*Wiring*) |
@@ -60,6 +63,8 @@ The commands are run from the root of the repository.
 | `make wiring` | runs `bin/lansize wiring signoff/lna.toml` outside CI, with `CORNERS`, `NETS` and `JOBS` passed on as `-corners`, `-nets` and `-jobs` |
 
 `bin/lansize` exits with status 1 and a message that names the key or stage when its input is wrong, and with status 2 on a usage error. `size` also exits with status 1, and writes no netlist, when the spec cannot be met. The message then names the row of the specification that fails and the best figure reached.
+
+`size` takes the design that draws the least supply current of those that meet every row. A current cap above the one that design needs therefore gives the same cell, as `idd_max` of 10 mA gives the cell of specs/lna.tcl.
 
 On a fresh machine, `bash .ci/run` installs the packages that are missing and then runs `make test`. It is also the CI script.
 
@@ -161,6 +166,22 @@ The package `lansize::stability` reads the output of the sp bench, joins it into
 | `figures ROWS HZ` | mu_min, its frequency, k_at_mu_min, delta_at_mu_min, mu_prime_min, and noise_measure_db, nf_50ohm_db and ga_db at HZ unless HZ is empty |
 
 A missing or empty file, a line with a field that is not a number or with too few fields, an option line other than S-parameters against 50 ohm, a frequency that does not rise, a noise block that is missing or shorter than the S block, and noise at another frequency than the S-parameters each raise an error that names the file and line. So do a unilateral two-port, for which K is not defined, and a noise measure asked for where the available gain is below 1.
+
+## Drawn wiring
+
+The package `lansize::parasitics` lumps the wiring of an extracted lna netlist, in the form that signoff extracts (section Wiring). `capacitances` sums the wiring capacitors between each pair of nets. `resistance NETLIST NET FEEDS LOADS` holds the feeding pieces at 0 V, draws an equal current from each load piece and returns the mean voltage of the loads over the whole current, so a strap fed from one end and loaded evenly along its length gives a third of its resistance. `lump` finds the terminals of the cell's devices by model, gate net and channel nets, and returns both with the resistance of each series path.
+
+| Path | Feed | Loads |
+| --- | --- | --- |
+| s_m1, s_m2, s_rb | S of the input plates | sources of M1, gates of M2, RB and MSF |
+| in_cin | the IN port | IN of the input plates |
+| vb1_m1, vb1_m2c | VB1 of CB1 | gates of M1, gates of M2C |
+| out_dev, out_res | the OUT port | drains of M2C and M3, ends of RL and RF |
+| vss_m2, vss_m3 | the VSS port | sources of M2, sources of M3 |
+
+A load that no wiring reaches, a wiring resistor between two nets, a value that is not a plain number, a missing port and a path without a terminal each raise an error.
+
+drawn/generate.tcl draws nine variants of the cell in copies of the project, each a change of one count of drawn/base.spice (M2 with M2C at 128 and 240 fingers, M3 at 8 and 24, M1 at 10 and 24, 12 and 20 input plates), extracts each with `signoff extract` and writes their lumped wiring to drawn/lna.tcl. It also writes drawn/junctions.tcl, the junction parameters of nfet_01v8 and nfet_01v8_lvt for each process, read from the kit's model files. Neither file is edited by hand.
 
 ## Wiring
 
