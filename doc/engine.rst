@@ -5,7 +5,9 @@ Sizing engine
 cells/lna.spice for the default spec. The engine (lib/lansize/engine.tcl) works
 from the kit tables in tables/ (README, Kit tables), so every transistor and
 passive value at a bias and corner is a value that ngspice gave for the kit's
-own models. No long-channel expression is used.
+own models. No long-channel expression is used. Every figure that the engine
+judges is that of the drawn cell, with the wiring that extraction finds in the
+layout of the sizes it draws (Drawn wiring).
 
 Equations
 ---------
@@ -18,7 +20,9 @@ gds and the capacitances of the tables at its own bias. The enable switches add
 their on-resistance to Rb and RF. VDD and VB3 are AC ground. VB1 is a node of
 its own, held by the decoupling plate CB1 and the conductance of the replica
 stack MB1 over MB2. Cin, Cc3 and CB1 are taken from the MIM tables of the kit at
-each corner.
+each corner. The drawn cell adds its wiring and the junctions of the signal
+devices (Drawn wiring), and the schematic figures of the size report leave both
+out.
 
 Each resistor adds a noise current of 4kT/R at the corner's temperature, and
 each transistor a drain noise current of 4kT gamma gm (1 + flicker part), with
@@ -59,11 +63,11 @@ gain of the first cell about 1 dB low at tt, and S11 at 0.9 GHz 3 to 5 dB high.
 Procedure
 ---------
 
-The engine follows the six steps of the plan. Its choices are written at the
-top of lib/lansize/engine.tcl. The densities and headroom are those of the
-first cell, as solved by the engine at tt. The shares of the match were those
-of the first cell, 0.37 for M1 and 0.29 for RF, up to commit 3b67efa, and are
-0.40 and 0.33 since commit 7e98712.
+The engine follows the six steps of the plan for each choice of its search
+(Search), and judges every design on the drawn cell, with the wiring and
+junctions above. Its choices are written at the top of lib/lansize/engine.tcl.
+The densities and headroom are those of the first cell, as solved by the engine
+at tt.
 
 1. Each device of the signal path takes L = 0.15 um, the tabulated length with
    the greatest fT, at a chosen gm/Id: 15.6 1/V for M1 (lvt), 17.1 for M2
@@ -80,22 +84,28 @@ of the first cell, 0.37 for M1 and 0.29 for RF, up to commit 3b67efa, and are
    a 1.2 um met2 strap 0.16 um from a wide met2 bar of M1, which broke the
    kit's wide-metal spacing rule (met2.3b, m2.3ab).
 3. The count of M2 is the least, in steps of 8 fingers, whose noise figure at
-   the hot corners, with the wiring allowance, is at most the NF row less a
-   margin of 0.3 dB. The count is bracketed by doubling and then halved. M3
-   keeps the ratio to M2 that gives the least noise figure at 128 fingers of M2,
-   and is searched again at the count found. Because the minimum over M3 is
-   flat, the least count within 0.03 dB of it is taken.
-4. RF takes 0.33 of the source conductance through (1 + A2)/RF, with A2 from
-   the network, refined four times with RL. RL carries the currents of M2, M3
-   and RF at the level of OUT, and Rb those of M1 and RF at the level of S. The
-   enable switches take at most 2.5 percent of Rb and 4 percent of RF.
+   the hot points is at most the NF row less a margin of 0.15 dB. The hot
+   points are the corners at the greatest temperature and ff_hot_low_supply.
+   The count is tried first at 128 fingers, then doubled or halved to a
+   bracket, which is then halved down to the step. M3 keeps the ratio to M2
+   that gives the least noise figure at 128 fingers of M2, scaled by the
+   choice, and is searched again at the count found where the choice leaves
+   the ratio alone. Because the minimum over M3 is flat, the least count within
+   0.03 dB of it is taken.
+4. RF takes the choice's share of the source conductance (0.33 in the plan)
+   through (1 + A2)/RF, with A2 from the network, refined four times with RL.
+   RL carries the currents of M2, M3 and RF at the level of OUT, and Rb those
+   of M1 and RF at the level of S. The enable switches take at most 2.5
+   percent of Rb and 4 percent of RF.
 5. Cin is built of stacked positions, each a 30 um cap_mim_m3_1 plate from S
    to IN with a cap_mim_m3_2 plate from IN to S over it, so the plates are
-   counted in pairs. The count is the least whose S11 at the band's low edge,
-   at the corners with the least capacitance, is 1 dB under the S11 row. Where
-   that count breaks the area row, the most plates that fit are taken, provided
-   they still meet the row itself. Cc3 is one 16 um cap_mim_m3_2 plate, and Rg3
-   puts the corner of the coupling 8.8 times under the band's low edge.
+   counted in pairs. Unless the choice fixes the count, it is the least whose
+   S11 at the band's low edge, at the corners with the least capacitance, is
+   1 dB under the S11 row. Where that count breaks the area row, the most
+   plates that fit are taken, provided they still meet the row itself. While
+   M2 is counted, the plates are those whose reactance at the band's low edge
+   is 0.4 of the source resistance. Cc3 is one 16 um cap_mim_m3_2 plate, and
+   Rg3 puts the corner of the coupling 8.8 times under the band's low edge.
 6. The replica current that gives VB1 sets the count of MP3 at a reference of
    52 uA. RR is then set so that the rounded count still gives that current,
    and MP4 feeds MB3 at the density of M3.
@@ -105,80 +115,123 @@ the sizes of the cell as first drawn. VB1 and VB3 are decoupled to VSS by
 cap_mim_m3_2 plates of 30 um (CB1) and 18 um (CB3). Resistor lengths are
 rounded to 0.1 um.
 
-A spec that cannot be met stops the engine with the row that fails and the best
-figure reached, and no netlist is written. With a current cap of 1 mA, for
-example, the engine stops at 128 fingers of M2, which already draw 4.50 mA at
-the hot corners with a noise figure of 5.28 dB, against the 4.70 dB that the
-row less the margin allows (`bin/lansize size` on commit 7e98712, with
-idd_max set to 1e-3 in a copy of specs/lna.tcl).
+Search
+------
 
-Wiring allowances
------------------
-
-The network holds no wiring, so the noise figure and gain of a design are
-judged with fixed allowances for the wiring of the drawn cell, and the search
-keeps margins under the rows. The values are among the choices at the top of
-lib/lansize/engine.tcl. The allowances come from the cell of commit 24da5a3,
-run at every corner on its schematic with the engine's junction parameters
-(`signoff sim signoff/lna.toml noise ac --corner CORNER --samples 0
---schematic`) and on its extracted netlist (the same without `--schematic`,
-whose figures equal those of the whole signoff run of that commit). They were
-not taken again for the cell of commit 7e98712. Against the engine's own
-schematic figures, that cell adds 0.40 to 0.55 dB of noise figure and loses
-1.55 to 3.18 dB of gain after extraction (Predictions against the extracted
-cell).
+Each choice of the search is a share of RF, a scale of the ratio of M3 and a
+count of input plates. The choices are taken in a fixed order, at most eight
+of them: the plan's (share 0.33, ratio as found, the least plates that hold
+the match), the shares 0.28 and 0.38, the ratio scaled by 0.8 and 1.25, and
+then each larger count of input plates that the area row allows, from two
+over the count of step 5's reactance. Each choice is sized by steps 1 to 6 and
+then judged on every row at every point, with the margins below. Of the
+choices that hold every row, the one whose worst supply current is least is
+taken, and the first of equal ones. When no choice holds every row, the engine
+stops with the row that stopped the plan's choice and the best figure that any
+choice reached in that row, and writes no netlist.
 
 .. list-table::
    :header-rows: 1
 
-   * - Choice
-     - Value
+   * - Row
+     - Judged with
      - Reason
-   * - nf_allowance
-     - 0.63 dB
-     - The largest noise figure added by extraction, at ss_hot (4.07 dB on
-       the schematic, 4.70 dB extracted). The other corners add 0.44 to
-       0.60 dB.
-   * - gain_allowance
-     - 2.7 dB
-     - The gain lost at ss_hot (20.57 to 17.91 dB), the hot corner that
-       loses most. ss_cold loses 3.07 dB but keeps 5.5 dB over the gain row,
-       so it does not set the allowance.
-   * - nf_margin
-     - 0.3 dB
-     - Kept under the nf row, so that the extracted cell holds its noise
-       figure with margin (4.70 dB against 5 dB at ss_hot at commit 24da5a3,
-       4.60 dB at ff_hot at commit 7e98712). For the cell of commit 24da5a3,
-       with the allowance of 0.63 dB and the former margin of 0.05 dB, the
-       search for the least current took M2 down to 144 fingers, with RL of
-       2.1 um and 11 fingers of M3, and the margin kept its 168 fingers.
-   * - idd_margin
-     - 0.2 mA
-     - Kept under the idd row, so a design draws at most 5.80 mA.
-   * - s11_margin
-     - 1 dB
-     - S11 at the band's low edge under the S11 row, at the corners with the
-       least capacitance (step 5).
-   * - device_height
-     - 82.9 um
-     - Height of the device region of the drawn cell, its 149.67 um less the
-       66.8 um of the plate block (Other specs).
+   * - nf
+     - 0.15 dB under the row
+     - The engine's noise figure lies within 0.09 dB of the extracted cell at
+       every point (Predictions against the extracted cell). At
+       ff_hot_low_supply the noise figure of the cell of commit d80dee9 moved
+       with a sigma of 0.076 dB over 100 mismatch samples (`signoff sim
+       signoff/lna.toml noise --corner ff_hot_low_supply --samples 100`).
+   * - idd
+     - 0.2 mA under the row
+     - The engine reads the current 0.01 to 0.20 mA high.
+   * - gain
+     - 0.5 dB over the row
+     - The engine's gain lies within 0.25 dB of the extracted cell.
+   * - s11
+     - 0.5 dB under the row, greatest over the band
+     - The engine's S11 lies within 0.63 dB of the extracted cell, mostly on
+       the optimistic side.
+   * - area
+     - the row itself
+     - The estimate lies 0.8 percent over the drawn cell's bounding box.
 
-With these values `bin/lansize size specs/lna.tcl` writes exactly the
-cells/lna.spice of commit 7e98712. It was run on a clean export of that commit
-and wrote an identical netlist, and test engine-1.2 compares the two on every
-test run.
+Each step of the search is printed on standard error by `bin/lansize size`,
+with the count of M2 bracketed, the sizes of each choice and the row that it
+fails or its current. A default sizing takes about 50 s on one core.
 
-Before commit 24da5a3 the allowances were 0.88 dB and 3.5 dB, the differences
-between the extracted and schematic figures of the first cell at its worst
-corners (signoff run of commit c209f03, NF 4.90 against 4.02 dB at ss_hot, gain
-18.14 against 21.61 dB at tt), with a margin of 0.05 dB.
+For specs/lna.tcl the plan's choice holds every row at 5.681 mA, and the share
+of 0.28 holds them at 5.600 mA with 176 fingers of M2 and 15 of M3, which is
+taken. The share 0.38 and the ratio scaled by 1.25 fail the current row (5.87
+mA at ff_hot), and the ratio scaled by 0.8 holds at 5.780 mA. 
+tests/cases holds six specs that each ask no more than specs/lna.tcl in one
+row: a band of 0.4 to 0.95 GHz, a load of 100 fF, an NF row of 5.5 dB, an S11
+row of -8 dB, a current cap of 10 mA and an area row of 30,000 um2. Each is
+sized with every predicted row met (tests engine-9.1 to engine-9.6), and the
+current cap of 10 mA gives the cell of specs/lna.tcl (engine-9.8). An area row
+of 15,000 um2 lies under the least cell, one row of two plates at 15,476 um2,
+and stops the engine at the area row before any choice is sized (engine-9.10).
+A current cap of 1 mA stops at the current row and a noise figure of 1 dB at
+the noise figure row (engine-4.1 and engine-4.2).
 
-S11 is judged at schematic level, without the wiring at IN and S, which the
-network does not hold. The plan asks the engine to take its wiring from the
-drawn cell rather than from fixed allowances (*lansize architecture*, section
-Revision of the cell after extraction, rule 4). The engine does not do so yet,
-and the allowances above stand in for it.
+Drawn wiring
+------------
+
+The fixed allowances for the wiring of the drawn cell (0.63 dB of noise
+figure and 2.7 dB of gain at commit 7e98712, 0.88 and 3.5 dB before commit
+24da5a3) are gone. The network holds the lumped wiring of the drawn cell, taken
+from drawn/lna.tcl (README, Drawn wiring), and the junctions of the
+signal devices.
+
+The table holds nine variants of the cell of commit 7e98712, each drawn by
+layout/lna.tcl and extracted by `signoff extract`, and lumped by
+lansize::parasitics. Every value of the table, the capacitance between a pair
+of nets or the resistance of a series path, is fitted over the variants as
+
+    value = c0 + sum over k of (ck n_k/n_k0 + dk n_k0/n_k)
+
+with n_k the counts of M1, M2, M3 and input positions, and n_k0 those of the
+base cell (16, 184, 14 and 8). The inverse term carries the resistance of a
+strap that more fingers share, such as the VB1 feed of M1's gates at 61.5,
+39.0 and 26.7 ohm for 10, 16 and 24 fingers. The nine terms pass through the
+nine variants (test engine-8.1), and a design outside the drawn counts is
+extrapolated. M2C keeps its ratio to M2 in the variants, as the engine sizes
+it, and the lengths of the resistors are not varied.
+
+In the network, S, VB1, OUT and the return of VSS are split at their series
+paths. The plates and RB feed S, and the sources of M1 and the gates of M2 lie
+behind s_m1 and s_m2. The gates of M1 and M2C lie behind vb1_m1 and vb1_m2c
+from CB1 and the replicas. The drains of M2C and M3 lie behind out_dev from
+the OUT port and its load, and the sources of M2 and M3 behind vss_m2 and
+vss_m3 from ground. The paths s_rb and out_res are added in series to RB, RF
+and RL. Each path is a resistor with its thermal noise. The wiring capacitance
+of IN, S, X, G3, D2, OUT and VB1 is placed between the feeding nodes of the
+two nets, and that of every other net is taken to ground. P and Q of the gain
+step count as OUT, because the accumulation capacitor holds P to OUT and RST
+joins Q to P.
+
+Junctions of the drains and sources of M1, M2, M2C and M3 are added from the
+kit's junction parameters of each process (drawn/junctions.tcl), with
+the engine's area and perimeter of the fingers (Junctions), at the reverse
+voltage of the operating point. Only the area and the outer sidewall are
+added, because the junction along the gate edge depends on the width alone and
+the kit tables already hold it. Test engine-8.9 holds the junction of M2's
+drain to 10 percent of the difference between two ngspice runs of the device,
+with and without its areas and perimeters. The drain of the open switch MST
+adds its junction at OUT.
+
+For the cell of commit 7e98712 (184 fingers of M2), the lumped values of the
+base variant are 3.4 ohm from the plates to the sources of M1, 4.6 ohm to the
+gates of M2, 39.0 and 14.4 ohm from CB1 to the gates of M1 and M2C, 4.1 ohm
+from OUT to the drains and 1.06 ohm from VSS to the sources of M2. The last
+agrees with the 1.1 ohm that an earlier calculation outside the project's
+commands gave for the extracted netlist of another floor plan (*lna cell*,
+Supply return).
+
+At tt the drawn wiring and junctions cost 2.24 dB of gain and 0.41 dB of noise
+figure against the engine's own schematic figures for the cell of Results, and
+move S11 by -1.19 dB.
 
 Junctions
 ---------
@@ -261,9 +314,9 @@ of MCS lie between P and its own well, which is also P, and carry no signal.
 
 At tt and 27 C a schematic simulation of the netlist of commit 24da5a3 (the
 tt deck of tests/engine.test) gave a least gain of 21.32 dB with the junctions
-and 21.70 dB without, against 21.58 dB predicted, and a noise figure of 3.16 dB
-against 3.14 dB. The network holds no junction capacitance, because the kit
-tables were made without junction parameters.
+and 21.70 dB without, against 21.58 dB predicted by a network that then held
+no junction. The network now holds the junctions of the signal devices and of
+MST's drain from these values (Drawn wiring).
 
 LVS passes with the parameters present (54 devices and 6 ports match in the run
 above). The netlists that signoff hands to netgen hold no junction parameters,
@@ -272,16 +325,13 @@ so netgen does not compare them, and the layout generator ignores them.
 Results
 -------
 
-The default spec gives the cell below, that of commit 7e98712, with 184 fingers
-of M2 and 14 of M3 against the 168 and 12 of commit 24da5a3 and the 176 and 12
-of the first cell. The input takes 16 plates in 8 stacked positions, the most
-that the area row allows, because 18 plates take a third row of positions
-(23,758 um2 estimated). No count within the area row holds S11 at 0.3 GHz 1 dB
-under the row at ff_cold, so the engine takes the most plates that fit
-(step 5). They give -10.19 dB at ff_cold and -12.08 dB at ff_hot on the
-engine's network, and 14 plates give -9.48 dB at ff_cold (the engine's network
-on commit 7e98712). For the cell of commit 24da5a3 the same 16 plates held
--11.29 dB, 1 dB under the row.
+The default spec gives the cell below (commit dcad009), with 176 fingers
+of M2, 60 of M2C and 15 of M3, against the 184, 62 and 14 of commit 7e98712,
+and RF at 0.28 of the source conductance (5.1 um against 4.2 um). The input
+takes 16 plates in 8 stacked positions, the most that the area row allows,
+because 18 plates take a third row of positions (23,758 um2 estimated). No
+count within the area row holds S11 at 0.3 GHz 1 dB under the row at ff_cold,
+so the engine takes the most plates that fit (step 5).
 
 .. list-table::
    :header-rows: 1
@@ -295,17 +345,17 @@ on commit 7e98712). For the cell of commit 24da5a3 the same 16 plates held
      - R1
      - 2p85, L 5.8 um
    * - M2 (lvt)
-     - 184 x 2.5 um
+     - 176 x 2.5 um
      - Rb
-     - 2p85, L 4.6 um
+     - 2p85, L 4.7 um
    * - M2C
-     - 62 x 5 um
+     - 60 x 5 um
      - RF
-     - 0p69, L 4.2 um
+     - 0p69, L 5.1 um
    * - M3
-     - 14 x 2.5 um
+     - 15 x 2.5 um
      - RL
-     - 5p73, L 1.9 um
+     - 5p73, L 2.0 um
    * - Cin
      - 8 pairs of 30 um plates
      - RR
@@ -315,235 +365,219 @@ on commit 7e98712). For the cell of commit 24da5a3 the same 16 plates held
      - Rg3
      - 0p35, L 8 um
    * - MSB, MSF
-     - 10 and 4 x 5 um
+     - 9 and 4 x 5 um
      - MP3, MP4
      - 6 and 2 x 5 um
 
 Predictions against the extracted cell
 --------------------------------------
 
-The tables set the engine's figures for the cell of commit 7e98712
-(`bin/lansize size specs/lna.tcl` on that commit, gain and NF with the
-allowances, the columns gain_ext and nf_ext of its report) beside the extracted
-cell in run R-supply, the whole `signoff run signoff/lna.toml` of commit
-12cf21b, whose cell is that of commit 7e98712 (*lna cell*, Figures). The
-supply current is the op bench's. Each difference is the extracted figure less
-the prediction. Gain is the least over the band, S11 the greatest, and NF is
-taken at 0.9 GHz. The engine does not predict the three corners that the
-configuration adds to its seven, ss_hot_passives_low, ff_cold_passives_high and
-ff_hot_low_supply. The last is the worst corner of the run for gain and noise
-figure, with 16.75 dB and 4.89 dB.
+The tables set the engine's figures for this cell (`bin/lansize size
+specs/lna.tcl`, the columns of the drawn cell) beside the extracted cell in run
+R-search, the whole `signoff run signoff/lna.toml` on the cell of commit
+dcad009. The supply current is the op bench's. Each difference is the
+extracted figure less the prediction. Gain is the least over the band, S11 the
+greatest, and NF is taken at 0.9 GHz. The engine does not predict the two
+crossings of passives against transistors, ss_hot_passives_low and
+ff_cold_passives_high, because its tables hold the passives at the corners of
+the specification only. In R-search they gave 19.15 and 20.88 dB of gain,
+4.51 and 2.85 dB of noise figure and -13.00 and -14.44 dB of S11.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Gain, engine (dB)
-     - Gain, extracted (dB)
+     - Gain, engine
+     - Gain, extracted
      - Difference
-     - NF, engine (dB)
-     - NF, extracted (dB)
+     - NF, engine
+     - NF, extracted
      - Difference
    * - tt
-     - 19.91
-     - 20.10
-     - +0.19
-     - 3.74
-     - 3.57
-     - -0.17
-   * - tt_cold
-     - 21.49
-     - 21.42
+     - 20.27
+     - 20.20
      - -0.07
-     - 2.99
-     - 2.76
-     - -0.23
-   * - tt_hot
-     - 18.49
-     - 18.71
-     - +0.22
-     - 4.55
-     - 4.47
-     - -0.08
-   * - ss_cold
-     - 21.63
-     - 21.16
-     - -0.47
-     - 3.10
-     - 2.88
-     - -0.22
-   * - ss_hot
-     - 18.91
-     - 18.81
+     - 3.55
+     - 3.59
+     - +0.04
+   * - tt_cold
+     - 21.66
+     - 21.55
      - -0.10
-     - 4.61
-     - 4.52
-     - -0.09
+     - 2.76
+     - 2.79
+     - +0.02
+   * - tt_hot
+     - 18.94
+     - 18.79
+     - -0.15
+     - 4.40
+     - 4.49
+     - +0.08
+   * - ss_cold
+     - 21.30
+     - 21.28
+     - -0.01
+     - 2.90
+     - 2.92
+     - +0.03
+   * - ss_hot
+     - 18.87
+     - 18.88
+     - +0.00
+     - 4.49
+     - 4.55
+     - +0.06
    * - ff_cold
-     - 19.86
-     - 21.01
-     - +1.15
-     - 3.03
+     - 21.40
+     - 21.17
+     - -0.23
+     - 2.78
      - 2.81
-     - -0.22
+     - +0.03
    * - ff_hot
-     - 17.15
-     - 17.83
-     - +0.68
-     - 4.68
+     - 18.18
+     - 17.93
+     - -0.25
+     - 4.51
      - 4.60
-     - -0.08
+     - +0.09
+   * - ff_hot_low_supply
+     - 17.05
+     - 16.87
+     - -0.18
+     - 4.81
+     - 4.89
+     - +0.08
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - S11, engine (dB)
-     - S11, extracted (dB)
+     - S11, engine
+     - S11, extracted
      - Difference
      - Idd, engine (mA)
      - Idd, extracted (mA)
      - Difference
    * - tt
-     - -12.86
+     - -14.35
      - -14.09
-     - -1.23
-     - 4.800
-     - 4.765
-     - -0.035
+     - +0.25
+     - 4.661
+     - 4.646
+     - -0.015
    * - tt_cold
-     - -11.54
-     - -13.02
-     - -1.48
-     - 4.432
-     - 4.396
-     - -0.036
+     - -13.16
+     - -13.22
+     - -0.06
+     - 4.304
+     - 4.288
+     - -0.016
    * - tt_hot
-     - -13.19
-     - -12.92
-     - +0.27
-     - 5.126
-     - 4.990
-     - -0.136
+     - -13.04
+     - -12.41
+     - +0.63
+     - 4.975
+     - 4.862
+     - -0.113
    * - ss_cold
-     - -13.33
-     - -15.14
-     - -1.81
-     - 3.771
-     - 3.746
-     - -0.025
+     - -15.59
+     - -15.29
+     - +0.30
+     - 3.675
+     - 3.663
+     - -0.012
    * - ss_hot
-     - -13.88
-     - -11.62
-     - +2.26
-     - 4.499
-     - 4.464
-     - -0.035
+     - -11.44
+     - -11.21
+     - +0.23
+     - 4.377
+     - 4.359
+     - -0.018
    * - ff_cold
-     - -10.19
-     - -11.43
-     - -1.24
-     - 5.193
-     - 5.090
-     - -0.103
+     - -11.37
+     - -11.60
+     - -0.23
+     - 5.022
+     - 4.952
+     - -0.070
    * - ff_hot
-     - -12.08
-     - -12.64
-     - -0.56
-     - 5.786
-     - 5.556
-     - -0.230
+     - -12.80
+     - -12.47
+     - +0.34
+     - 5.600
+     - 5.399
+     - -0.201
+   * - ff_hot_low_supply
+     - -12.32
+     - -11.95
+     - +0.37
+     - 4.697
+     - 4.586
+     - -0.111
 
-The engine reads the extracted noise figure 0.08 to 0.23 dB high at every corner
-that it predicts. The extracted cell adds 0.40 to 0.55 dB to the engine's
-schematic figure, less than the allowance of 0.63 dB, which was taken from
-ss_hot of commit 24da5a3. The gain lies within 0.5 dB at five corners, and is
-read 0.68 dB low at ff_hot and 1.15 dB low at ff_cold, because one allowance of
-2.7 dB stands for a loss against the engine's schematic figure that runs from
-1.55 dB (ff_cold) to 3.18 dB (ss_cold). S11 is off by more than 1 dB at five
-corners, and in both directions. At ss_hot the extracted cell is 2.26 dB worse
-than predicted, as at commit 24da5a3 (2.54 dB), and at tt, tt_cold, ss_cold and
-ff_cold it is 1.23 to 1.81 dB better. The network holds neither the wiring nor
-the junctions at IN and S, and the causes at each corner were not isolated. The
-supply current is predicted 0.025 to 0.230 mA high at every corner.
+The gain lies within 0.25 dB of the extracted cell at every point, the noise
+figure within 0.09 dB and S11 within 0.63 dB (tt_hot), so every figure is
+inside the 1 dB, 0.3 dB and 1 dB that the engine is held to. The engine reads
+the noise figure low by 0.02 to 0.09 dB and the gain high by up to 0.25 dB. Its
+S11 is optimistic by 0.23 to 0.63 dB at every point but tt_cold and ff_cold.
+The supply current is read 0.01 to 0.20 mA high.
 
-For the cell of commit 24da5a3 the same comparison (the engine on that commit
-and the whole signoff run of that commit) gave the gain within 1 dB and the
-noise figure within 0.3 dB at every corner, S11 optimistic by 1.31 dB at tt_hot
-and 2.54 dB at ss_hot, and the supply current 0.07 to 0.26 mA high at every
-corner but ss_cold. Against the schematic simulation of that netlist
-(`signoff sim signoff/lna.toml noise ac --corner CORNER --samples 0
---schematic`, with the engine's junction parameters), the engine's schematic
-figures lay 0.12 to 0.36 dB higher in gain at every corner but ff_cold
-(0.13 dB lower), within 0.06 dB in noise figure and 0.06 to 0.36 dB worse in
-S11. The network holds no junction capacitance (Junctions). No schematic run
-of the netlist of commit 7e98712 is tabled here.
+Before the wiring was taken from the drawn cell, the engine's allowances read
+the gain of the cell of commit 7e98712 up to 1.15 dB low (ff_cold) and its S11
+off by up to 2.26 dB (ss_hot), and the first cell's gain 1.18 dB high at
+ss_cold. Two steps of the present network were tried on their own, outside the
+project's commands. With the lumped wiring and no junctions, the engine read
+the gain of the cell of commit 7e98712 0.71 to 0.90 dB high against run
+R-supply and its S11 up to 1.11 dB optimistic (ss_hot). With the junctions
+added but the wiring of P and Q taken to ground rather than to OUT, it read the
+gain of this section's cell 0.38 to 0.48 dB high against R-search.
 
-The first sized cell, of commit 294cc57, had 15 single plates, Rb of 5.1 um and
-RF of 4.4 um, no junction parameters and the allowances of 0.88 and 3.5 dB. Its
-comparison follows and has not been run again. Each cell of the table gives the
-engine's prediction at schematic level without the allowances, the schematic
-simulation of the same netlist (`signoff sim signoff/lna.toml BENCH --corner
-CORNER --schematic`) and the extracted cell (`signoff run signoff/lna.toml` in
-the CI run of a clean clone), all on commit 294cc57.
+The tests hold the engine's schematic figures at tt against a schematic
+simulation of its own netlist to 1 dB on gain and NF, 1.5 dB on S11 at 0.3 GHz
+and 10 percent on the supply current (engine-2.1 to engine-2.4), and its drawn
+figures at ss_hot against the extracted cell, which the test extracts and
+simulates with `signoff sim` as CI does, to 1 dB of gain, 0.3 dB of noise
+figure and 1 dB of S11 (engine-8.11). At tt the engine's schematic figures are
+22.51 dB of gain, 3.14 dB of noise figure and -13.16 dB of S11 at 0.3 GHz,
+against 22.75, 3.12 and -13.11 dB from the schematic simulation.
 
-.. list-table::
-   :header-rows: 1
+Undecided steps
+---------------
 
-   * - Corner
-     - Gain (dB)
-     - NF (dB)
-     - S11 (dB)
-     - Idd (mA)
-   * - tt
-     - 21.79 / 21.85 / 18.20
-     - 3.12 / 3.13 / 3.86
-     - -12.49 / -12.56 / -10.23
-     - 4.625 / 4.616 / 4.630
-   * - tt_cold
-     - 23.01 / 23.12 / 19.26
-     - 2.45 / 2.43 / 3.03
-     - -11.98 / -12.08 / -10.43
-     - 4.122 / 4.170 / 4.197
-   * - tt_hot
-     - 20.36 / 20.42 / 17.00
-     - 3.96 / 3.94 / 4.80
-     - -12.14 / -12.17 / -9.54
-     - 4.846 / 4.897 / 4.900
-   * - ss_cold
-     - 23.22 / 23.55 / 18.54
-     - 2.82 / 2.74 / 3.38
-     - -13.37 / -13.21 / -11.77
-     - 3.207 / 3.325 / 3.304
-   * - ss_hot
-     - 21.18 / 21.30 / 16.97
-     - 4.03 / 4.02 / 4.93
-     - -13.31 / -13.41 / -10.18
-     - 4.266 / 4.299 / 4.285
-   * - ff_cold
-     - 21.62 / 21.71 / 19.18
-     - 2.36 / 2.36 / 2.96
-     - -10.84 / -10.97 / -9.47
-     - 5.132 / 5.136 / 5.173
-   * - ff_hot
-     - 18.83 / 18.88 / 16.25
-     - 4.02 / 4.04 / 4.85
-     - -10.96 / -11.03 / -8.70
-     - 5.676 / 5.628 / 5.605
+No step of the engine that fails to settle passes silently. The fixed-point
+loop of a diode's gate voltage (MB1, MB2, MB3) raises an error that names the
+device, the corner and its last two values when it has not settled to 1 uV in
+30 passes, or when it settles outside the 0.3 to 1.5 V of the table's drain
+grid. The reference's bisection between 2 and 200 uA raises an error naming
+MR1 against MP2, the corner, the supply and the currents at both ends when
+either end never moved, which means that the bracket holds no solution. The
+ends are judged after the bisection, because MR2's table cannot carry 2 uA at
+ff_hot, and checking them first would refuse every design there. The replica
+loop of the operating point runs until VB1 and VB3 settle to 1 uV, at most 60
+passes, and a level of S, X, D2 or OUT that the Newton steps leave at the
+bounds of their search is an error.
 
-With its allowances, the predicted noise figure of that cell lay within 0.32 dB
-of the extracted cell at every corner (4.91 against 4.93 dB at ss_hot, the
-worst), and the predicted gain within 1 dB at every corner but ss_cold, where
-it was 1.18 dB high (19.72 against 18.54 dB). That drawn cell lost from 2.6 dB
-(ff_hot) to 5.0 dB (ss_cold) of the schematic gain, and its extracted S11
-missed the row at tt_hot, ff_cold and ff_hot. At tt the engine lay within
-0.1 dB of that schematic on gain, NF and S11 and within 0.3 percent on the
-supply current. Its largest departure was at ss_cold, where MP3 is left 0.15 V
-and the PMOS table is interpolated between 0.1 and 0.2 V.
+A bias that lies off a table's grid at the solution is either a note or an
+error. The drain of a bias device (MR1, MR2, MP1 to MP4) off its grid but at
+50 mV or more is a note, because the table's edge, or the linear fall of the
+current under the nfet grid's least Vds of 0.3 V, stands in for it. Every other
+bias off a grid is an error that names the device, the corner and the value,
+and so is any bias off the grid of M1, M2, M2C, M3 and the enable switches,
+whose small-signal values the network takes at that bias. The size report
+prints each note under the figures, beside the point that it affects.
 
-The tests hold the engine's tt figures against a schematic simulation of its own
-netlist to 1 dB on gain and NF, 1.5 dB on S11 at 0.3 GHz and 10 percent on the
-supply current (tests/engine.test).
+For the cell of Results the notes are MR2's drain at 0.226 V (tt_cold) and
+0.093 V (ss_cold) and MR1's at 1.547 V (ss_cold). At ss_cold the reference
+therefore takes MR2 in triode from the table at 0.3 V, which sets the error of
+Iref there, and the error is not estimated. At 1.62 V the cell gives notes on
+MR2 at every corner but ff_hot, and at ss_cold an error, MR2's drain lying
+50 mV below its source. The engine judges 1.62 V at ff_hot only, where no note
+fires. A spec with a supply of 1.98 V stops at the enable switch MSB at every
+corner, because the switch table reaches a gate voltage of 1.8 V only.
+tests/undecided.test holds a case for each error and
+note, with cases just inside and just past each limit.
 
 Common-gate floor and the cost of RF
 ------------------------------------
@@ -581,197 +615,81 @@ at all three hot corners. The floors lie 0.16 to 0.32 dB above those of commit
 lvt M1 (F - 1 of 1.76 against 1.60 at tt_hot). The shares of the excess noise
 factor were not computed for this cell.
 
+For the cell of Results, whose M1 is unchanged, the floors are again 4.41, 4.51
+and 4.24 dB, against schematic figures of 3.95, 4.03 and 4.06 dB at tt_hot,
+ss_hot and ff_hot. On the drawn cell RF costs 0.06 dB of noise figure and
+0.23 dB of gain at tt, at a share of 0.27.
+
 Planted faults
 --------------
 
-The engine predicts each planted fault on the schematic network before the
-fault is built. rf_halved draws RF at 1.54 um in place of 4.2 um, which is half
-its resistance at tt (1.25 against 2.50 kohm), and cg_quarter gives M1 4 of its
-16 fingers. The figures below are those of `bin/lansize size specs/lna.tcl` on
-commit 7e98712, each the worst over the corners.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Fault
-     - Gain (dB)
-     - NF (dB)
-     - S11 (dB)
-   * - none
-     - 19.85 (ff_hot)
-     - 4.05 (ff_hot)
-     - -10.19 (ff_cold)
-   * - rf_halved
-     - 19.19 (ff_hot)
-     - 4.14 (ff_hot)
-     - -8.97 (ff_cold)
-   * - cg_quarter
-     - 15.68 (ff_hot)
-     - 6.50 (ss_hot)
-     - -7.94 (ss_hot)
-
-Halving RF leaves the gain 0.66 dB lower at ff_hot, which is 16.49 dB with the
-wiring allowance, so the gain row holds. S11 at ff_cold rises from -10.19 to
--8.97 dB, which fails the S11 row on the schematic network. A quarter of M1
-drops the current of M1, the level of S and with it the current of M2, so the
-noise figure rises to 6.50 dB at ss_hot, the gain falls by 4.2 dB and S11
-reaches -7.94 dB. This differs from the plan, which expected the noise figure to
-fall slightly with M1 alone changed. At ss_cold the faulted cell leaves the
-tables, and it is not predicted there. The lvs, drc and guard-ring faults are
-not predicted by the equations.
-
-Each fault is a patch in tests/faults, and signoff/lna.toml holds an entry for
-each pair of fault and row. signoff applies the patch to a copy of the
-project, draws the layout again with `make -B layout`, extracts it and runs the
-row at the ten corners. In run R-faults, the whole `signoff run
-signoff/lna.toml` of commit 9fd7711, the faults check caught six of its eight
-entries. rf_halved failed neither of its rows, and both entries stay open on
-signoff/pending. The table gives the worst corner of each faulted row beside
-the engine's prediction and the unfaulted cell of the same run.
+The engine predicts each planted fault on the drawn cell before the fault is
+built. rf_halved draws RF at 1.99 um in place of 5.1 um, which is half its
+resistance at tt (1.46 against 2.93 kohm), and cg_quarter gives M1 4 of its 16
+fingers. Each fault is a patch in tests/faults, and signoff/lna.toml holds an
+entry for each pair of fault and row. signoff applies the patch to a copy of
+the project, draws the layout again with `make -B layout`, extracts it and
+runs the row at the ten corners. The table gives the engine's figures
+(`bin/lansize size specs/lna.tcl`, worst over its points) beside the faulted
+and unfaulted extracted cell in run R-search, each at its worst corner.
 
 .. list-table::
    :header-rows: 1
 
    * - Entry
      - Row
-     - Engine, schematic
-     - Faulted, extracted
-     - Unfaulted, extracted
+     - Engine, unfaulted
+     - Engine, faulted
+     - Extracted, unfaulted
+     - Extracted, faulted
      - Caught
    * - rf_halved_gain
      - gain at least 14 dB
-     - 19.19 dB at ff_hot (16.49 with the allowance)
-     - 16.58 dB at ff_hot_low_supply, 17.59 at ff_hot
-     - 16.75 dB at ff_hot_low_supply, 17.83 at ff_hot
+     - 17.05 dB
+     - 16.87 dB
+     - 16.87 dB
+     - 16.71 dB
      - no
    * - rf_halved_s11
      - S11 at most -10 dB
-     - -8.97 dB at ff_cold
-     - -10.42 dB at ff_cold
-     - -11.43 dB at ff_cold
+     - -11.37 dB (ff_cold)
+     - -10.23 dB (ff_cold)
+     - -11.21 dB (ss_hot), -11.60 at ff_cold
+     - -10.75 dB (ff_cold)
      - no
    * - cg_quarter_nf
      - NF at most 5.0 dB
-     - 6.50 dB at ss_hot
-     - 7.13 dB at ss_hot
-     - 4.89 dB at ff_hot_low_supply, 4.52 at ss_hot
+     - 4.81 dB
+     - 7.49 dB (ss_hot)
+     - 4.89 dB
+     - 7.43 dB (ss_hot)
      - yes
    * - cg_quarter_s11
      - S11 at most -10 dB
-     - -7.94 dB at ss_hot
-     - -6.30 dB at ss_hot
-     - -11.43 dB at ff_cold, -11.62 at ss_hot
-     - yes
-   * - out_in_short
-     - lvs
-     -
-     - the ports IN and OUT are shorted
-     - clean
-     - yes
-   * - cap_gate_spacing
-     - drc
-     -
-     - capm.2b_a (KLayout, 4 places) and capm.11 (Magic, 6 places)
-     - clean
-     - yes
-   * - guard_ring
-     - `make guard`
-     -
-     - no ptap under li and met1
-     - pass
+     - -11.37 dB (ff_cold)
+     - -6.17 dB (ss_hot)
+     - -11.21 dB (ss_hot)
+     - -6.13 dB (ss_hot)
      - yes
 
-The other faulted figures of the two spec faults were taken from their runs'
-folders. With M1 at a quarter, the faulted cell also misses the gain row at
-five corners, the least being 12.23 dB at ff_hot_low_supply, and its noise
-figure exceeds 5.0 dB at nine of the ten corners.
+The gain rows are worst at ff_hot_low_supply in every column, and the unfaulted
+noise figure as well. With the drawn wiring the engine now predicts both
+planted spec faults to within 0.16 dB of gain, 0.52 dB of S11 and 0.06 dB of
+noise figure of the faulted extracted cell. It puts the change of S11 that
+halving RF makes at ff_cold at +1.14 dB, against +0.85 dB extracted, and the
+change of gain at -0.18 dB, against -0.16 dB. Before, on the schematic network
+of commit 7e98712, it put rf_halved's S11 at -8.97 dB against -10.42 dB
+extracted. A quarter of M1 drops the current of M1, the level of S and with it
+the current of M2, so the noise figure rises by 2.7 dB and S11 by 5 dB. At
+ss_cold the faulted cell leaves the tables, and it is not predicted there. The
+lvs, drc and guard-ring faults are not predicted by the equations.
 
-To separate the engine from the wiring, `signoff sim signoff/lna.toml ac noise
---schematic --samples 0` was run on three copies of commit 9fd7711, unfaulted
-and with each patch applied. The schematic simulation agrees with the engine
-where the extracted cell does not. With RF halved the engine and the schematic
-both put S11 at ff_cold over the row (-8.97 and -9.02 dB). The extracted cell
-starts 1.24 dB under the schematic there and ends at -10.42 dB, inside it. With
-M1 at a quarter the schematic gives 6.50 dB of noise figure and -7.72 dB of S11
-at ss_hot, and 15.40 dB of gain at ff_hot.
-
-The changes that halving RF makes are compared below at the engine's corners,
-in dB.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Gain, engine
-     - Gain, schematic
-     - Gain, extracted
-     - S11, engine
-     - S11, schematic
-     - S11, extracted
-   * - tt
-     - -0.35
-     - -0.20
-     - -0.09
-     - +0.98
-     - +1.13
-     - +0.49
-   * - tt_cold
-     - -0.64
-     - -0.33
-     - -0.06
-     - +1.56
-     - +1.54
-     - +1.36
-   * - tt_hot
-     - -0.25
-     - -0.21
-     - -0.12
-     - -0.21
-     - -0.27
-     - -2.18
-   * - ss_cold
-     - -0.12
-     - -0.06
-     - +0.04
-     - +1.64
-     - +1.77
-     - +1.37
-   * - ss_hot
-     - -0.16
-     - -0.16
-     - -0.08
-     - -1.16
-     - -1.15
-     - -2.98
-   * - ff_cold
-     - -0.92
-     - -0.96
-     - -0.26
-     - +1.22
-     - +1.17
-     - +1.01
-   * - ff_hot
-     - -0.66
-     - -0.40
-     - -0.24
-     - -0.02
-     - -0.08
-     - -0.72
-
-The S11 changes of the engine lie within 0.15 dB of the schematic's at every
-corner and share their sense. The engine's gain changes have the schematic's
-sense and are 1.0 to 2.0 times as large. On the extracted cell the gain moves
-by 0.26 dB or less at every corner, and the S11 changes share the engine's
-sense. Between the schematic and the extracted cell the unfaulted gain falls
-by 1.7 to 2.9 dB at the ten corners, and the faulted change of gain shrinks
-with it. Halving RF raises S11 at the cold corners and tt, and lowers it at the
-hot corners.
-
-The gain row keeps 2.75 dB at its worst corner and halving RF takes 0.17 dB
-of it, so only a cell within 0.17 dB of the row would fail. S11 keeps 1.43 dB at
-ff_cold and the fault takes 1.01 dB. Neither entry can fail without a cell
-moved toward its limit, which is not done, so lna:faults:rf_halved_gain and
-lna:faults:rf_halved_s11 stay on signoff/pending with these figures.
+In R-search the faults check caught six of its eight entries, out_in_short
+(lvs), cap_gate_spacing (drc) and guard_ring among them. rf_halved failed
+neither of its rows. The gain row keeps 2.87 dB at its worst corner and halving
+RF takes 0.16 dB of it, and S11 keeps 1.21 dB while the fault raises it by
+0.85 dB at ff_cold, so only a cell moved toward its limits would fail, and that
+is not done. Both entries stay open on signoff/pending with these figures.
 
 Other specs
 -----------
@@ -790,7 +708,8 @@ of 31.86 by 30.40 um, with 1.2 um between them and a 4.8 um bus over them, and
 the devices in a region 82.9 um high north of the plates, across the full
 width. The table compares the estimate with the drawn cells, whose outlines are
 those that Magic prints when it draws them (width 131.04 um in each case). The
-row of cells/lna.spice is the layout of commit 7e98712.
+row of cells/lna.spice is the layout of commit dcad009, whose outline equals
+that of commit 7e98712.
 
 .. list-table::
    :header-rows: 1
@@ -817,8 +736,8 @@ row of cells/lna.spice is the layout of commit 7e98712.
      - +0.24 percent
 
 Twelve plates take the same two rows of positions as sixteen, so the smaller
-netlist gives the same cell outline. The area row of run R-supply, on the cell
-of commit 7e98712, measures the bounding box of the GDS, 19,463 um2 as at commit 24da5a3
+netlist gives the same cell outline. The area row of run R-search, on the cell
+of commit dcad009, measures the bounding box of the GDS, 19,463 um2 as at commit 24da5a3
 (130.74 by 148.87 um there), which is 150 um2 less than Magic's outline, and the
 estimate lies 0.8 percent over it. Tests engine-2.5, engine-2.7 and engine-2.8
 hold the estimate to 5 percent of Magic's outlines.

@@ -727,25 +727,29 @@ spares ngspice its gmin stepping on the extracted cell.
 Figures
 =======
 
-Every figure below is from one whole `signoff run signoff/lna.toml` of commit
-12cf21b (run R-supply), whose cell is that of commit 7e98712, on the netlist
-that Magic extracted with wiring resistance and capacitance and with the cell's
-own bias. drc, lvs (55 devices and 6 ports), pex and lock passed, and the
-planted fault sp_port2_dc was caught. Every binding row was met at the ten
-corners, which now include ff_hot_low_supply (ff, 100 C, 1.62 V, resistors and
-capacitors low), and over the 40 mismatch samples. The project's rows
-idd_supply and vb1_headroom were missed as listed on signoff/pending (Supply,
-under Bias). The extracted netlist held 16,350 wiring resistors and 2,742 fF of
-wiring capacitance. It took 3 min 13 s of wall time and
-21.2 CPU-minutes (user 20 min 15 s and sys 56 s) on 8 cores.
+Every figure below is from run R-search, one whole `signoff run
+signoff/lna.toml` on the cell of commit dcad009, which the sizing engine
+sized with the drawn wiring and its search (*Sizing engine*, Search). It has
+176 fingers of M2, 60 of M2C and 15 of M3, and RF of 5.1 um. The figures are
+those of the netlist that Magic extracted with wiring resistance and
+capacitance and with the cell's own bias. drc, lvs, pex and lock passed. Every
+binding row was met at the ten corners and over the 40 mismatch samples. The
+project's rows idd_supply and vb1_headroom were missed as listed on
+signoff/pending (Supply, under Bias). The faults check caught six of its eight
+entries (*Sizing engine*, Planted faults). The extracted netlist held 15,519
+wiring resistors and 2,730 fF of wiring capacitance. The run took 7 min 50 s of
+wall time and 34.2 CPU-minutes (user 32 min 41 s and sys 1 min 30 s) on 8
+cores, while other runs shared the machine.
 
-Run R-faults, the whole `signoff run signoff/lna.toml` of commit 9fd7711, drew
-the same cell with every use named after its device. Its figures agree with
-those below to the digits printed, except mu (1.357) and rin_off (7.74 kohm),
-from an extraction with 16,392 wiring resistors. Its faults check caught six of
-the eight entries (*Sizing engine*, Planted faults). The run took 4 min 53 s of
-wall time and 29.7 CPU-minutes (user 28 min 24 s and sys 1 min 18 s) on
-8 cores, and its faults check 108 s of wall time.
+The cell before it, of commit 7e98712, with 184 fingers of M2, 62 of M2C, 14 of
+M3 and RF of 4.2 um, was judged in run R-supply, the whole run of commit
+12cf21b. There it met every binding row with 16.75 dB of gain, 4.89 dB of noise
+figure at ff_hot_low_supply, -11.43 dB of S11 at ff_cold and 5.68 mA at
+ss_hot_passives_low. The sections that follow name R-supply, or an earlier run,
+where their figures are of an earlier cell. Run R-faults, the whole run of
+commit 9fd7711, drew that cell with every use named after its device, and its
+figures agreed with R-supply's to the digits printed except mu (1.357) and
+rin_off (7.74 kohm).
 
 Margins
 -------
@@ -761,8 +765,8 @@ Margins
    * - gain
      - at least 14 dB
      - ff_hot_low_supply
-     - 16.75 dB
-     - 2.75 dB
+     - 16.87 dB
+     - 2.87 dB
    * - nf
      - at most 5.0 dB
      - ff_hot_low_supply
@@ -770,19 +774,19 @@ Margins
      - 0.11 dB
    * - s11
      - at most -10 dB
-     - ff_cold
-     - -11.43 dB
-     - 1.43 dB
+     - ss_hot
+     - -11.21 dB
+     - 1.21 dB
    * - idd
      - at most 6 mA
      - ss_hot_passives_low
-     - 5.68 mA
-     - 0.32 mA
+     - 5.56 mA
+     - 0.44 mA
    * - mu
      - at least 1
      - ss_hot
-     - 1.358
-     - 0.358
+     - 1.355
+     - 0.355
    * - area
      - at most 20,000 um2
      - the cell
@@ -790,34 +794,34 @@ Margins
      - 537 um2
    * - gain_mc
      - at least 14 dB
-     - tt, sample 8
-     - 19.44 dB
-     - 5.44 dB
+     - tt, sample 10
+     - 19.34 dB
+     - 5.34 dB
    * - nf_mc
      - at most 5.0 dB
-     - tt, sample 19
+     - tt, sample 35
      - 3.79 dB
      - 1.21 dB
    * - s11_mc
      - at most -10 dB
-     - tt, sample 5
-     - -13.84 dB
-     - 3.84 dB
+     - tt, sample 6
+     - -13.91 dB
+     - 3.91 dB
    * - idd_mc
      - at most 6 mA
-     - tt, sample 5
-     - 5.39 mA
-     - 0.61 mA
+     - tt, sample 3
+     - 5.14 mA
+     - 0.86 mA
    * - mu_mc
      - at least 1
-     - tt, sample 5
-     - 1.377
-     - 0.377
+     - tt, sample 6
+     - 1.374
+     - 0.374
    * - rin_off
      - at least 2 kohm
-     - ss_hot
-     - 6.76 kohm
-     - 4.76 kohm
+     - tt_hot
+     - 9.25 kohm
+     - 7.25 kohm
    * - sp_port_bias
      - at most 10 mV
      - every corner
@@ -826,7 +830,7 @@ Margins
    * - idd_supply
      - at most 5 percent
      - ss_cold
-     - 71.9 percent
+     - 70.4 percent
      - missed
    * - vb1_headroom
      - at least 0.2 V
@@ -837,7 +841,7 @@ Margins
 The off bench holds VDD at 0 V, so the row rin_off carries a reason for the
 corner ff_hot_low_supply, whose supply does not apply to it. The margin of the
 noise figure at 1.8 V is 0.40 dB (4.60 dB at ff_hot), and the 0.11 dB above is
-that of the low supply at 100 C.
+that of the low supply at 100 C. The cell of R-supply had the same two figures.
 
 Corners
 -------
