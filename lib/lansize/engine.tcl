@@ -1385,11 +1385,11 @@ proc lansize::engine::Plates {design spec} {
         set fitting [list $plates $worst]
     }
     if {$fitting eq ""} {
-        error "row area: one position of two input plates already breaks [Number [dict get $spec area_max_um2]] um2"
+        Refusal area "" "one position of two input plates already breaks [Number [dict get $spec area_max_um2]] um2"
     }
     lassign $fitting plates worst
     if {$worst > $row} {
-        error "row s11: [format %.2f $worst] dB at [Number [expr {$low / 1e9}]] GHz with $plates input plates,\
+        Refusal s11 $worst "[format %.2f $worst] dB at [Number [expr {$low / 1e9}]] GHz with $plates input plates,\
             the most that the area row allows (at most [Number $row] dB)"
     }
     return $plates
@@ -1456,8 +1456,33 @@ proc lansize::engine::Count {spec choice} {
                 where the noise figure is still [format %.2f $nf] dB (at most [format %.2f $limit] dB)"
         }
         if {$design eq "" && $high > $first} {
+            # the greatest count that can still be sized, between the last two
+            set failed $nf
+            set sized $low
+            set unsized $high
+            while {$unsized - $sized > $step} {
+                set middle [expr {$step * (($sized + $unsized) / (2 * $step))}]
+                lassign [Trial $spec $middle $ratio $choice] design nf current
+                if {$design eq ""} {
+                    set unsized $middle
+                    continue
+                }
+                set sized $middle
+                if {$nf < $bestNf} {
+                    set best $middle
+                    set bestNf $nf
+                }
+                if {$nf <= $limit} break
+            }
+            if {$design ne "" && $nf <= $limit} {
+                set high $sized
+                break
+            }
+            if {$bestNf eq ""} {
+                Refusal nf "" "no count of M2 from $first to $unsized fingers can be sized: $failed"
+            }
             Refusal nf $bestNf "the noise figure reaches [format %.2f $bestNf] dB at the hot corners with $best\
-                fingers of M2 (at most [format %.2f $limit] dB), and $high fingers cannot be sized: $nf"
+                fingers of M2 (at most [format %.2f $limit] dB), and $unsized fingers cannot be sized: $failed"
         }
         set low $high
         set high [expr {2 * $high}]
