@@ -543,6 +543,88 @@ figure and 1 dB of S11 (engine-8.11). At tt the engine's schematic figures are
 22.51 dB of gain, 3.14 dB of noise figure and -13.16 dB of S11 at 0.3 GHz,
 against 22.75, 3.12 and -13.11 dB from the schematic simulation.
 
+Design space
+------------
+
+doc/study.tcl sizes the cell for each pair of an NF row and a load, with every
+other key of specs/lna.tcl kept but the current cap, which is set to the
+greatest that a spec may ask (50 mA) so that the engine returns the least
+current that holds the other rows. Each pair is sized in a tclsh of its own,
+at most N at a time, and a pair that the engine refuses is kept with its row.
+The point's current is the greatest over the engine's points, and its corner
+is the point of the greatest noise figure, which sets the count of M2. The
+table below is run R-study, `tclsh doc/study.tcl build/study -jobs 4` on commit
+b15db95, which took 363 s of wall time and 22.4 CPU-minutes on 8 cores.
+doc/study.svg is the chart that the same run drew, and is not edited by hand.
+
+.. list-table::
+   :header-rows: 1
+
+   * - NF row (dB)
+     - 100 fF
+     - 200 fF
+     - 300 fF
+     - 400 fF
+     - Corner
+   * - 4.00
+     - nf
+     - nf
+     - nf
+     - nf
+     -
+   * - 4.25
+     - s11
+     - s11
+     - s11
+     - s11
+     -
+   * - 4.50
+     - s11
+     - s11
+     - s11
+     - s11
+     -
+   * - 4.75
+     - 6.187 mA, 200
+     - 6.197 mA, 200
+     - 6.394 mA, 208
+     - 6.271 mA, 200
+     - ff_hot_low_supply
+   * - 5.00
+     - 5.600 mA, 176
+     - 5.600 mA, 176
+     - 5.609 mA, 176
+     - 5.694 mA, 176
+     - ff_hot_low_supply
+   * - 5.25
+     - 5.194 mA, 152
+     - 5.194 mA, 152
+     - 5.068 mA, 152
+     - 5.252 mA, 160
+     - ff_hot_low_supply
+   * - 5.50
+     - 4.664 mA, 136
+     - 4.672 mA, 136
+     - 4.822 mA, 136
+     - 4.973 mA, 144
+     - ff_hot_low_supply
+
+Each sized cell gives the current and the fingers of M2. Every sized point is
+set by ff_hot_low_supply, where the noise figure is worst. The current falls by
+about 1.0 mA from an NF row of 4.75 dB to one of 5.0 dB and by about 0.5 mA a
+quarter dB after that, and a heavier load costs up to 0.3 mA. Under 4.75 dB the
+input plates that the area row allows no longer hold S11 at 0.3 GHz as M2
+grows (-9.81 to -9.95 dB at 4.5 dB with 100 and 200 fF, -8.94 to -9.46 dB at
+4.25 dB), and at 4.0 dB the noise figure stops at 3.95 dB with 312 fingers of M2,
+because RL cannot be drawn short enough (64 ohm) for 320. The points are not
+monotonic in the load, because the search takes the least current among
+discrete choices and counts of M2 in steps of 8 fingers. At 5.25 dB the load of
+300 fF takes the share of 0.28 at 5.068 mA, while at 100 fF the same share
+gives 5.217 mA and the ratio of M3 scaled by 1.25 is taken at 5.194 mA
+(`bin/lansize size` on the two pairs, outside the study). With the cap of
+6 mA of specs/lna.tcl, an NF row of 4.75 dB is refused at the current row
+(test engine-4.4).
+
 Undecided steps
 ---------------
 

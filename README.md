@@ -55,7 +55,7 @@ The commands are run from the root of the repository.
 | `bin/lansize size SPEC ?-netlist PATH?` | sizes the lna cell for a spec, prints the predicted figures of the drawn cell at each corner, and writes the netlist, cells/lna.spice unless `-netlist` names another file; each step of the search is printed on standard error (*Sizing engine*) |
 | `make size` | runs `bin/lansize size specs/lna.tcl` |
 | `make wiring-table` | draws and extracts the variants of the lna cell and writes drawn/, outside CI (`tclsh drawn/generate.tcl`, about 3 minutes) |
-| `tclsh doc/study.tcl FOLDER ?-jobs N? ?-nf LIST? ?-loads LIST?` | sizes the cell for each pair of noise-figure row and load, and writes FOLDER/study.txt and FOLDER/study.svg (*Sizing engine*, Design space) |
+| `tclsh doc/study.tcl FOLDER ?-jobs N? ?-nf LIST? ?-loads LIST?` | sizes the cell for each pair of noise-figure row and load with the current cap at 50 mA, and writes FOLDER/study.txt and FOLDER/study.svg, one pair a process and 2 at a time by default (*Sizing engine*, Design space); doc/study.svg is drawn into build/study |
 | `bin/lansize stability RUN` | joins the sp bench's output in the folder RUN into RUN/lna.s2p, writes RUN/stability.txt and prints the stability figures (*Stability and two-port noise*) |
 | `tclsh doc/plot.tcl FOLDER OUTPUT.svg ?-key mu?` | draws mu (or `k`, `mu_prime`) against frequency at the nine corners and the mismatch samples from the sp bench's stability.txt files in FOLDER, and marks the least value; doc/stability_mu.svg is drawn from build/signoff/lna/spec/sp |
 | `bin/lansize unwire EXTRACTED OUTPUT ?-resistance 0\|1? ?-capacitance 0\|1? NET ...` | writes a copy of an extracted netlist without the wiring of the named nets (or `all`), and prints what was removed from each (*Wiring*) |
