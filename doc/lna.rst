@@ -1008,15 +1008,15 @@ the worst corner there (Band edges, under Revision after extraction).
 Crossings
 ---------
 
-The shortest benches were run once on the extracted cell of commit 7e98712 at
-the crossings of the specification's ranges (`make crossings` on the
-cell and layout of commit 7e98712, op, ac, noise and sp at the twelve corners of signoff/lna.toml and
-signoff/lna.crossings.toml). ff, 100 C and 1.62 V now holds every binding row
-and is the corner ff_hot_low_supply of signoff/lna.toml, where run R-supply
-measures it, as it does the two crossings of passives against transistors.
-ss, -40 C and 1.62 V still misses the noise figure and stays in
-signoff/lna.crossings.toml. At 1.98 V the supply-current row, which is
-specified at 1.8 V, is measured and not judged.
+The shortest benches were run once on the extracted cell of commit dcad009 at
+the crossings of the specification's ranges (`make crossings` on commit
+341ecd1, whose cell and layout are those of dcad009, op, ac, noise and sp at
+the twelve corners of signoff/lna.toml and signoff/lna.crossings.toml). ff,
+100 C and 1.62 V holds every binding row and is the corner ff_hot_low_supply
+of signoff/lna.toml, where run R-search measures it, as it does the two
+crossings of passives against transistors. ss, -40 C and 1.62 V still misses
+the noise figure and stays in signoff/lna.crossings.toml. At 1.98 V the
+supply-current row, which is specified at 1.8 V, is measured and not judged.
 
 .. list-table::
    :header-rows: 1
@@ -1029,42 +1029,45 @@ specified at 1.8 V, is measured and not judged.
      - State
    * - ss, -40 C, 1.62 V, res and cap high
      - 2.07
-     - 16.80
-     - -12.01
-     - 5.33
+     - 17.17
+     - -11.95
+     - 5.23
      - misses NF
    * - ff, 100 C, 1.62 V, res and cap low
-     - 4.71
-     - 16.75
-     - -12.18
+     - 4.59
+     - 16.87
+     - -11.95
      - 4.89
      - holds, corner ff_hot_low_supply
    * - ss, 100 C, 1.8 V, res and cap low
-     - 5.68
-     - 19.04
+     - 5.56
+     - 19.15
      - -13.00
      - 4.51
      - holds, corner ss_hot_passives_low
    * - ff, -40 C, 1.8 V, res and cap high
-     - 3.86
-     - 20.76
-     - -15.03
-     - 2.82
+     - 3.75
+     - 20.88
+     - -14.44
+     - 2.85
      - holds, corner ff_cold_passives_high
    * - ff, -40 C, 1.98 V, res and cap low
-     - 6.05
-     - 21.98
-     - -10.83
+     - 5.88
+     - 22.14
+     - -11.04
      - 2.63
      - holds the gain, NF and S11 rows
 
+The cell of commit 7e98712 gave, at the same crossings (`make crossings` on
+that commit), 5.33 dB of noise figure and 16.80 dB of gain at ss, -40 C and
+1.62 V, and 6.05 mA with -10.83 dB of S11 at ff, -40 C and 1.98 V.
 The cell of commit 24da5a3 gave, at the same crossings (`make crossings` on
 that commit), 1.61 mA and 6.66 dB at ss, -40 C and 1.62 V, S11 of -9.50 dB and
 NF of 5.06 dB at ff, 100 C and 1.62 V, and 5.99 mA at ff, -40 C and 1.98 V.
 
 At ss, -40 C and 1.62 V, VB1 needs 1.52 V, so MP3 is left 0.10 V and runs in
-triode, and the supply current falls to 2.07 mA against 3.75 mA at 1.8 V. The
-noise figure then misses by 0.33 dB. The causes and the attempts at more
+triode, and the supply current falls to 2.07 mA against 3.66 mA at 1.8 V. The
+noise figure then misses by 0.23 dB. The causes and the attempts at more
 headroom are given under Supply.
 
 Revision after extraction

@@ -622,17 +622,23 @@ proc lansize::engine::WiringSizes {design} {
     return $terms
 }
 
-proc lansize::engine::ReadWiring {path} {
+# a generated table of drawn/ as a dict, its comment lines left out
+proc lansize::engine::ReadDrawn {path what items} {
     if {[catch {
         set channel [open $path]
         try {read $channel} finally {close $channel}
     } text]} {
-        error "the wiring table cannot be read: $text"
+        error "the $what cannot be read: $text"
     }
     set text [join [lsearch -all -inline -not -regexp [split $text \n] {^\s*#}] \n]
     if {[catch {dict size $text}]} {
-        error "$path is not a dict of variants"
+        error "$path is not a dict of $items"
     }
+    return $text
+}
+
+proc lansize::engine::ReadWiring {path} {
+    set text [ReadDrawn $path "wiring table" variants]
     set variants {}
     dict for {name row} $text {
         foreach key {sizes resistances capacitances} {
@@ -739,16 +745,7 @@ proc lansize::engine::Junction {model finger count corner side reverse} {
 }
 
 proc lansize::engine::ReadJunctions {path} {
-    if {[catch {
-        set channel [open $path]
-        try {read $channel} finally {close $channel}
-    } text]} {
-        error "the junction table cannot be read: $text"
-    }
-    set text [join [lsearch -all -inline -not -regexp [split $text \n] {^\s*#}] \n]
-    if {[catch {dict size $text}]} {
-        error "$path is not a dict of models"
-    }
+    set text [ReadDrawn $path "junction table" models]
     dict for {model processes} $text {
         dict for {process values} $processes {
             foreach key {cjs cjsws cjswgs mjs mjsws mjswgs pbs pbsws pbswgs} {
