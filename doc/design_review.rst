@@ -94,9 +94,10 @@ of the pending list that holds it.
      - Row s11 (ac bench, s11_max_db over 0.3 to 1.0 GHz with the 200 fF load)
        at every corner, whose ff corners have cap low, and s11_mc. The
        stretch row s11_low_gain judges the low setting. Test bench-1.1 runs
-       the ac bench's S11 formula on a 100 ohm load. The engine predicts S11
-       without the wiring at IN and S (*Sizing engine*, Predictions against
-       the extracted cell).
+       the ac bench's S11 formula on a 100 ohm load. Since commit dcad009
+       the engine predicts S11 with the drawn wiring at IN and S, within
+       0.63 dB of the extracted cell at every corner of run R-search
+       (*Sizing engine*, Predictions against the extracted cell).
    * - 4
      - A 30 by 30 um plate of the kit's generator takes 33.1 by 31.6 um, so
        the MIM gives 1.74 fF/um2 of footprint, not 2. With S11 fixed, 20
