@@ -173,7 +173,9 @@ current cap of 10 mA gives the cell of specs/lna.tcl (engine-9.8). An area row
 of 15,000 um2 lies under the least cell, one row of two plates at 15,476 um2,
 and stops the engine at the area row before any choice is sized (engine-9.10).
 A current cap of 1 mA stops at the current row and a noise figure of 1 dB at
-the noise figure row (engine-4.1 and engine-4.2).
+the noise figure row (engine-4.1 and engine-4.2). An NF row of 4.75 dB, just
+past what the cap of 6 mA allows (Design space), stops at the current row with
+the best figure of its five choices (engine-4.4).
 
 Drawn wiring
 ------------
