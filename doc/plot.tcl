@@ -5,6 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require lansize::reading 0.1
 package require lansize::stability 0.1
+package require lansize::svg 0.1
 
 set corners {tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot ss_hot_passives_low ff_cold_passives_high}
 set colours {#1f77b4 #ff7f0e #2ca02c #d62728 #9467bd #8c564b #e377c2 #bcbd22 #17becf}
@@ -154,34 +155,9 @@ proc least {runs key} {
     return $best
 }
 
-# rounded ticks of 1, 2, 2.5 or 5 in a decade that cover low to high, with the limit off the ends of the axis
+# rounded ticks that cover low to high, with the limit off the ends of the axis
 proc ticks {low high limit} {
-    set span [expr {$high - $low}]
-    if {$span <= 0} {
-        set span [expr {abs($high) > 0 ? abs($high) : 1.0}]
-        set low [expr {$low - $span / 2}]
-        set high [expr {$high + $span / 2}]
-    }
-    set raw [expr {$span / 6.0}]
-    set decade [expr {10.0 ** floor(log10($raw))}]
-    foreach mantissa {1 2 2.5 5 10} {
-        set step [expr {$mantissa * $decade}]
-        if {$step >= $raw * (1 - 1e-9)} break
-    }
-    set first [expr {int(floor($low / $step + 1e-9))}]
-    set last [expr {int(ceil($high / $step - 1e-9))}]
-    if {abs($first * $step - $limit) < 1e-9 * $step} {
-        incr first -1
-    }
-    if {abs($last * $step - $limit) < 1e-9 * $step} {
-        incr last
-    }
-    set places [expr {max(0, -int(floor(log10($step) + 1e-9)) + ($mantissa == 2.5))}]
-    set values {}
-    for {set index $first} {$index <= $last} {incr index} {
-        lappend values [format %.*f $places [expr {$index * $step}]]
-    }
-    return $values
+    lansize::svg::ticks $low $high 6 $limit
 }
 
 proc hertz {frequency} {
@@ -191,15 +167,7 @@ proc hertz {frequency} {
     return "[format %.4g [expr {$frequency / 1e6}]] MHz"
 }
 
-# coordinates at 0.1, which is finer than the plot can show
-proc coordinate {value} {
-    set text [format %.1f $value]
-    regsub {\.0$} $text "" text
-    if {$text eq "-0"} {
-        set text 0
-    }
-    return $text
-}
+interp alias {} coordinate {} lansize::svg::coordinate
 
 # the folder as written in the plot, relative to the root of the work tree that holds it
 proc origin {folder} {
@@ -230,25 +198,18 @@ set looks {
 
 # an open tag without its closing bracket
 proc tag {name class attributes} {
-    set text "<$name"
-    if {$class ne ""} {
-        append text " class=\"$class\""
-        if {[dict exists $::looks $class]} {
-            set attributes [dict merge [dict get $::looks $class] $attributes]
-        }
-    }
-    dict for {attribute value} $attributes {
-        append text " $attribute=\"$value\""
-    }
-    return $text
+    string range [element $name $class $attributes] 0 end-2
 }
 
 proc element {name class attributes {content ""}} {
-    set text [tag $name $class $attributes]
-    if {$content eq ""} {
-        return "$text/>"
+    if {$class ne ""} {
+        set looks {}
+        if {[dict exists $::looks $class]} {
+            set looks [dict get $::looks $class]
+        }
+        set attributes [dict merge [list class $class] $looks $attributes]
     }
-    return "$text>$content</$name>"
+    lansize::svg::element $name $attributes $content
 }
 
 proc plot {folder key} {

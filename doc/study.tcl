@@ -17,6 +17,7 @@ namespace eval study {
 lappend auto_path [file join $study::root lib]
 package require lansize::reading 0.1
 package require lansize::spec 0.1
+package require lansize::svg 0.1
 
 proc study::usage {} {
     puts stderr "usage: tclsh doc/study.tcl OUTPUT_FOLDER ?-jobs N? ?-nf LIST? ?-loads LIST?"
@@ -324,48 +325,9 @@ proc study::parse {text name} {
 
 # chart
 
-proc study::Ticks {low high} {
-    if {$high - $low <= 0} {
-        set low [expr {$low - 0.5}]
-        set high [expr {$high + 0.5}]
-    }
-    set raw [expr {($high - $low) / 5.0}]
-    set decade [expr {10.0 ** floor(log10($raw))}]
-    foreach mantissa {1 2 2.5 5 10} {
-        set step [expr {$mantissa * $decade}]
-        if {$step >= $raw * (1 - 1e-9)} break
-    }
-    set places [expr {max(0, -int(floor(log10($step) + 1e-9)) + ($mantissa == 2.5))}]
-    set values {}
-    for {set index [expr {int(floor($low / $step + 1e-9))}]} {$index <= int(ceil($high / $step - 1e-9))} {incr index} {
-        lappend values [format %.*f $places [expr {$index * $step}]]
-    }
-    return $values
-}
-
-proc study::Coordinate {value} {
-    set text [format %.1f $value]
-    regsub {\.0$} $text "" text
-    if {$text eq "-0"} {
-        set text 0
-    }
-    return $text
-}
-
-proc study::Escape {text} {
-    string map {& &amp; < &lt; > &gt; \" &quot;} $text
-}
-
-proc study::Element {name attributes {content ""}} {
-    set text "<$name"
-    dict for {attribute value} $attributes {
-        append text " $attribute=\"[Escape $value]\""
-    }
-    if {$content eq ""} {
-        return "$text/>"
-    }
-    return "$text>$content</$name>"
-}
+interp alias {} study::Coordinate {} lansize::svg::coordinate
+interp alias {} study::Escape {} lansize::svg::escape
+interp alias {} study::Element {} lansize::svg::element
 
 # a filled marker of the given shape, with a tooltip
 proc study::Marker {class shape x y colour tip} {
@@ -449,10 +411,10 @@ proc study::svg {rows source} {
     if {[llength $currents]} {
         set least [tcl::mathfunc::min {*}$currents]
         set greatest [tcl::mathfunc::max {*}$currents]
-        set margin [expr {0.04 * ($greatest - $least)}]
-        set labels [Ticks [expr {$least - $margin}] [expr {$greatest + $margin}]]
+        set margin [expr {$greatest > $least ? 0.04 * ($greatest - $least) : 0.5}]
+        set labels [lansize::svg::ticks [expr {$least - $margin}] [expr {$greatest + $margin}] 5]
     } else {
-        set labels [Ticks 0 10]
+        set labels [lansize::svg::ticks 0 10 5]
     }
     set yLow [lindex $labels 0]
     set yHigh [lindex $labels end]

@@ -4,7 +4,9 @@ namespace import tcltest::*
 source [file join [file dirname [file normalize [info script]]] decks.tcl]
 package require lansize::engine 0.1
 
-set design [lansize::engine::read_netlist [file join $cases undecided_lna.spice]]
+# the cell of commit d80dee9, which drawn/ keeps as the base of its variants, so that
+# the figures below stay when the cell is sized again
+set design [lansize::engine::read_netlist [file join $root drawn base.spice]]
 
 proc noteTexts {op} {
     lmap note [dict get $op notes] {lansize::engine::noteText $note}

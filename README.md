@@ -30,7 +30,7 @@ The first cell is `lna`. A common-gate device sets the input match, and a common
 | signoff/pending | items that are not met yet, one a line |
 | tables/ | kit tables of the transistors, the enable switch, resistors and MIM plates at each corner, written by `make tables` |
 | drawn/ | the lumped wiring of drawn variants of the lna cell and the kit's junction parameters, written by `make wiring-table`, with the variants' base netlist |
-| lib/lansize/ | Tcl packages (spec reader, cascade arithmetic, bench figures, kit tables, complex arithmetic, small-signal network, sizing engine, stability, wiring study, lumped wiring of an extracted cell) |
+| lib/lansize/ | Tcl packages (spec reader, cascade arithmetic, bench figures, kit tables, complex arithmetic, small-signal network, sizing engine, stability, wiring study, lumped wiring of an extracted cell, SVG helpers of the two charts) |
 | tests/ | the test runner, its test files and the scikit-rf recomputation of the stability figures (tests/skrf_stability.py) |
 | tests/faults/ | planted faults, each a patch that signoff applies to a copy of the project and that a [[fault]] entry of signoff/lna.toml names with the check it must fail |
 | doc/ | the design as built, its signed-off figures, the design review, the cascade arithmetic and the sizing engine |
