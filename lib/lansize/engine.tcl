@@ -1257,17 +1257,9 @@ proc lansize::engine::Figures {design spec} {
         set p [predict $design $spec $point]
         dict set figures $point [dict create \
             gain_db [dict get $p gain_db] nf_db [dict get $p nf_db] s11_db [dict get $p s11_db] \
-            idd_ma [dict get $p idd_ma] notes [Notes $p]]
+            idd_ma [dict get $p idd_ma] notes [dict get $p op notes]]
     }
     return $figures
-}
-
-# bias notes of a prediction's operating point, where the engine gives them
-proc lansize::engine::Notes {prediction} {
-    if {[dict exists $prediction op notes]} {
-        return [dict get $prediction op notes]
-    }
-    return {}
 }
 
 # the worst value of a figure over the corners, and where
