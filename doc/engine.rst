@@ -379,11 +379,8 @@ specs/lna.tcl`, the columns of the drawn cell) beside the extracted cell in run
 R-search, the whole `signoff run signoff/lna.toml` on the cell of commit
 dcad009. The supply current is the op bench's. Each difference is the
 extracted figure less the prediction. Gain is the least over the band, S11 the
-greatest, and NF is taken at 0.9 GHz. The engine does not predict the two
-crossings of passives against transistors, ss_hot_passives_low and
-ff_cold_passives_high, because its tables hold the passives at the corners of
-the specification only. In R-search they gave 19.15 and 20.88 dB of gain,
-4.51 and 2.85 dB of noise figure and -13.00 and -14.44 dB of S11.
+greatest, and NF is taken at 0.9 GHz. The crossings of passives against
+transistors follow the tables of the corners.
 
 .. list-table::
    :header-rows: 1
@@ -525,6 +522,42 @@ inside the 1 dB, 0.3 dB and 1 dB that the engine is held to. The engine reads
 the noise figure low by 0.02 to 0.09 dB and the gain high by up to 0.25 dB. Its
 S11 is optimistic by 0.23 to 0.63 dB at every point but tt_cold and ff_cold.
 The supply current is read 0.01 to 0.20 mA high.
+
+The engine does not judge the crossings of passives against transistors, but
+the kit tables hold their passives (README, Kit tables), so it predicts them.
+The table below sets its figures for the same cell beside run R-cross (`make
+crossings` on commit 388ba21, *lna cell*, Crossings). Its S11 is optimistic by
+0.18 to 0.94 dB there. At ss_cold_passives_low it stops, because MR2 of the
+reference sits at 32 mV of drain-source voltage there, too far under the
+tables' grid (Undecided steps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Gain, engine / extracted
+     - NF, engine / extracted
+     - S11, engine / extracted
+     - Idd, engine / extracted (mA)
+   * - ss_hot_passives_low
+     - 19.31 / 19.16
+     - 4.44 / 4.51
+     - -13.18 / -13.00
+     - 5.646 / 5.56
+   * - ff_cold_passives_high
+     - 21.05 / 20.88
+     - 2.81 / 2.85
+     - -15.38 / -14.44
+     - 3.816 / 3.75
+   * - ff_hot_passives_high
+     - 17.68 / 17.48
+     - 4.60 / 4.71
+     - -9.88 / -9.51
+     - 4.264 / 4.11
+
+Test engine-8.12 extracts the cell and runs the ac bench at
+ff_hot_passives_high as make crossings does, and holds the engine to 0.5 dB of
+gain and 0.6 dB of S11 there.
 
 Before the wiring was taken from the drawn cell, the engine's allowances read
 the gain of the cell of commit 7e98712 up to 1.15 dB low (ff_cold) and its S11

@@ -6,4 +6,8 @@ dict create \
     ss_cold {process ss temp -40 res high cap high} \
     ss_hot {process ss temp 100 res high cap high} \
     ff_cold {process ff temp -40 res low cap low} \
-    ff_hot {process ff temp 100 res low cap low}
+    ff_hot {process ff temp 100 res low cap low} \
+    ss_cold_passives_low {process ss temp -40 res low cap low devices ss_cold} \
+    ss_hot_passives_low {process ss temp 100 res low cap low devices ss_hot} \
+    ff_cold_passives_high {process ff temp -40 res high cap high devices ff_cold} \
+    ff_hot_passives_high {process ff temp 100 res high cap high devices ff_hot}

@@ -129,6 +129,28 @@ proc generate::corners {path} {
     return $corners
 }
 
+# The crossings of passives against transistors: each ss or ff corner with the res and
+# cap of the opposite process at its temperature, such as ff_hot_passives_high. The
+# kit's poly resistors narrow with the process's poly CD, so their passives differ from
+# those of either corner and are tabled on their own, while the transistors are those of
+# the corner named by devices.
+proc generate::crossings {corners} {
+    set opposite {ss ff ff ss}
+    set crossings {}
+    foreach corner $corners {
+        set process [dict get $corner process]
+        if {![dict exists $opposite $process]} continue
+        foreach other $corners {
+            if {[dict get $other process] ne [dict get $opposite $process]
+                    || [dict get $other temp] != [dict get $corner temp]} continue
+            lappend crossings [dict create name [dict get $corner name]_passives_[dict get $other res] \
+                process $process temp [dict get $corner temp] \
+                res [dict get $other res] cap [dict get $other cap] devices [dict get $corner name]]
+        }
+    }
+    return $crossings
+}
+
 # model cards of a corner, as the signoff tool sets them up
 proc generate::header {corner} {
     set combined [kit]
@@ -696,6 +718,12 @@ proc generate::jobs {corners} {
     set jobs {}
     foreach corner $corners {
         set name [dict get $corner name]
+        if {[dict exists $corner devices]} {
+            set job ${name}_passives
+            lappend jobs [dict create name $job kind passives corner $corner \
+                deck [passiveDeck $job $corner] raws [list $job.op.raw $job.ac.raw]]
+            continue
+        }
         foreach {model width length} $devices {
             set label [label $model $width $length]
             set polarity [polarity $model]
@@ -1039,6 +1067,7 @@ proc generate::main {arguments} {
     set started [clock milliseconds]
     kit
     set corners [corners $limits]
+    lappend corners {*}[crossings $corners]
     file mkdir $folder
 
     set jobs [jobs $corners]
@@ -1047,14 +1076,11 @@ proc generate::main {arguments} {
     }
     set results [run $jobs $workers]
 
-    set files [dict create]
-    if {$only eq ""} {
-        dict set files corners.tcl [cornerTable $corners]
-    }
+    set files [dict create corners.tcl [cornerTable $corners]]
     foreach corner $corners {
         set name [dict get $corner name]
         dict set files $name/passives.tcl [passiveTable $corner [dict get $results ${name}_passives]]
-        if {$only ne ""} continue
+        if {$only ne "" || [dict exists $corner devices]} continue
         foreach {model width length} $devices {
             set label [label $model $width $length]
             set points [concat {*}[lmap body [axis [polarity $model] vsb] {

@@ -82,6 +82,15 @@ proc runJob {job} {
     return $results
 }
 
+# a corners.tcl of the given corners, alone in a folder of its own
+proc cornersCase {corners} {
+    set folder [tcltest::makeDirectory corners[incr ::alterations]-[pid]]
+    set channel [open [file join $folder corners.tcl] w]
+    puts $channel "dict create {*}{$corners}"
+    close $channel
+    return $folder
+}
+
 proc cornerOf {name} {
     foreach corner [generate::corners $generate::limits] {
         if {[dict get $corner name] eq $name} {
@@ -337,7 +346,7 @@ test tables-4.2 {a written resistance and plate of each kind} -body {
 
 test tables-4.3 {a corner as recorded in the tables} -body {
     list [corner tt] [corner ss_hot]
-} -result {{process tt temp 27.0 res nom cap nom} {process ss temp 100.0 res high cap high}}
+} -result {{process tt temp 27.0 res nom cap nom devices tt} {process ss temp 100.0 res high cap high devices ss_hot}}
 
 test tables-4.4 {the tables hold every corner of the limits as written there} -body {
     lmap expected [generate::corners $generate::limits] {
@@ -350,6 +359,30 @@ test tables-4.4 {the tables hold every corner of the limits as written there} -b
     }
 } -result {}
 
+test tables-4.4a {the tables hold every crossing of passives against transistors} -body {
+    lmap expected [generate::crossings [generate::corners $generate::limits]] {
+        set found [corner [dict get $expected name]]
+        list [dict get $expected name] [dict get $found res] [dict get $found devices] \
+            [expr {[dict get $found temp] == [dict get $expected temp]}]
+    }
+} -result {{ss_cold_passives_low low ss_cold 1} {ss_hot_passives_low low ss_hot 1} {ff_cold_passives_high high ff_cold 1} {ff_hot_passives_high high ff_hot 1}}
+
+test tables-4.4b {a crossing reads the device and switch tables of the corner that it names} -body {
+    list [expr {[device nfet_01v8_lvt 5 0.15 ff_hot_passives_high] eq [device nfet_01v8_lvt 5 0.15 ff_hot]}] \
+        [expr {[ron nfet_01v8 5 0.15 ff_hot_passives_high 1.8 0] == [ron nfet_01v8 5 0.15 ff_hot 1.8 0]}]
+} -result {1 1}
+
+# Each ss or ff corner meets the opposite process at its own temperature only, whatever the
+# order in which the corners come.
+test tables-4.4c {crossings pair opposite processes at one temperature, in either order} -body {
+    set corners {}
+    foreach {name process temp res} {a ff 100 low b tt 100 nom c ss 100 high d ss -40 high} {
+        lappend corners [dict create name $name process $process temp $temp res $res cap $res]
+    }
+    list [lmap crossing [generate::crossings $corners] {dict get $crossing name}] \
+        [lmap crossing [generate::crossings [lreverse $corners]] {dict get $crossing name}]
+} -result {{a_passives_high c_passives_low} {c_passives_low a_passives_high}}
+
 test tables-4.5 {every table file says it is generated} -body {
     set files [concat [glob -directory $tables corners.tcl] [glob -directory $tables */*.tcl]]
     set marked [lmap file $files {
@@ -361,7 +394,7 @@ test tables-4.5 {every table file says it is generated} -body {
         }
     }]
     list [llength $files] [lsearch -all -inline -not $marked {}]
-} -result {71 {}}
+} -result {75 {}}
 
 test tables-4.6 {the tables stay under 2.3 MB} -body {
     set bytes 0
@@ -429,6 +462,32 @@ test tables-5.17 {a cap_mim_m3_2 row shorter than the sides} -body {
 test tables-5.18 {capacitors written as a list rather than by kind} -body {
     mim cap_mim_m3_1 15 15 tt [altered $small passives.tcl [list "cap_mim_m3_1 {200 800}\n        cap_mim_m3_2 {300 1000}" "200 800 300"]]
 } -returnCodes error -match glob -result {*/tt/passives.tcl: field capacitors is not a dict}
+
+test tables-5.19 {a crossing whose devices name no corner} -body {
+    corner ff_hot_passives_high [cornersCase {ff_hot_passives_high {process ff temp 100 res high cap high devices ff_warm}}]
+} -returnCodes error -match glob -result {*/corners.tcl: corner ff_hot_passives_high takes its devices from ff_warm, which is no corner with devices of its own}
+
+test tables-5.20 {a crossing whose devices name another crossing} -body {
+    corner b [cornersCase {
+        ff_hot {process ff temp 100 res low cap low}
+        a {process ff temp 100 res high cap high devices ff_hot}
+        b {process ff temp 100 res high cap high devices a}
+    }]
+} -returnCodes error -match glob -result {*/corners.tcl: corner b takes its devices from a, which is no corner with devices of its own}
+
+test tables-5.21 {a crossing at another temperature than its devices' corner} -body {
+    corner a [cornersCase {
+        ff_hot {process ff temp 100 res low cap low}
+        a {process ff temp -40 res high cap high devices ff_hot}
+    }]
+} -returnCodes error -match glob -result {*/corners.tcl: corner a has temp -40, its devices' corner ff_hot 100}
+
+test tables-5.22 {a crossing of another process than its devices' corner} -body {
+    corner a [cornersCase {
+        ff_hot {process ff temp 100 res low cap low}
+        a {process ss temp 100 res high cap high devices ff_hot}
+    }]
+} -returnCodes error -match glob -result {*/corners.tcl: corner a has process ss, its devices' corner ff_hot ff}
 
 test tables-5.10 {a Vsb axis longer than the rows} -body {
     device nfet_01v8 5 0.15 tt [altered $tables nfet_01v8_w5_l0.15.tcl {{vsb {0 0.35 0.7 1.05}} {vsb {0 0.35 0.7 1.05 1.4}}}]
@@ -510,6 +569,23 @@ test tables-7.1 {a known resistor reads 4kT/R through the arrangement of the tab
     }
     return $found
 } -result {{1 1 1 1} {0.0 0.0 0.0 0.0} 1 {1 1 1 1} {0.0 0.0 0.0 0.0} 1 {1 1 1 1} {0.0 0.0 0.0 0.0} 1}
+
+# The kit narrows its poly resistors with the poly CD of the transistors' process, so a
+# narrow resistor at ff with res high lies above its value at ss_hot, where res is high too.
+test tables-7.1a {a narrow resistor of the crossing ff_hot_passives_high against a deck of its own} -body {
+    set folder [tcltest::makeDirectory crossing-[pid]]
+    set kit [file dirname [modelLibrary]]
+    set channel [open [file join $folder crossing.sp] w]
+    puts -nonewline $channel [string map [list KIT $kit] [readCase tables_crossing_res.sp]]
+    close $channel
+    try {
+        set simulated [dict get [figures [ngspiceIn $folder crossing.sp] r_ohm] r_ohm]
+    } finally {
+        tcltest::removeDirectory [file tail $folder]
+    }
+    set tabled [resistor res_high_po_0p35 8 ff_hot_passives_high]
+    list [near $tabled $simulated 0.002] [expr {$tabled / [resistor res_high_po_0p35 8 ss_hot] > 1.05}]
+} -result {1 1}
 
 # Here the table puts id 0.9 percent high, the net of 1.7 percent low from the 50 mV Vgs steps and
 # 3.3 percent high from the 0.35 V Vsb steps, so id is held to 2 percent.

@@ -106,7 +106,17 @@ proc lansize::tables::Same {a b} {
     expr {[string is double -strict $a] && [string is double -strict $b] && abs($a - $b) <= 1e-9 * max(abs($a), abs($b))}
 }
 
-# a device table, read once
+# The corner whose device tables serve a corner. A crossing of passives against
+# transistors has passives of its own and the transistors of the corner it names, so
+# corners.tcl is read only where the corner's folder lacks the table.
+proc lansize::tables::Devices {corner folder name} {
+    set own [file join $folder $corner]
+    if {![file isdirectory $own] || [file exists [file join $own $name]]} {
+        return $corner
+    }
+    dict get [corner $corner $folder] devices
+}
+
 # file of one kind at one corner
 proc lansize::tables::Located {folder corner name what} {
     if {![file isdirectory [file join $folder $corner]]} {
@@ -143,7 +153,9 @@ proc lansize::tables::device {model width length corner {folder ""}} {
         }
     }
     set kind "$model W=$width L=$length"
-    set path [Located $folder $corner [format %s_w%g_l%g.tcl $model $width $length] "table of $kind"]
+    set name [format %s_w%g_l%g.tcl $model $width $length]
+    set corner [Devices $corner $folder $name]
+    set path [Located $folder $corner $name "table of $kind"]
     set key [file normalize $path]
     if {[dict exists $cache $key]} {
         return [dict get $cache $key]
@@ -416,8 +428,9 @@ proc lansize::tables::Switch {model width length corner folder} {
             error "$name '$value' is not a number"
         }
     }
-    set path [Located $folder $corner [format ron_%s_w%g_l%g.tcl $model $width $length] \
-        "on-resistance table of $model W=$width L=$length"]
+    set name [format ron_%s_w%g_l%g.tcl $model $width $length]
+    set corner [Devices $corner $folder $name]
+    set path [Located $folder $corner $name "on-resistance table of $model W=$width L=$length"]
     set key [file normalize $path]
     if {[dict exists $cache $key]} {
         return [dict get $cache $key]
@@ -548,6 +561,19 @@ proc lansize::tables::corner {name {folder ""}} {
         error "no corner $name in the tables"
     }
     set fields [dict get $corners $name]
+    set devices $name
+    if {[dict exists $fields devices]} {
+        set devices [dict get $fields devices]
+        if {![dict exists $corners $devices] || [dict exists $corners $devices devices]} {
+            error "$path: corner $name takes its devices from $devices, which is no corner with devices of its own"
+        }
+        foreach field {process temp} {
+            if {[dict get $corners $devices $field] != [dict get $fields $field]} {
+                error "$path: corner $name has $field [dict get $fields $field], its devices' corner $devices\
+                    [dict get $corners $devices $field]"
+            }
+        }
+    }
     dict create process [dict get $fields process] temp [lansize::reading::number [dict get $fields temp]] \
-        res [dict get $fields res] cap [dict get $fields cap]
+        res [dict get $fields res] cap [dict get $fields cap] devices $devices
 }

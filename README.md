@@ -49,7 +49,7 @@ The commands are run from the root of the repository.
 | `make test` | builds every layout and netlist from source, runs the tests and the guard-ring check, then `signoff run signoff/lna.toml`, and prints signoff/pending |
 | `make guard` | runs layout/guard_check.tcl on build/layout/lna.gds in Magic, and fails unless XM1 and XM2 lie inside a closed ptap ring on li and met1 tied to VSS |
 | `make crossings` | runs the op, ac, noise and sp benches on the extracted cell at the corners of signoff/lna.crossings.toml, outside CI, and writes build/crossings/report.txt |
-| `make tables` | runs `tclsh tables/generate.tcl`, which takes the kit tables by ngspice at the corners of signoff/lna.limits.toml, outside CI, and writes tables/ (`-jobs N` sets the parallel runs, 1 to 4 and 4 by default) |
+| `make tables` | runs `tclsh tables/generate.tcl`, which takes the kit tables by ngspice at the corners of signoff/lna.limits.toml and the passives at their crossings (*Kit tables*), outside CI, and writes tables/ (`-jobs N` sets the parallel runs, 1 to 4 and 4 by default) |
 | `bin/lansize check SPEC ?-limits LIMITS?` | reads a spec dict, prints its keys, and with `-limits` compares it with a limits file such as signoff/lna.limits.toml |
 | `bin/lansize cascade STAGES ?-bandwidth HZ? ?-snr DB?` | prints the budget of a chain of stages (doc/cascade.rst) |
 | `bin/lansize size SPEC ?-netlist PATH?` | sizes the lna cell for a spec, prints the predicted figures of the drawn cell at each corner, and writes the netlist, cells/lna.spice unless `-netlist` names another file; each step of the search is printed on standard error (*Sizing engine*) |
@@ -131,6 +131,8 @@ The package `lansize::tables` reads the tables in tables/, which hold the device
 | res_high_po | widths 0p35, 0p69, 1p41, 2p85 and 5p73 | L 0.5, 1, 2, 4, 8 and 16 um, at 0.1 V |
 | cap_mim_m3_1, cap_mim_m3_2 | square plates | side 10, 16, 20 and 30 um, at 0.3 GHz |
 
+The tables also hold the passives of the crossings of passives against transistors, each ss or ff corner with the res and cap of the opposite process at its own temperature (ss_cold_passives_low, ss_hot_passives_low, ff_cold_passives_high and ff_hot_passives_high). A crossing takes its transistor and switch tables from the corner named by its devices entry in tables/corners.tcl, and has resistors and MIM plates of its own, because the kit narrows its poly resistors with the poly CD of the transistors' process. A res_high_po_0p35 of 8 um reads 10.92 kohm at ff_hot_passives_high against 10.22 kohm at ss_hot, whose res is high as well, while a res_high_po_2p85 of the same length differs by 0.8 percent.
+
 The drain current is taken from the operating point. gm, gds and gmbs are the real parts of the Y matrix at 1 MHz, and cgg, cgd, cgs, cdd and cdb its imaginary parts at 1 GHz, so overlap and junction capacitances are included. The drain noise current is taken with every terminal held by an ideal source. gamma is the noise of every part other than 1overf at 0.9 GHz over 4kT gm, at the corner's temperature. The flicker part is the 1overf noise over that sum at 0.3, 0.5, 0.9 and 1.0 GHz. It is tabled at Vsb 0 only, and at another Vsb it is taken from the finger at Vsb 0 with the same Vds and drain current (from the lowest Vgs when the current lies below that range).
 
 The pfet table has the same fields as the nfet tables. Its bias is given as magnitudes, with Vsg on the vgs axis, Vsd on vds and Vbs on vsb, and id, gm, gds and gmbs are positive. A device table records its polarity (nmos or pmos), which must agree with the model. The enable switch table holds ron, which is Vds over the drain current of one finger at Vds 20 mV.
@@ -143,9 +145,9 @@ The pfet table has the same fields as the nfet tables. Its bias is given as magn
 | `ron MODEL W L CORNER VGS VSB ?DIR?` | on-resistance of one finger of the enable switch, ohm |
 | `resistor MODEL L CORNER ?DIR?` | ohms, MODEL such as res_high_po_2p85 |
 | `mim MODEL W L CORNER ?DIR?` | farads of a square plate of MODEL, cap_mim_m3_1 or cap_mim_m3_2 |
-| `corner NAME ?DIR?` | process, temp, res and cap of a corner |
+| `corner NAME ?DIR?` | process, temp, res and cap of a corner, and the corner whose transistor tables it takes (devices) |
 
-For the pfet, `at` and `vgs` take Vsg, Vsd and Vbs (which must be 0). id, gm, gds and gmbs are interpolated in their logarithm along Vgs, and linearly between two grid values of which either is not positive. Every other value, and every value along Vds and Vsb, is interpolated linearly (fT is gm over 2 pi cgg at the interpolated point). `vgs` inverts the interpolated id, so that `at` at the Vgs it returns gives back the current. ron is interpolated linearly, and the capacitance of a plate per area in its side length. A bias, length or side outside the grid, a current outside the range of id, a kind or corner that has no table, and a table with a missing field or a garbled number raise an error.
+For the pfet, `at` and `vgs` take Vsg, Vsd and Vbs (which must be 0). id, gm, gds and gmbs are interpolated in their logarithm along Vgs, and linearly between two grid values of which either is not positive. Every other value, and every value along Vds and Vsb, is interpolated linearly (fT is gm over 2 pi cgg at the interpolated point). `vgs` inverts the interpolated id, so that `at` at the Vgs it returns gives back the current. ron is interpolated linearly, and the capacitance of a plate per area in its side length. A bias, length or side outside the grid, a current outside the range of id, a kind or corner that has no table, a crossing whose devices entry names no corner with tables of its own or a corner of another process or temperature, and a table with a missing field or a garbled number raise an error.
 
 Between grid points, id of 20 fingers of nfet_01v8 W 5 um, L 0.15 um at tt is within 1 percent of ngspice at Vgs 0.82 V, Vds 0.5 V and Vsb 0.66 V. On its own, the 50 mV Vgs step puts id 1.7 percent low at Vgs 0.82 V (Vds 0.6 V, Vsb 0.7 V), and the 0.35 V Vsb step puts it 3.3 percent high at Vsb 0.66 V (Vgs 0.8 V, Vds 0.5 V).
 
