@@ -218,7 +218,7 @@ test wiring-3.1 {each stripped divider gives the hand-calculated gain at DC and 
 
 test wiring-4.1 {the corners are the include's, then the configuration's own} -body {
     lansize::wiring::corners $root signoff/lna.toml
-} -result {tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot ss_hot_passives_low ff_cold_passives_high ff_hot_low_supply}
+} -result {tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot ss_hot_passives_low ff_cold_passives_high ss_cold_passives_low ff_hot_low_supply}
 
 test wiring-4.2 {a missing include fails} -body {
     lansize::wiring::corners $root tests/cases/wiring_noinclude.toml
