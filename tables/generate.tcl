@@ -718,12 +718,13 @@ proc generate::jobs {corners} {
     set jobs {}
     foreach corner $corners {
         set name [dict get $corner name]
-        if {[dict exists $corner devices]} {
-            set job ${name}_passives
-            lappend jobs [dict create name $job kind passives corner $corner \
-                deck [passiveDeck $job $corner] raws [list $job.op.raw $job.ac.raw]]
-            continue
-        }
+        set job ${name}_passives
+        lappend jobs [dict create name $job kind passives corner $corner \
+            deck [passiveDeck $job $corner] raws [list $job.op.raw $job.ac.raw]]
+
+        # a crossing takes the transistors of the corner that it names
+        if {[dict exists $corner devices]} continue
+
         foreach {model width length} $devices {
             set label [label $model $width $length]
             set polarity [polarity $model]
@@ -748,10 +749,6 @@ proc generate::jobs {corners} {
             }
         }
         lappend jobs [switchJob ${name}_ron_[label $model $width $length] $corner $points $instances]
-
-        set job ${name}_passives
-        lappend jobs [dict create name $job kind passives corner $corner \
-            deck [passiveDeck $job $corner] raws [list $job.op.raw $job.ac.raw]]
     }
     return $jobs
 }
