@@ -35,12 +35,12 @@ extraction.
 
 Where a row covers a finding, the table names the row and its bench. The rows
 are those of the lna configuration, whose limits are the specification's. The
-binding rows gain, nf, s11 and idd are judged at ten corners, tt, tt_cold,
-tt_hot, ss_cold, ss_hot, ff_cold, ff_hot, the two crossings of passives
-against transistors (ss_hot_passives_low and ff_cold_passives_high) and, since
-commit 7e98712, ff_hot_low_supply (ff, 100 C, 1.62 V). Runs before those
-crossings became corners judged the first seven only, and runs before commit
-7e98712 the first nine. The mismatch rows gain_mc, nf_mc, s11_mc, idd_mc and
+binding rows gain, nf, s11 and idd are judged at eleven corners, tt, tt_cold,
+tt_hot, ss_cold, ss_hot, ff_cold, ff_hot, three crossings of passives against
+transistors (ss_hot_passives_low, ff_cold_passives_high and, since run R-cross,
+ss_cold_passives_low) and, since commit 7e98712, ff_hot_low_supply (ff, 100 C,
+1.62 V). Runs before those crossings became corners judged the first seven
+only, runs before commit 7e98712 the first nine, and runs before R-cross ten. The mismatch rows gain_mc, nf_mc, s11_mc, idd_mc and
 mu_mc are judged over 40 samples at tt.
 A finding with nothing built to cover it is open, and the table names the row
 of the pending list that holds it.
@@ -320,6 +320,11 @@ Second review
        under 2.5 percent of the power at a matched antenna node). The row is
        met in the signoff run of commit c209f03 (case 13), and
        lna:spec:rin_off has left signoff/pending.
+   * - ff, 100 C, res and cap high, a crossing never run before
+     - make crossings, run R-cross (*lna cell*, Crossings)
+     - S11 -9.51 dB at 1.0 GHz
+     - three attempts in doc/attempts, none kept
+     - listed on signoff/pending
 
 Revision after extraction
 =========================
