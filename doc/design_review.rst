@@ -27,7 +27,7 @@ one in the return of Rb and one in series with RF at its S end. GS high
 selects the full gain. GS low closes an nfet switch that grounds an
 accumulation capacitor and a resistor, which lie in series across OUT. The op
 bench reports as idd_ma the greater supply current of the two GS settings and
-prints idd_off_ua with EN low. The ac bench prints gain_step_db and
+prints idd_off_ua with EN and GS low. The ac bench prints gain_step_db and
 s11_low_max_db beside the figures of the full setting. The design note of the
 lna cell gives the figures of the signoff run of commit c209f03, and those of
 the revised cells of commits 24da5a3 and 7e98712 are under Revision after
@@ -122,10 +122,10 @@ of the pending list that holds it.
        and with it the branch of M2, and M3. It also turns off the bias mirror
        and its start-up, and opens the switches in the return of Rb and in
        series with RF.
-     - Op bench, idd_off_ua with EN low, reported by the stretch row idd_off,
-       for which the specification gives no limit. The enable bench, which
-       starts from EN low with the sequencer co-simulated (stretch row
-       settle), is open, as lansize:sequencer:cosim.
+     - Op bench, idd_off_ua with EN and GS low, reported by the stretch row
+       idd_off, for which the specification gives no limit. The enable
+       bench, which starts from EN low with the sequencer co-simulated
+       (stretch row settle), is open, as lansize:sequencer:cosim.
    * - 6
      - The sequencer asserts the gain-step bit at ready, and GS high selected
        the low gain, so the LNA would run 6 dB down after start-up. A switched

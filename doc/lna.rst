@@ -846,7 +846,7 @@ Margins
 The off bench holds VDD at 0 V, so the row rin_off carries a reason for the
 corner ff_hot_low_supply, whose supply does not apply to it. The margin of the
 noise figure at 1.8 V is 0.40 dB (4.60 dB at ff_hot), and the 0.11 dB above is
-that of the low supply at 100 C. The cell of R-supply had the same two figures.
+that of ff at 100 C and 1.62 V. The cell of R-supply had the same two figures.
 
 Corners
 -------
@@ -861,7 +861,7 @@ Corners
      - Idd (mA)
      - Gain step (dB)
      - S11, low gain (dB)
-     - Idd with EN low (uA)
+     - Idd with EN and GS low (uA)
    * - tt
      - 20.20
      - 3.59
@@ -1032,8 +1032,10 @@ signoff/lna.toml (ss_hot_passives_low, ff_cold_passives_high and
 ss_cold_passives_low). ff at 100 C with res and cap high fails the S11 row and
 stays in signoff/lna.crossings.toml. ff, 100 C and 1.62 V holds every binding
 row and is the corner ff_hot_low_supply. ss, -40 C and 1.62 V misses the noise
-figure and stays in signoff/lna.crossings.toml. At 1.98 V the supply-current
-row, which is specified at 1.8 V, is measured and not judged.
+figure and stays in signoff/lna.crossings.toml. ss at 100 C and 1.62 V, with
+res and cap high, fails the noise figure and S11 rows as well. It is not a
+corner of signoff/lna.toml. At 1.98 V the supply-current row, which is
+specified at 1.8 V, is measured and not judged.
 
 .. list-table::
    :header-rows: 1
